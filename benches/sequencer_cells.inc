@@ -1,0 +1,1 @@
+.include $ROOT/build/sequencer/sequencer_cells.spice

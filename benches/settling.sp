@@ -1,0 +1,61 @@
+residue settling after a full-scale step
+* Whole core with the phase state driven from the deck. Phase 2, the first
+* amplification, is stretched to 300 ns by a long low clock half only, so
+* the comparators still evaluate 20.8 ns after the edge and their kickback
+* lands inside the 30 ns window as it does at 24 MHz.
+
+.param tper=41.6667n
+.param twarm={24*tper}
+.param tedge={twarm+2*tper}
+.param tlong=300n
+.csparam tedge={tedge}
+.csparam tlong={tlong}
+
+* SUPPLY AND REFERENCE
+Vdd vdd 0 {vdd}
+Vrefp refp_src 0 0.75
+Vrefn refn_src 0 0.35
+Rrefp refp_src refp 50
+Rrefn refn_src refn 50
+
+* CLOCK
+* 24 MHz up to the edge of phase 2, then one pulse and a long low half.
+Vclk clk_src clk_mid PULSE(0 {vdd} {tper-50p} 100p 100p {tper/2-100p} {tper} 25)
+Vlong clk_mid 0 PULSE(0 {vdd} {tedge-50p} 100p 100p {tper/2-100p} {2*tlong} 1)
+Rclk clk_src clk 100
+
+* PHASE STATE
+* Presented a phase ahead, 0.3 ns after each edge, as the sequencer does.
+Vsample sample_src 0 PWL(0 {vdd} {twarm+tper+0.3n} {vdd} {twarm+tper+0.4n} 0)
+Vamplify amplify_src 0 PWL(0 0 {twarm+tper+0.3n} 0 {twarm+tper+0.4n} {vdd})
+Vswap swap_src 0 PWL(0 0 {tedge+0.3n} 0 {tedge+0.4n} {vdd})
+Rsample sample_src sample_next 100
+Ramplify amplify_src amplify_next 100
+Rswap swap_src swap_next 100
+
+* FULL-SCALE INPUT
+Einp vinp_src 0 vcm 0 1
+Vdp vinp_hi vinp_src 0.2
+Einm vinm_src 0 vcm 0 1
+Vdm vinm_lo vinm_src -0.2
+Rinp vinp_hi vinp 500
+Rinm vinm_lo vinm 500
+
+Xcore vinp vinm refp refn vcm clk sample_next amplify_next swap_next hi lo vdd 0 adc_core
+.include ../circuits/adc_core.spice
+
+.save v(xcore.outp) v(xcore.outm) v(hi) v(lo)
+
+.control
+tran 0.1n {tedge+tlong-1n} 0 0.5n
+let residue = v(xcore.outp) - v(xcore.outm)
+let t30 = tedge + 30n
+let tfinal = tedge + tlong - 5n
+meas tran early find residue at=$&t30
+meas tran final find residue at=$&tfinal
+let error_mv = 1000*abs(early - final)
+let final_mv = 1000*final
+echo "final_mv = $&final_mv"
+echo "error_mv = $&error_mv"
+.endc
+.end

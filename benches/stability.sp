@@ -1,0 +1,184 @@
+residue stage loop stability in the amplification phase
+
+* SUPPLY AND REFERENCES
+Vdd vdd 0 {vdd}
+Vrefp refp_src 0 0.75
+Rrefp refp_src refp 50
+Vrefn refn_src 0 0.35
+Rrefn refn_src refn 50
+
+* BIAS
+Xbias refp refn vcm thp thm vcmi vbp vbpc vbn vbnc vbcm vdd 0 bias
+
+* CONTROLS
+* amplification with C2 on the DAC bus at +1 and C3 as the load
+Vhigh on 0 {vdd}
+Vlow off 0 0
+Vcm1 cm1 0 {vdd}
+Vcm1b cm1_b 0 0
+Vcm2 cm2 0 0
+Vcm2b cm2_b 0 {vdd}
+Vclk clk 0 0
+
+* ARRAY
+* ps pse pa pd2 pd3 pd2e pd3e pl2 pl3 pl2e pl3e dp dn dz, with complements
+Xarray vinp vinm outp outm sump summ vcmi refp refn cinp cinm
++ off on off on off on off off on on off off on on off off on on off off on off on vdd 0 array
+Vinp vinp vcm 0
+Vinm vinm vcm 0
+
+* AMPLIFIER
+* the OTA outputs oa reach the array outputs through the loop probes
+Xota summ sump oap oam vcmc_ota vbp vbpc vbn vbnc vdd 0 ota
+Xcmfb outp outm vcmc vcm vbcm cm1 cm1_b cm2 cm2_b vdd 0 cmfb
+
+* COMPARATORS IN RESET
+Xhi cinp cinm thp thm clk hi vdd 0 comparator
+Xlo cinm cinp thp thm clk lo vdd 0 comparator
+
+* LOOP PROBES
+Vprp oap outp dc 0 ac 0
+Iprp 0 oap dc 0 ac 0
+Vprm oam outm dc 0 ac 0
+Iprm 0 oam dc 0 ac 0
+Vprc vcmc vcmc_ota dc 0 ac 0
+Iprc 0 vcmc dc 0 ac 0
+
+* DC PATHS
+* 1 Gohm sets the DC of the capacitive nodes, the vcmc level is trimmed
+Rsump sump sump_dc 1g
+Vsump sump_dc vcmi 0
+Rsumm summ vcmi 1g
+Rvcmc vcmc_ota vcmc_dc 1g
+Vvcmc vcmc_dc 0 0.6
+
+.control
+set noaskquit
+op
+let supply = v(vdd)
+set vsup = "$&supply"
+set pmw = 1000
+set cmpmw = 1000
+set gainw = 1e12
+set gainfw = 1e12
+set valid = 1
+foreach state 0 1
+  if $state = 0
+    alter vcm1 dc = $vsup
+    alter vcm1b dc = 0
+    alter vcm2 dc = 0
+    alter vcm2b dc = $vsup
+  else
+    alter vcm1 dc = 0
+    alter vcm1b dc = $vsup
+    alter vcm2 dc = $vsup
+    alter vcm2b dc = 0
+  end
+
+  * trim vcmc so the output common mode sits at vcm
+  set lo = 0
+  set hi = $vsup
+  repeat 40
+    let mid = ($lo + $hi)/2
+    set mids = "$&mid"
+    alter vvcmc dc = $mids
+    op
+    let cm = (v(outp) + v(outm))/2 - v(vcm)
+    if cm > 0
+      set lo = $mids
+    else
+      set hi = $mids
+    end
+  end
+  echo CMFB state $state: output common mode error $&cm V, vcmc $mids V
+  if abs(cm) > 0.01
+    set valid = 0
+  end
+
+  * differential loop, voltage then current injection
+  alter vprp acmag = 1
+  alter vprm acmag = 1
+  alter @vprm[acphase] = 180
+  ac dec 40 1k 10g
+  let tv = -v(oap)/v(outp)
+  alter vprp acmag = 0
+  alter vprm acmag = 0
+  alter iprp acmag = 1
+  alter iprm acmag = 1
+  alter @iprm[acphase] = 180
+  ac dec 40 1k 10g
+  let ib = i(vprp)
+  let ti = (1 - ib)/ib
+  alter iprp acmag = 0
+  alter iprm acmag = 0
+  let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac fc_dm when tdb=0 fall=1
+  meas ac ph_dm find tph when tdb=0 fall=1
+  let pm = 180 + ph_dm
+  echo CMFB state $state: differential crossover $&fc_dm Hz, margin $&pm deg
+  if pm < $pmw
+    set pmw = "$&pm"
+  end
+  destroy ac1 ac2
+
+  * common-mode loop at vcmc
+  alter vprc acmag = 1
+  ac dec 40 1k 10g
+  let tvc = -v(vcmc)/v(vcmc_ota)
+  alter vprc acmag = 0
+  alter iprc acmag = 1
+  ac dec 40 1k 10g
+  let ibc = i(vprc)
+  let tic = (1 - ibc)/ibc
+  alter iprc acmag = 0
+  let tc = (ac1.tvc*tic - 1)/(ac1.tvc + tic + 2)
+  let tcdb = db(tc)
+  let tcph = 180/pi*cph(tc)
+  meas ac fc_cm when tcdb=0 fall=1
+  meas ac ph_cm find tcph when tcdb=0 fall=1
+  let cmpm = 180 + ph_cm
+  echo CMFB state $state: common-mode crossover $&fc_cm Hz, margin $&cmpm deg
+  if cmpm < $cmpmw
+    set cmpmw = "$&cmpm"
+  end
+  destroy ac1 ac2
+
+  * open-loop DC gain over the output range
+  dc vsump -1.5m 1.5m 1u
+  let vod = v(outp) - v(outm)
+  let vid = v(summ) - v(sump)
+  let g = deriv(vod)/deriv(vid)
+  let g2 = g + 1e12*(abs(vod) gt 0.2)
+  let g4 = g + 1e12*(abs(vod) gt 0.4)
+  let gmin2 = vecmin(g2)
+  let gmin4 = vecmin(g4)
+  if vecmax(vod) < 0.4
+    set valid = 0
+  end
+  if vecmin(vod) > -0.4
+    set valid = 0
+  end
+  echo CMFB state $state: least gain $&gmin2 within 0.2 V, $&gmin4 within 0.4 V
+  if gmin2 < $gainw
+    set gainw = "$&gmin2"
+  end
+  if gmin4 < $gainfw
+    set gainfw = "$&gmin4"
+  end
+  destroy dc1
+end
+
+if $valid = 1
+  let gdb = 20*log10($gainw)
+  let gfdb = 20*log10($gainfw)
+  echo "phase_margin_deg = $pmw"
+  echo "cm_phase_margin_deg = $cmpmw"
+  echo "dc_gain_db = $&gdb"
+  echo "dc_gain_full_db = $&gfdb"
+else
+  echo "no figures: the output common mode missed vcm or the output range was not reached"
+end
+.endc
+.end

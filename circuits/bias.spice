@@ -1,0 +1,82 @@
+.subckt bias refp refn vcm thp thm vcmi vbp vbpc vbn vbnc vbcm vdd vss
+
+* CONSTANT-GM CORE
+* 11 uA per branch at tt, 4:1 ratio, weak inversion for a small spread
+Xcn1 ng ng vss vss sg13_lv_nmos w=40u l=1u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u
+Xcn2 vbp ng rs vss sg13_lv_nmos w=160u l=1u ng=16 ad=23.2p as=26.1p pd=164.64u ps=185.22u
+Xrs rs vss vss rppd w=2u l=48u
+* the PMOS diode is vbp itself, at the current density of the OTA sources
+Xcp1 ng vbp vdd vdd sg13_lv_pmos w=30u l=2u ng=3 ad=5.8p as=5.8p pd=41.16u ps=41.16u
+Xcp2 vbp vbp vdd vdd sg13_lv_pmos w=30u l=2u ng=3 ad=5.8p as=5.8p pd=41.16u ps=41.16u
+
+* START-UP
+* the weak pull-up holds kick high while the core is off, kick then pulls vbp down
+Xsup kick vss vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+Xsdet kick ng vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=2.9p as=5.8p pd=20.58u ps=41.16u
+Xskick vbp kick vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* VBCM, a quarter of the common-mode device at its share of the vbn branch
+Xsbcm vbcm vbn vss vss sg13_lv_nmos w=4.67u l=1.5u ng=1 ad=1.3543p as=1.3543p pd=9.92u ps=9.92u
+Xdbcm vbcm vbcm vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+
+* VBPC
+* 10 uA, the resistor drop sets the OTA source headroom
+Xrpc vdd pcr vss rppd w=1u l=85u
+Xdbpc vbpc vbpc pcr vdd sg13_lv_pmos w=10u l=1u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+Xsbpc vbpc ng vss vss sg13_lv_nmos w=40u l=1u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u
+
+* VBN
+* a tenth of the OTA tail from vbp, so the sinks follow the tail at every corner
+Xpbn vbn vbp vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u
+Xdbn vbn vbn vss vss sg13_lv_nmos w=8u l=1.5u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u
+
+* VBNC
+* a sixth of vdd, which follows the sink saturation voltage over the corners
+* better than the core current does
+Xrnc0 vdd nc1 vss rhigh w=1u l=56u
+Xrnc1 nc1 nc2 vss rhigh w=1u l=56u
+Xrnc2 nc2 nc3 vss rhigh w=1u l=56u
+Xrnc3 nc3 nc4 vss rhigh w=1u l=56u
+Xrnc4 nc4 vbnc vss rhigh w=1u l=56u
+Xrnc5 vbnc vss vss rhigh w=1u l=56u
+Xcnc0 vbnc vss cap_cmim w=9.1u l=9.1u
+Xcnc1 vbnc vss cap_cmim w=9.1u l=9.1u
+
+* VCMI REPLICA
+* one finger of the input pair, its source a resistor drop below vdd like the tail
+Xrcmi vdd cmis vss rppd w=1u l=115u
+Xdcmi vcmi vcmi cmis cmis sg13_lv_pmos w=5u l=0.25u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+Xscmi vcmi ng vss vss sg13_lv_nmos w=40u l=1u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u
+Xccmi0 vcmi vss cap_cmim w=9.1u l=9.1u
+Xccmi1 vcmi vss cap_cmim w=9.1u l=9.1u
+Xccmi2 vcmi vss cap_cmim w=9.1u l=9.1u
+Xccmi3 vcmi vss cap_cmim w=9.1u l=9.1u
+Xccmi4 vcmi vss cap_cmim w=9.1u l=9.1u
+Xccmi5 vcmi vss cap_cmim w=9.1u l=9.1u
+Xccmi6 vcmi vss cap_cmim w=9.1u l=9.1u
+Xccmi7 vcmi vss cap_cmim w=9.1u l=9.1u
+
+* REFERENCE LADDER
+* eight 50 kohm rhigh segments, taps at 3/8, 1/2 and 5/8
+Xlad0 l1 refn vss rhigh w=1u l=35u
+Xlad1 l2 l1 vss rhigh w=1u l=35u
+Xlad2 thm l2 vss rhigh w=1u l=35u
+Xlad3 vcm thm vss rhigh w=1u l=35u
+Xlad4 thp vcm vss rhigh w=1u l=35u
+Xlad5 l6 thp vss rhigh w=1u l=35u
+Xlad6 l7 l6 vss rhigh w=1u l=35u
+Xlad7 refp l7 vss rhigh w=1u l=35u
+Xcthm0 thm vss cap_cmim w=9.1u l=9.1u
+Xcthm1 thm vss cap_cmim w=9.1u l=9.1u
+Xcthm2 thm vss cap_cmim w=9.1u l=9.1u
+Xcthm3 thm vss cap_cmim w=9.1u l=9.1u
+Xcvcm0 vcm vss cap_cmim w=9.1u l=9.1u
+Xcvcm1 vcm vss cap_cmim w=9.1u l=9.1u
+Xcvcm2 vcm vss cap_cmim w=9.1u l=9.1u
+Xcvcm3 vcm vss cap_cmim w=9.1u l=9.1u
+Xcthp0 thp vss cap_cmim w=9.1u l=9.1u
+Xcthp1 thp vss cap_cmim w=9.1u l=9.1u
+Xcthp2 thp vss cap_cmim w=9.1u l=9.1u
+Xcthp3 thp vss cap_cmim w=9.1u l=9.1u
+
+.ends

@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only
+the requirement and the plan and worked concrete cases through it. A second
+reading of the plan added cases S1 to S4. The table keeps each fault that
+held, the fix that went into the design and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With both pairs of the lo comparator swapped it trips at +Vref/4, the
+       zero digit never occurs, and +54 mV converts 70 LSB wrong while the
+       zero code hides it.
+     - Serious
+     - lo swaps only its signal pair (``Xlo cinm cinp thp thm`` in
+       ``adc_core``).
+     - Rows threshold_hi, threshold_lo and decisions at every corner
+       (thresholds bench); codes rows.
+   * - R2
+     - A load capacitor's bottom-plate gate and its vcmi switch shared one
+       control, so signal-dependent channel charge landed on the stored
+       residue (0.4 to 2% gain error).
+     - Serious
+     - Early summing-side phases (pse, pd2e, pd3e, pl2e, pl3e) open at least
+       0.3 ns before the bottom-plate phases; pa stays closed through phases
+       2 to 11; comparator reset and CMFB toggle come after the early
+       opening.
+     - Rows non_overlap and early_lead (phases bench, driven by the
+       sequencer in d_cosim); settling and codes rows.
+   * - R3
+     - The sequencer's state could reach the switches after the 1 ns gap
+       (d_cosim's default 1 ns delay, or a slow standard-cell sequencer),
+       closing ps and pse again at the phase 1 to 2 edge.
+     - Serious
+     - The sequencer presents the next phase's state a phase ahead and the
+       phase generator registers state and decisions in its own flip-flops
+       at the rising edge. The d_cosim model has an explicit 300 ps output
+       delay and 100 ps bridge edges.
+     - phases bench through the real sequencer interface; codes rows. The
+       flow's output constraint comes with the flow (pending).
+   * - R4
+     - At ss_cold a minimum-length transmission gate near 0.55 V is off
+       (20 to 60 kohm), so sampling and the refp switch fail.
+     - Serious
+     - Gates use NMOS at L = 0.5 um and PMOS at L = 0.3 um (lowest
+       thresholds at ss_cold) with 10 um fingers, single devices on the
+       reference lines; all stay below 2 kohm, so no bootstrapped switch
+       was needed.
+     - Row switch_resistance at every corner (switches bench, 0.3 to 0.8 V);
+       the planted fault minimum_length_switches.
+   * - R5
+     - A 40 kohm ladder draws 10 uA through the 50 ohm reference lines and
+       moves Vref by -0.25% (1.2 LSB at 95% of full scale).
+     - Serious
+     - Ladder of at least 400 kohm of rhigh with decoupled taps; the DAC
+       zero shorts the two DAC buses, so vcm carries no DAC charge.
+     - codes_typical and codes_corners with gain error kept; agreement
+       when the model exists (pending).
+   * - R6
+     - The switched-capacitor loops have no DC operating point in an AC
+       run, so .op sets the summing nodes and vcmc by leakage and the
+       margins read are false.
+     - Serious
+     - Bench-only 1 Gohm paths set those nodes; no figure unless the output
+       common mode is within 10 mV of vcm; both CMFB states are run.
+     - stability and noise benches; the whole-converter transients.
+   * - R7
+     - CI time is the sum of all runs, 26 to 35 minutes on 8 cores as
+       planned.
+     - Moderate
+     - Short block decks for the model, saved nodes only, faults aimed at
+       DC or short benches.
+     - The wall time of the whole CI run, recorded in the README.
+   * - R8
+     - A plain folded cascode cannot hold 66 dB, a 0.15 pF summing-node
+       parasitic and a high folding pole together.
+     - Moderate
+     - Gain boosting on the NMOS cascodes; gain stated over +/-Vref/2 at
+       the worst corner (66 dB) and at least 60 dB to full swing.
+     - Rows dc_gain and dc_gain_full on the stability bench; model rows
+       when the model exists (pending).
+   * - R9
+     - 24 MIM units in a dummy ring need at least 84 by 63 um before
+       routing, not 60 by 60.
+     - Moderate
+     - About 90 by 70 um for the array and 130 by 100 um for the core, with
+       the array routing counted in Cp.
+     - The residue-stage layout (pending).
+   * - S1
+     - Only the three leaf cells of the residue stage get DRC, LVS and
+       extraction. A swap of sump and summ between array and ota in the
+       drawn top level, a short between cells, or the load of the wires
+       between them is never seen, because the decks join the leaves
+       through the hand-written level.
+     - Serious
+     - The drawn residue stage gets its own analog configuration with DRC,
+       LVS and extraction, and the settling, stability and whole-converter
+       decks simulate that extracted netlist.
+     - Not built yet: listed in signoff/pending with the layout.
+   * - S2
+     - A beta multiplier resting in its zero-current state reads as settled
+       at once, so the start-up row passes a dead bias.
+     - Serious
+     - The start-up bench prints its settling time only when the final
+       bias current lies within a band around its design value, and prints
+       that current for its own row.
+     - Row bias_current and the startup row, at both ramps and every
+       corner.
+   * - S3
+     - The model's single OTA gain misses the gain loss near full swing,
+       which can cost about 2 LSB of INL that neither the model nor the
+       eight codes see.
+     - Moderate
+     - The stability bench prints the worst DC gain up to full swing (row
+       dc_gain_full). The model must take the OTA's input error against
+       output voltage over +/-0.4 V at each corner, not one gain.
+     - Row dc_gain_full now; the model rule is listed with the model in
+       signoff/pending.
+   * - S4
+     - A settling bench that stretches the whole phase moves the comparator
+       evaluation, and its kickback, out of the 30 ns window.
+     - Moderate
+     - The settling deck stretches only the low half of the clock, so the
+       comparators still evaluate 20.8 ns after the edge.
+     - settling bench.
