@@ -1,23 +1,26 @@
 eight-code conversion of the whole converter
 * Zero input, then eight inputs from -95% to +95% of full scale, one
 * conversion each. The sequencer runs in Icarus through d_cosim. Reset is
-* released at 16.5 clocks, the synchroniser takes two edges, and the first
-* conversion starts at the edge of clock 19. A code is read in phase 0 of
+* released at 8.5 clocks, the synchroniser takes two edges, and the first
+* conversion starts at the edge of clock 11. A code is read in phase 0 of
 * the conversion after its own, where valid must be high.
 
 .param fclk=24e6
 .param tper={1/fclk}
-.param tstart={19*tper}
+.param tstart={11*tper}
 .param tframe={12*tper}
 .param tin={tstart-tper/2}
 .param fs=0.4
 .csparam tper={tper}
+.csparam vsupply={vdd}
 .csparam tstart={tstart}
 .csparam tframe={tframe}
 .csparam fs={fs}
 
 * SUPPLY AND REFERENCE
-Vdd vdd 0 {vdd}
+* Power-up from zero: no operating point is solved, so no latch starts
+* metastable and the bias must start by itself.
+Vdd vdd 0 PWL(0 0 50n {vdd})
 Vrefp refp_src 0 0.75
 Vrefn refn_src 0 0.35
 Rrefp refp_src refp 50
@@ -26,7 +29,7 @@ Rrefn refn_src refn 50
 * CLOCK AND RESET
 Vclk clk_src 0 PULSE(0 {vdd} {tper-50p} 100p 100p {tper/2-100p} {tper})
 Rclk clk_src clk 100
-Vrst rst_src 0 PWL(0 0 {16.5*tper} 0 {16.5*tper+100p} {vdd})
+Vrst rst_src 0 PWL(0 0 {8.5*tper} 0 {8.5*tper+100p} {vdd})
 Rrst rst_src rst_n 100
 
 * INPUTS
@@ -58,8 +61,9 @@ Xsequencer clk rst_n hi lo sample_next amplify_next swap_next
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(valid) v(diff)
 
 .control
-tran 0.1n {tstart+9*tframe+tper} 0 0.5n
-let half = vdd/2
+let tstop = tstart + 9*tframe + tper
+tran 0.1n $&tstop 0 0.5n uic
+let half = vsupply/2
 echo "vref_v = 0.4"
 let k = 0
 while k < 9

@@ -4,20 +4,23 @@ overrange inputs and reset in mid-conversion
 * runs, whose code must be right.
 
 .param tper=41.6667n
-.param tstart={19*tper}
+.param tstart={11*tper}
 .param tframe={12*tper}
 .param tin={tstart-tper/2}
 .param trst={tstart+5*tframe+5.5*tper}
 .param trestart={tstart+5*tframe+10*tper}
 .param fs=0.4
 .csparam tper={tper}
+.csparam vsupply={vdd}
 .csparam tstart={tstart}
 .csparam tframe={tframe}
 .csparam trst={trst}
 .csparam trestart={trestart}
 
 * SUPPLY AND REFERENCE
-Vdd vdd 0 {vdd}
+* Power-up from zero: no operating point is solved, so no latch starts
+* metastable and the bias must start by itself.
+Vdd vdd 0 PWL(0 0 50n {vdd})
 Vrefp refp_src 0 0.75
 Vrefn refn_src 0 0.35
 Rrefp refp_src refp 50
@@ -26,7 +29,7 @@ Rrefn refn_src refn 50
 * CLOCK AND RESET
 Vclk clk_src 0 PULSE(0 {vdd} {tper-50p} 100p 100p {tper/2-100p} {tper})
 Rclk clk_src clk 100
-Vrst rst_src 0 PWL(0 0 {16.5*tper} 0 {16.5*tper+100p} {vdd}
+Vrst rst_src 0 PWL(0 0 {8.5*tper} 0 {8.5*tper+100p} {vdd}
 + {trst} {vdd} {trst+100p} 0 {trst+2*tper} 0 {trst+2*tper+100p} {vdd})
 Rrst rst_src rst_n 100
 
@@ -55,8 +58,9 @@ Xsequencer clk rst_n hi lo sample_next amplify_next swap_next
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(valid) v(diff)
 
 .control
-tran 0.1n {trestart+tframe+tper} 0 0.5n
-let half = vdd/2
+let tstop = trestart + tframe + tper
+tran 0.1n $&tstop 0 0.5n uic
+let half = vsupply/2
 
 * CODES BEFORE THE RESET, AND THE ONE AFTER IT
 let k = 0

@@ -11,8 +11,13 @@ residue settling after a full-scale step
 .csparam tedge={tedge}
 .csparam tlong={tlong}
 
+* A 0.4 mV error on a 0.4 V step needs a tighter tolerance than the rest.
+.options reltol=1e-4
+
 * SUPPLY AND REFERENCE
-Vdd vdd 0 {vdd}
+* Power-up from zero: no operating point is solved, so no latch starts
+* metastable and the bias must start by itself.
+Vdd vdd 0 PWL(0 0 50n {vdd})
 Vrefp refp_src 0 0.75
 Vrefn refn_src 0 0.35
 Rrefp refp_src refp 50
@@ -47,7 +52,8 @@ Xcore vinp vinm refp refn vcm clk sample_next amplify_next swap_next hi lo vdd 0
 .save v(xcore.outp) v(xcore.outm) v(hi) v(lo)
 
 .control
-tran 0.1n {tedge+tlong-1n} 0 0.5n
+let tstop = tedge + tlong - 1n
+tran 0.1n $&tstop 0 0.5n uic
 let residue = v(xcore.outp) - v(xcore.outm)
 let t30 = tedge + 30n
 let tfinal = tedge + tlong - 5n

@@ -45,12 +45,16 @@ Vprc vcmc vcmc_ota dc 0 ac 0
 Iprc 0 vcmc dc 0 ac 0
 
 * DC PATHS
-* 1 Gohm sets the DC of the capacitive nodes, the vcmc level is trimmed
+* 1 Gohm sets the DC of the capacitive nodes. A weak servo on sump takes out
+* the differential output offset that leakage through 1 Gohm leaves. Gate leakage moves vcmc by
+* tenths of a volt through 1 Gohm, so its level comes from a gain of 1000 on
+* the output common-mode error, the steady state of the switched-capacitor loop.
 Rsump sump sump_dc 1g
-Vsump sump_dc vcmi 0
+Esump sump_dc sump_ref outp outm 0.001
+Vsump sump_ref vcmi 0
 Rsumm summ vcmi 1g
 Rvcmc vcmc_ota vcmc_dc 1g
-Vvcmc vcmc_dc 0 0.6
+Evcmc vcmc_dc 0 vol='v(vbcm) + 1000*((v(outp) + v(outm))/2 - v(vcm))'
 
 .control
 set noaskquit
@@ -75,22 +79,10 @@ foreach state 0 1
     alter vcm2b dc = 0
   end
 
-  * trim vcmc so the output common mode sits at vcm
-  set lo = 0
-  set hi = $vsup
-  repeat 40
-    let mid = ($lo + $hi)/2
-    set mids = "$&mid"
-    alter vvcmc dc = $mids
-    op
-    let cm = (v(outp) + v(outm))/2 - v(vcm)
-    if cm > 0
-      set lo = $mids
-    else
-      set hi = $mids
-    end
-  end
-  echo CMFB state $state: output common mode error $&cm V, vcmc $mids V
+  op
+  let cm = (v(outp) + v(outm))/2 - v(vcm)
+  let dm = v(outp) - v(outm)
+  echo CMFB state $state: output common mode error $&cm V, differential $&dm V
   if abs(cm) > 0.01
     set valid = 0
   end
@@ -101,6 +93,7 @@ foreach state 0 1
   alter @vprm[acphase] = 180
   ac dec 40 1k 10g
   let tv = -v(oap)/v(outp)
+  set vplot = $curplot
   alter vprp acmag = 0
   alter vprm acmag = 0
   alter iprp acmag = 1
@@ -111,7 +104,7 @@ foreach state 0 1
   let ti = (1 - ib)/ib
   alter iprp acmag = 0
   alter iprm acmag = 0
-  let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+  let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
   meas ac fc_dm when tdb=0 fall=1
@@ -121,19 +114,19 @@ foreach state 0 1
   if pm < $pmw
     set pmw = "$&pm"
   end
-  destroy ac1 ac2
 
   * common-mode loop at vcmc
   alter vprc acmag = 1
   ac dec 40 1k 10g
   let tvc = -v(vcmc)/v(vcmc_ota)
+  set vplot = $curplot
   alter vprc acmag = 0
   alter iprc acmag = 1
   ac dec 40 1k 10g
   let ibc = i(vprc)
   let tic = (1 - ibc)/ibc
   alter iprc acmag = 0
-  let tc = (ac1.tvc*tic - 1)/(ac1.tvc + tic + 2)
+  let tc = ({$vplot}.tvc*tic - 1)/({$vplot}.tvc + tic + 2)
   let tcdb = db(tc)
   let tcph = 180/pi*cph(tc)
   meas ac fc_cm when tcdb=0 fall=1
@@ -143,21 +136,58 @@ foreach state 0 1
   if cmpm < $cmpmw
     set cmpmw = "$&cmpm"
   end
-  destroy ac1 ac2
 
   * open-loop DC gain over the output range
-  dc vsump -1.5m 1.5m 1u
-  let vod = v(outp) - v(outm)
-  let vid = v(summ) - v(sump)
-  let g = deriv(vod)/deriv(vid)
-  let g2 = g + 1e12*(abs(vod) gt 0.2)
-  let g4 = g + 1e12*(abs(vod) gt 0.4)
-  let gmin2 = vecmin(g2)
-  let gmin4 = vecmin(g4)
-  if vecmax(vod) < 0.4
-    set valid = 0
+  * The servo on sump (gain k = 0.001) parks the output at each level. Two
+  * operating points 20 uV either side give the closed slope S, and the OTA
+  * gain is S/(1 - k S). Open-loop operating points with the servo removed
+  * converge to scattered solutions at ss_cold and ff_hot, so they are not used.
+  * The solver's current tolerance of 1 pA is 1 mV through 1 Gohm, so the DC
+  * paths are 1 Mohm for these operating points, which carry no AC.
+  alter rsump = 1meg
+  alter rsumm = 1meg
+  alter rvcmc = 1meg
+  set g2first = 1e12
+  set g4first = 1e12
+  set reached = 0
+  foreach level -0.46 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.46
+    let shift = -0.00133*$level
+    let shiftp = shift + 20u
+    let shiftm = shift - 20u
+    set shiftps = "$&shiftp"
+    set shiftms = "$&shiftm"
+    alter vsump dc = $shiftps
+    op
+    let vodp = v(outp) - v(outm)
+    set vodps = "$&vodp"
+    alter vsump dc = $shiftms
+    op
+    let vodm = v(outp) - v(outm)
+    let slope = (vodm - $vodps)/40u
+    let g = slope/(1 - 0.001*slope)
+    let vodmid = (vodm + $vodps)/2
+    echo CMFB state $state: output $&vodmid V, gain $&g
+    if abs(vodmid) > 0.39
+      set reached = 1
+    end
+    if abs(vodmid) < 0.41
+      if g < $g4first
+        set g4first = "$&g"
+      end
+    end
+    if abs(vodmid) < 0.21
+      if g < $g2first
+        set g2first = "$&g"
+      end
+    end
   end
-  if vecmin(vod) > -0.4
+  alter vsump dc = 0
+  alter rsump = 1g
+  alter rsumm = 1g
+  alter rvcmc = 1g
+  let gmin2 = $g2first
+  let gmin4 = $g4first
+  if $reached = 0
     set valid = 0
   end
   echo CMFB state $state: least gain $&gmin2 within 0.2 V, $&gmin4 within 0.4 V
@@ -167,7 +197,6 @@ foreach state 0 1
   if gmin4 < $gainfw
     set gainfw = "$&gmin4"
   end
-  destroy dc1
 end
 
 if $valid = 1

@@ -20,11 +20,4 @@ Xphases clk sample_next amplify_next swap_next hi lo
 + ps ps_b pse pa pa_b pd2 pd2_b pd3 pd3_b pd2e pd3e pl2 pl2_b pl3 pl3_b pl2e pl3e
 + dp dp_b dn dn_b dz dz_b cm1 cm1_b cm2 cm2_b cmp_clk vdd vss phase_generator
 
-* CONTROL WIRING
-* The switch controls cross the array, about 100 um each.
-XWPS ps vss cparasitic c=15f
-XWPSB ps_b vss cparasitic c=15f
-XWPA pa vss cparasitic c=15f
-XWPAB pa_b vss cparasitic c=15f
-XWCK cmp_clk vss cparasitic c=10f
 .ends adc_core

@@ -5,12 +5,13 @@ XTAIL tail clk vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8
 
 * INPUT PAIRS
 * Both pairs identical and at one common mode, so the trip point is
-* the threshold difference. NMOS at L = 0.5 um for its lower threshold
-* at ss_cold, where the 0.5 V threshold tap is near a short device's Vt.
-XSIGP dp inp tail vss sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XSIGM dm inm tail vss sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XTHM dp thm tail vss sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XTHP dm thp tail vss sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* the threshold difference. L = 0.5 um for the lower threshold at
+* ss_cold. Kept narrow because the other comparator's kickback on the
+* shared inputs moved the trip point by 22 mV at w = 2 um.
+XSIGP dp inp tail vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XSIGM dm inm tail vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XTHM dp thm tail vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XTHP dm thp tail vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * REGENERATIVE LATCH
 XLNP xp xm dp vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u

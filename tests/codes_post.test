@@ -1,40 +1,15 @@
-package require tcltest
-namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] post_helpers.tcl]
 
-set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root benches codes_post.tcl]
-set cases [file join $root tests cases codes_post]
 
-# Returns the exit status, the figures printed and the error message.
-proc post {case} {
-    set ::env(SIGNOFF_DIR) [file join $::cases $case]
-    set status [catch {exec tclsh $::script 2>@1} output options]
-    set code 0
-    if {$status} {
-        set code [lindex [dict get $options -errorcode] end]
-    }
-    set figures [dict create]
-    set messages {}
-    foreach line [split $output "\n"] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        } elseif {$line ne "" && $line ne "child process exited abnormally"} {
-            lappend messages $line
-        }
-    }
-    return [list $code $figures [join $messages "\n"]]
-}
-
-proc figure {case name} {
-    lassign [post $case] code figures
-    if {$code != 0} {return "exit $code"}
-    return [dict get $figures $name]
-}
-
-# Failing cases must exit non-zero, print no figure and say why.
-proc refused {case} {
-    lassign [post $case] code figures message
-    list [expr {$code != 0}] [dict size $figures] $message
+# Each case is staged as a run folder with its own run.log, the name that
+# signoff gives the log, because the repository ignores *.log files.
+set cases [file join $root build tests codes_post]
+file delete -force $cases
+foreach case_file [glob [file join $root tests cases codes_post *.txt]] {
+    set folder [file join $cases [file rootname [file tail $case_file]]]
+    file mkdir $folder
+    file copy $case_file [file join $folder run.log]
 }
 
 # KNOWN ANSWERS
