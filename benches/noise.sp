@@ -24,7 +24,7 @@ Vclk clk 0 0
 * ps pse pa pd2 pd3 pd2e pd3e pl2 pl3 pl2e pl3e dp dn dz, with complements
 Xarray vinp vinm outp outm sump summ vcmi refp refn cinp cinm
 + off on off on off on off off on on off off on on off off on on off off on off on vdd 0 array
-Vinp vinp vcm 0
+Vinp vinp vcm 0 ac 1
 Vinm vinm vcm 0
 
 * AMPLIFIER
@@ -56,17 +56,19 @@ op
 let cm = (v(outp) + v(outm))/2 - v(vcm)
 let dm = v(outp) - v(outm)
 echo output common mode error $&cm V, differential $&dm V
-ac lin 1 1meg 1meg
-let cunit = mag(i(vunit))/(2*pi*1e6)
-echo noise input: unit_capacitance $&cunit
 if abs(cm) > 0.01
   echo noise input: operating_point bad
 else
   echo noise input: operating_point good
 end
+ac lin 1 1meg 1meg
+let cunit = mag(i(vunit))/(2*pi*1e6)
+echo noise input: unit_capacitance $&cunit
+option itl1=1000 itl2=1000
 noise v(outp,outm) vinp dec 20 100k 10g 1
 setplot noise2
 echo noise input: output_v $&onoise_total
+* every contribution, for the poly-resistor check in the post script
 set filetype=ascii
 write noise_parts.raw all
 .endc

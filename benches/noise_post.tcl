@@ -49,9 +49,39 @@ set values [read_inputs $log]
 if {![dict exists $values operating_point] || [dict get $values operating_point] ne "good"} {
     fail "the operating point missed vcm, so the .noise result is void"
 }
+proc raw_resistors {path} {
+    if {![file readable $path]} {
+        fail "no resistor_v in the run log and cannot read $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set start [lsearch -exact $lines "Variables:"]
+    set values [lsearch -glob $lines "Values:*"]
+    if {$start < 0 || $values < 0} {
+        fail "$path is not an ASCII raw file"
+    }
+    set names {}
+    foreach line [lrange $lines [expr {$start + 1}] [expr {$values - 1}]] {
+        lappend names [lindex $line 1]
+    }
+    set numbers [lrange [join [lrange $lines [expr {$values + 1}] end] " "] 1 end]
+    set sum 0.0
+    foreach name $names value $numbers {
+        if {[string match {*onoise_total_n.xbias.*.nr1)} $name] && [string is double -strict $value]} {
+            set sum [expr {$sum + $value * $value}]
+        }
+    }
+    return [expr {sqrt($sum)}]
+}
+
 set unit [number $values unit_capacitance]
 set output [number $values output_v]
-set resistors [number $values resistor_v]
+if {[dict exists $values resistor_v]} {
+    set resistors [number $values resistor_v]
+} else {
+    set resistors [raw_resistors [file join [file dirname $log] noise_parts.raw]]
+}
 if {$unit <= 0 || $output <= 0} {
     fail "unit capacitance and output noise must be positive"
 }

@@ -40,7 +40,11 @@ Xsequencer clk rst_n hi lo sample_next amplify_next swap_next
 
 .control
 tran 0.01n 890n 0 0.05n uic
-let half = v(vdd)[0] / 2
+
+* Threshold from the settled supply: the deck powers up from zero, so the
+* first sample of v(vdd) is 0 V.
+let last = length(v(vdd)) - 1
+let half = v(vdd)[last] / 2
 * CONTROL GROUPS
 * For a _b control a rise opens the switch.
 foreach c pse pd2e pd3e pl2e pl3e ps ps_b pa pa_b pd2 pd2_b pd3 pd3_b pl2 pl2_b pl3 pl3_b dp dp_b dn dn_b dz dz_b
@@ -66,6 +70,11 @@ while k < 22
   let edge_count = k
   let t_edge = -1
   meas tran t_edge when v(clk)=$&half rise=$&edge_count
+  if t_edge lt 0
+    echo "edge $&k: clock edge not found"
+    let errors = errors + 1
+    break
+  end
   let t_before = t_edge - 0.3n
   let t_from = t_edge - 0.05n
   let t_after = t_edge + 8n
@@ -142,10 +151,16 @@ while k < 22
         let errors = errors + 1
       end
     else
+      let t_cross = -1
       if now gt was
         meas tran t_cross when v(xcore.$c)=$&half rise=1 from=$&t_from to=$&t_after
       else
         meas tran t_cross when v(xcore.$c)=$&half fall=1 from=$&t_from to=$&t_after
+      end
+      if t_cross lt 0
+        echo "edge $&k: $c moved before the edge"
+        let errors = errors + 1
+        let t_cross = t_from
       end
       let opening = (now lt was) ne polarity
       if opening
@@ -195,7 +210,14 @@ while k < 22
       echo "edge $&k: no bottom-plate control opened"
       let errors = errors + 1
     end
+    let t_reset = -1
+    let t_cm1 = 1
+    let t_cm2 = 1
     meas tran t_reset when v(xcore.cmp_clk)=$&half fall=1 from=$&t_from to=$&t_after
+    if t_reset lt 0
+      echo "edge $&k: no comparator reset"
+      let errors = errors + 1
+    end
     let margin = (t_reset - last_early) * 1e9
     if margin lt reset_lag
       let reset_lag = margin
@@ -206,6 +228,10 @@ while k < 22
     if t_cm2 lt t_cm1
       let t_toggle = t_cm2
     end
+    if t_toggle gt 0.5
+      echo "edge $&k: no CMFB toggle"
+      let errors = errors + 1
+    end
     let margin = (t_toggle - last_early) * 1e9
     if margin lt cmfb_lag
       let cmfb_lag = margin
@@ -214,6 +240,10 @@ while k < 22
   let k = k + 1
 end
 
+if (nonoverlap gt 1e8) or (lead gt 1e8)
+  echo "no phase change was measured"
+  let errors = errors + 1
+end
 echo "timing_errors = $&errors"
 if errors eq 0
   echo "nonoverlap_ns = $&nonoverlap"

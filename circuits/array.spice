@@ -38,14 +38,15 @@ XSIM1 vinm b1m ps ps_b vdd vss array_tg wn=20u wp=20u
 XSIM2 vinm b2m ps ps_b vdd vss array_tg wn=20u wp=20u
 
 * FEEDBACK AND LOAD
-* In series with C1 and the load inside the loop: about 0.5 kohm at ss_cold
-* keeps their zero well above the loop crossover.
-XSAP b1p outp pa pa_b vdd vss array_tg wn=40u wp=40u
-XSAM b1m outm pa pa_b vdd vss array_tg wn=40u wp=40u
-XSL2P b2p outp pl2 pl2_b vdd vss array_tg wn=40u wp=40u
-XSL2M b2m outm pl2 pl2_b vdd vss array_tg wn=40u wp=40u
-XSL3P b3p outp pl3 pl3_b vdd vss array_tg wn=40u wp=40u
-XSL3M b3m outm pl3 pl3_b vdd vss array_tg wn=40u wp=40u
+* Their junctions load the OTA output, so 20 um: 40 um gates left 0.59 mV of
+* settling error at ss_cold against 0.24 mV for 20 um, whose 0.9 kohm in
+* series with C1 and the load costs less than the added capacitance.
+XSAP b1p outp pa pa_b vdd vss array_tg wn=20u wp=20u
+XSAM b1m outm pa pa_b vdd vss array_tg wn=20u wp=20u
+XSL2P b2p outp pl2 pl2_b vdd vss array_tg wn=20u wp=20u
+XSL2M b2m outm pl2 pl2_b vdd vss array_tg wn=20u wp=20u
+XSL3P b3p outp pl3 pl3_b vdd vss array_tg wn=20u wp=20u
+XSL3M b3m outm pl3 pl3_b vdd vss array_tg wn=20u wp=20u
 
 * DAC CAPACITOR TO BUS
 XSD2P b2p dacp pd2 pd2_b vdd vss array_tg wn=20u wp=20u
