@@ -69,21 +69,15 @@ let k = 0
 while k < 9
   let tread = tstart + (k+1)*tframe + tper/2
   let tsample = tstart + k*tframe + tper
-  meas tran vin find v(diff) at=$&tread
   meas tran vsampled find v(diff) at=$&tsample
-  meas tran strobe find v(valid) at=$&tread
-  let code = 0
-  let bit = 0
-  while bit < 10
-    meas tran level find v(code$&bit) at=$&tread
-    if level > half
-      let code = code + 2^bit
-    end
-    let bit = bit + 1
-  end
+.include read_code.inc
   if strobe > half
-    echo "vin_$&k = $&vsampled"
-    echo "code_$&k = $&code"
+    if code >= 0
+      echo "vin_$&k = $&vsampled"
+      echo "code_$&k = $&code"
+    else
+      echo "code bits unreadable for conversion $&k"
+    end
   else
     echo "no valid strobe for conversion $&k"
   end
