@@ -14,7 +14,8 @@ build: sequencer-cosim sequencer-cells
 
 # EIGHT CODES AT TYPICAL
 demo: build
-	$(SIGNOFF) sim $(CONFIG) codes --corner tt
+	$(SIGNOFF) sim $(CONFIG) codes --corner tt --at fclk=24e6
+	@grep -h -E '^(vin|code)_[0-9]+ =' build/signoff/adc.sim.codes/spec/codes/tt*/run.log
 
 # ONE BENCH AT ONE CORNER
 sim: build

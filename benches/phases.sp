@@ -45,6 +45,7 @@ tran 0.01n 890n 0 0.05n uic
 * first sample of v(vdd) is 0 V.
 let last = length(v(vdd)) - 1
 let half = v(vdd)[last] / 2
+let t_stop = time[last]
 * CONTROL GROUPS
 * For a _b control a rise opens the switch.
 foreach c pse pd2e pd3e pl2e pl3e ps ps_b pa pa_b pd2 pd2_b pd3 pd3_b pl2 pl2_b pl3 pl3_b dp dp_b dn dn_b dz dz_b
@@ -78,6 +79,10 @@ while k < 22
   let t_before = t_edge - 0.3n
   let t_from = t_edge - 0.05n
   let t_after = t_edge + 8n
+  let t_next = t_edge + tper - 0.3n
+  if t_next gt t_stop
+    let t_next = t_stop
+  end
   meas tran hi_at find v(hi) at=$&t_edge
   meas tran lo_at find v(lo) at=$&t_edge
   let h = hi_at gt half
@@ -136,6 +141,19 @@ while k < 22
     end
     if now ne expected
       echo "edge $&k: $c ended wrong"
+      let errors = errors + 1
+    end
+    if now
+      let level_rest = 0
+      meas tran level_rest min v(xcore.$c) from=$&t_after to=$&t_next
+      let moved = level_rest lt half
+    else
+      let level_rest = 2 * half
+      meas tran level_rest max v(xcore.$c) from=$&t_after to=$&t_next
+      let moved = level_rest gt half
+    end
+    if moved
+      echo "edge $&k: $c moved during the phase"
       let errors = errors + 1
     end
     if was eq now

@@ -57,11 +57,22 @@ tran 0.1n $&tstop 0 0.5n uic
 let residue = v(xcore.outp) - v(xcore.outm)
 let t30 = tedge + 30n
 let tfinal = tedge + tlong - 5n
+* A failed measure keeps its last value, so both start at a sentinel.
+let early = -100
+let final = -100
 meas tran early find residue at=$&t30
 meas tran final find residue at=$&tfinal
-let error_mv = 1000*abs(early - final)
-let final_mv = 1000*final
-echo "final_mv = $&final_mv"
-echo "error_mv = $&error_mv"
+if early > -10
+  if final > -10
+    let error_mv = 1000*abs(early - final)
+    let final_mv = 1000*final
+    echo "final_mv = $&final_mv"
+    echo "error_mv = $&error_mv"
+  else
+    echo "no final residue"
+  end
+else
+  echo "no residue 30 ns after the edge"
+end
 .endc
 .end

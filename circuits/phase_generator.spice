@@ -1,147 +1,129 @@
 .subckt phase_generator clk sample_next amplify_next swap_next hi lo ps ps_b pse pa pa_b pd2 pd2_b pd3 pd3_b pd2e pd3e pl2 pl2_b pl3 pl3_b pl2e pl3e dp dp_b dn dn_b dz dz_b cm1 cm1_b cm2 cm2_b cmp_clk vdd vss
 
 * CLOCK BUFFER
-Xclkbuf clkb clk vdd vss sg13g2_buf_2
+Xck_n ck_n clk vdd vss sg13g2_inv_2
+Xck ck ck_n vdd vss sg13g2_inv_2
+
+* EDGE TIMING
+* Pairs of long-channel inverters set the bottom-plate opening (bottom) and
+* the closing (load). Their delay moves by a third at most over the corners,
+* where a gate or RC delay doubles from ff_hot to ss_cold, so the 1 ns gap
+* held at ff_hot costs little settling time at ss_cold. The RC stage only
+* has to end the windows after the load pulse.
+Xdelay_bottom1 bottom_a ck vdd vss phase_generator_slow l=0.55u
+Xdelay_bottom2 bottom_b bottom_a vdd vss phase_generator_slow l=0.55u
+Xbottom_n bottom_n bottom_b vdd vss sg13g2_inv_1
+Xbottom bottom bottom_n vdd vss sg13g2_inv_2
+Xdelay_load1 load_a bottom vdd vss phase_generator_slow l=1.4u
+Xdelay_load2 load_b load_a vdd vss phase_generator_slow l=1.4u
+Xload_n load_n load_b vdd vss sg13g2_inv_1
+Xr_done load_n done_rc vss rppd w=0.5u l=31u
+Xc_done done_rc vss cap_cmim w=5u l=5u
+Xdone done done_rc vdd vss sg13g2_inv_1
+Xdone_n done_n done vdd vss sg13g2_inv_1
+
+* WINDOWS
+* Every window ends with done, long before the falling edge opens the
+* input latches again.
+Xearly_window_n early_window_n ck done_n vdd vss sg13g2_nand2_1
+Xbottom_window_n bottom_window_n bottom done_n vdd vss sg13g2_nand2_2
+Xbottom_window bottom_window bottom_window_n vdd vss sg13g2_inv_4
+Xload_pulse load_pulse load_n done vdd vss sg13g2_nor2_1
+Xload_pulse_n load_pulse_n load_pulse vdd vss sg13g2_inv_1
+
+* COMPARATOR CLOCK
+* Evaluation starts one bottom delay after the falling edge, and the reset
+* comes with the bottom-plate openings.
+Xdrv_cmp_clk cmp_clk bottom vdd vss sg13g2_inv_4
+
+* INPUT LATCHES
+* Transparent while clk is low, so each one closes at the rising edge
+* before the sequencer's outputs move.
+Xin_sample sample_next s s_n ck_n ck vdd vss phase_generator_latch
+Xin_amplify amplify_next a a_n ck_n ck vdd vss phase_generator_latch
+Xin_swap swap_next w w_n ck_n ck vdd vss phase_generator_latch
+Xin_hi hi h h_n ck_n ck vdd vss phase_generator_latch
+Xin_lo lo l l_n ck_n ck vdd vss phase_generator_latch
 
 * NEXT-PHASE DECODE
-* Decoded ahead of the flip-flops, so every control comes straight from
-* its own register and a control that stays on sees no decode hazard.
-Xswapn swap_n swap_next vdd vss sg13g2_inv_1
-Xhin hi_n hi vdd vss sg13g2_inv_1
-Xlon lo_n lo vdd vss sg13g2_inv_1
-Xdg2 g2_d amplify_next swap_n vdd vss sg13g2_and2_1
-Xdg3 g3_d amplify_next swap_next vdd vss sg13g2_and2_1
-Xdf2 f2_d sample_next g2_d vdd vss sg13g2_or2_1
-Xdp level_p_d amplify_next hi lo_n vdd vss sg13g2_and3_1
-Xdn level_n_d amplify_next lo hi_n vdd vss sg13g2_and3_1
-Xsame same hi lo vdd vss sg13g2_xnor2_1
-Xdz level_z_d amplify_next same sample_next vdd vss sg13g2_a21o_1
+Xsample sample s_n vdd vss sg13g2_inv_1
+Xg2 g2_n a w_n vdd vss sg13g2_nand2_1
+Xf2 f2 s_n g2_n vdd vss sg13g2_nand2_1
+Xg3 g3 a_n w_n vdd vss sg13g2_nor2_1
+Xlp lp_n a h l_n vdd vss sg13g2_nand3_1
+Xln ln_n a l h_n vdd vss sg13g2_nand3_1
+Xlz lz_n a lp_n ln_n s vdd vss phase_generator_aoi31
 
-* RETIMING REGISTERS
-Xreg_sample sample_q sample_qn clkb sample_next vdd vdd vss sg13g2_dfrbp_1
-Xreg_amplify amplify_q amplify_qn clkb amplify_next vdd vdd vss sg13g2_dfrbp_1
-Xreg_f2 f2_q f2_qn clkb f2_d vdd vdd vss sg13g2_dfrbp_1
-Xreg_g2 g2_q g2_qn clkb g2_d vdd vdd vss sg13g2_dfrbp_1
-Xreg_g3 g3_q g3_qn clkb g3_d vdd vdd vss sg13g2_dfrbp_1
-Xreg_level_p level_p_q level_p_qn clkb level_p_d vdd vdd vss sg13g2_dfrbp_1
-Xreg_level_n level_n_q level_n_qn clkb level_n_d vdd vdd vss sg13g2_dfrbp_1
-Xreg_level_z level_z_q level_z_qn clkb level_z_d vdd vdd vss sg13g2_dfrbp_1
+* PHASE HOLDS AND GATES
+* A hold takes its decoded signal during the load pulse and is kept by its
+* own gate, so a control that stays on across an edge never glitches. While
+* a window is open, the gate also opens its control as soon as the decoded
+* next state is off. OAI gates take true signals and drive active-low
+* nodes, AOI gates take complements and drive active-high ones.
+Xhold_sample sample sample_x sample_g load_pulse load_pulse_n vdd vss phase_generator_hold
+Xgate_sample sample_g sample bottom_window_n sample_x vdd vss phase_generator_oai wn=2u wp=4u
+Xearly_sample sample_e sample early_window_n sample_x vdd vss phase_generator_oai wn=1u wp=2u
+Xhold_amplify a_n amplify_x amplify_g load_pulse load_pulse_n vdd vss phase_generator_hold
+Xgate_amplify amplify_g bottom_window a_n amplify_x vdd vss phase_generator_aoi wn=1.5u wp=2u
+Xhold_f2 f2 f2_x f2_g load_pulse load_pulse_n vdd vss phase_generator_hold
+Xgate_f2 f2_g f2 bottom_window_n f2_x vdd vss phase_generator_oai wn=1u wp=2u
+Xearly_f2 f2_e f2 early_window_n f2_x vdd vss phase_generator_oai wn=1u wp=2u
+Xhold_g2 g2_n g2_x g2_g load_pulse load_pulse_n vdd vss phase_generator_hold
+Xgate_g2 g2_g bottom_window g2_n g2_x vdd vss phase_generator_aoi wn=1.5u wp=2u
+Xhold_g3 g3 g3_x g3_g load_pulse load_pulse_n vdd vss phase_generator_hold
+Xgate_g3 g3_g g3 bottom_window_n g3_x vdd vss phase_generator_oai wn=2u wp=4u
+Xearly_g3 g3_e g3 early_window_n g3_x vdd vss phase_generator_oai wn=1u wp=2u
+Xhold_lp lp_n lp_x lp_g load_pulse load_pulse_n vdd vss phase_generator_hold
+Xgate_lp lp_g bottom_window lp_n lp_x vdd vss phase_generator_aoi wn=1.5u wp=2u
+Xhold_ln ln_n ln_x ln_g load_pulse load_pulse_n vdd vss phase_generator_hold
+Xgate_ln ln_g bottom_window ln_n ln_x vdd vss phase_generator_aoi wn=1.5u wp=2u
+Xhold_lz lz_n lz_x lz_g load_pulse load_pulse_n vdd vss phase_generator_hold
+Xgate_lz lz_g bottom_window lz_n lz_x vdd vss phase_generator_aoi wn=1.5u wp=2u
 
-* TURN-OFF AND TURN-ON DELAYS
-* Bottom-plate controls open after the short delay, which must keep
-* 0.3 ns behind the summing-side controls at ff_hot. Every control
-* closes after the long delay, which keeps a gap of at least 1 ns after
-* the last opening at ff_hot.
-Xshort1_sample sample_x sample_q vdd vss sg13g2_dlygate4sd3_1
-Xshort2_sample sample_short sample_x vdd vss sg13g2_dlygate4sd1_1
-Xlong1_sample sample_y sample_short vdd vss sg13g2_dlygate4sd3_1
-Xlong2_sample sample_z sample_y vdd vss sg13g2_dlygate4sd3_1
-Xlong3_sample sample_w sample_z vdd vss sg13g2_dlygate4sd3_1
-Xlong4_sample sample_long sample_w vdd vss sg13g2_dlygate4sd3_1
-Xshort1_amplify amplify_x amplify_q vdd vss sg13g2_dlygate4sd3_1
-Xshort2_amplify amplify_short amplify_x vdd vss sg13g2_dlygate4sd1_1
-Xlong1_amplify amplify_y amplify_short vdd vss sg13g2_dlygate4sd3_1
-Xlong2_amplify amplify_z amplify_y vdd vss sg13g2_dlygate4sd3_1
-Xlong3_amplify amplify_w amplify_z vdd vss sg13g2_dlygate4sd3_1
-Xlong4_amplify amplify_long amplify_w vdd vss sg13g2_dlygate4sd3_1
-Xshort1_f2 f2_x f2_q vdd vss sg13g2_dlygate4sd3_1
-Xshort2_f2 f2_short f2_x vdd vss sg13g2_dlygate4sd1_1
-Xlong1_f2 f2_y f2_short vdd vss sg13g2_dlygate4sd3_1
-Xlong2_f2 f2_z f2_y vdd vss sg13g2_dlygate4sd3_1
-Xlong3_f2 f2_w f2_z vdd vss sg13g2_dlygate4sd3_1
-Xlong4_f2 f2_long f2_w vdd vss sg13g2_dlygate4sd3_1
-Xshort1_g2 g2_x g2_q vdd vss sg13g2_dlygate4sd3_1
-Xshort2_g2 g2_short g2_x vdd vss sg13g2_dlygate4sd1_1
-Xlong1_g2 g2_y g2_short vdd vss sg13g2_dlygate4sd3_1
-Xlong2_g2 g2_z g2_y vdd vss sg13g2_dlygate4sd3_1
-Xlong3_g2 g2_w g2_z vdd vss sg13g2_dlygate4sd3_1
-Xlong4_g2 g2_long g2_w vdd vss sg13g2_dlygate4sd3_1
-Xshort1_g3 g3_x g3_q vdd vss sg13g2_dlygate4sd3_1
-Xshort2_g3 g3_short g3_x vdd vss sg13g2_dlygate4sd1_1
-Xlong1_g3 g3_y g3_short vdd vss sg13g2_dlygate4sd3_1
-Xlong2_g3 g3_z g3_y vdd vss sg13g2_dlygate4sd3_1
-Xlong3_g3 g3_w g3_z vdd vss sg13g2_dlygate4sd3_1
-Xlong4_g3 g3_long g3_w vdd vss sg13g2_dlygate4sd3_1
-Xshort1_level_p level_p_x level_p_q vdd vss sg13g2_dlygate4sd3_1
-Xshort2_level_p level_p_short level_p_x vdd vss sg13g2_dlygate4sd1_1
-Xlong1_level_p level_p_y level_p_short vdd vss sg13g2_dlygate4sd3_1
-Xlong2_level_p level_p_z level_p_y vdd vss sg13g2_dlygate4sd3_1
-Xlong3_level_p level_p_w level_p_z vdd vss sg13g2_dlygate4sd3_1
-Xlong4_level_p level_p_long level_p_w vdd vss sg13g2_dlygate4sd3_1
-Xshort1_level_n level_n_x level_n_q vdd vss sg13g2_dlygate4sd3_1
-Xshort2_level_n level_n_short level_n_x vdd vss sg13g2_dlygate4sd1_1
-Xlong1_level_n level_n_y level_n_short vdd vss sg13g2_dlygate4sd3_1
-Xlong2_level_n level_n_z level_n_y vdd vss sg13g2_dlygate4sd3_1
-Xlong3_level_n level_n_w level_n_z vdd vss sg13g2_dlygate4sd3_1
-Xlong4_level_n level_n_long level_n_w vdd vss sg13g2_dlygate4sd3_1
-Xshort1_level_z level_z_x level_z_q vdd vss sg13g2_dlygate4sd3_1
-Xshort2_level_z level_z_short level_z_x vdd vss sg13g2_dlygate4sd1_1
-Xlong1_level_z level_z_y level_z_short vdd vss sg13g2_dlygate4sd3_1
-Xlong2_level_z level_z_z level_z_y vdd vss sg13g2_dlygate4sd3_1
-Xlong3_level_z level_z_w level_z_z vdd vss sg13g2_dlygate4sd3_1
-Xlong4_level_z level_z_long level_z_w vdd vss sg13g2_dlygate4sd3_1
+* SUMMING-SIDE DRIVERS
+Xdrv_pse pse sample_e vdd vss sg13g2_inv_2
+Xdrv_pd2e pd2e f2_e vdd vss sg13g2_inv_2
+Xdrv_pl3e pl3e f2_e vdd vss sg13g2_inv_2
+Xdrv_pd3e pd3e g3_e vdd vss sg13g2_inv_2
+Xdrv_pl2e pl2e g3_e vdd vss sg13g2_inv_2
 
-* SUMMING-SIDE CONTROLS
-Xearly_sample sample_early_n sample_q sample_long vdd vss sg13g2_nand2_1
-Xearly_f2 f2_early_n f2_q f2_long vdd vss sg13g2_nand2_1
-Xearly_g3 g3_early_n g3_q g3_long vdd vss sg13g2_nand2_1
-Xdrv_pse pse sample_early_n vdd vss sg13g2_inv_2
-Xdrv_pd2e pd2e f2_early_n vdd vss sg13g2_inv_2
-Xdrv_pl3e pl3e f2_early_n vdd vss sg13g2_inv_2
-Xdrv_pd3e pd3e g3_early_n vdd vss sg13g2_inv_2
-Xdrv_pl2e pl2e g3_early_n vdd vss sg13g2_inv_2
-
-* BOTTOM-PLATE CONTROLS
-Xgate_sample sample_n sample_short sample_long vdd vss sg13g2_nand2_2
-Xgate_amplify amplify_n amplify_short amplify_long vdd vss sg13g2_nand2_2
-Xgate_f2 f2_n f2_short f2_long vdd vss sg13g2_nand2_2
-Xgate_g2 g2_n g2_short g2_long vdd vss sg13g2_nand2_2
-Xgate_g3 g3_n g3_short g3_long vdd vss sg13g2_nand2_2
-Xgate_level_p level_p_n level_p_short level_p_long vdd vss sg13g2_nand2_2
-Xgate_level_n level_n_n level_n_short level_n_long vdd vss sg13g2_nand2_2
-Xgate_level_z level_z_n level_z_short level_z_long vdd vss sg13g2_nand2_2
-Xdrv_ps ps sample_n vdd vss sg13g2_inv_16
-Xpre_ps ps_p sample_n vdd vss sg13g2_inv_2
+* BOTTOM-PLATE DRIVERS
+Xdrv_ps ps sample_g vdd vss sg13g2_inv_16
+Xpre_ps ps_p sample_g vdd vss sg13g2_inv_2
 Xdrv_ps_b ps_b ps_p vdd vss sg13g2_inv_16
-Xdrv_pa pa amplify_n vdd vss sg13g2_inv_8
-Xpre_pa pa_p amplify_n vdd vss sg13g2_inv_2
-Xdrv_pa_b pa_b pa_p vdd vss sg13g2_inv_8
-Xdrv_pl3 pl3 f2_n vdd vss sg13g2_inv_8
-Xpre_pl3 pl3_p f2_n vdd vss sg13g2_inv_2
+Xdrv_pa_b pa_b amplify_g vdd vss sg13g2_inv_8
+Xpre_pa pa_p amplify_g vdd vss sg13g2_inv_2
+Xdrv_pa pa pa_p vdd vss sg13g2_inv_8
+Xdrv_pl3 pl3 f2_g vdd vss sg13g2_inv_8
+Xpre_pl3 pl3_p f2_g vdd vss sg13g2_inv_2
 Xdrv_pl3_b pl3_b pl3_p vdd vss sg13g2_inv_8
-Xdrv_pd2 pd2 g2_n vdd vss sg13g2_inv_8
-Xpre_pd2 pd2_p g2_n vdd vss sg13g2_inv_2
-Xdrv_pd2_b pd2_b pd2_p vdd vss sg13g2_inv_8
-Xdrv_pd3 pd3 g3_n vdd vss sg13g2_inv_8
-Xpre_pd3 pd3_p g3_n vdd vss sg13g2_inv_2
+Xdrv_pd2_b pd2_b g2_g vdd vss sg13g2_inv_8
+Xpre_pd2 pd2_p g2_g vdd vss sg13g2_inv_2
+Xdrv_pd2 pd2 pd2_p vdd vss sg13g2_inv_8
+Xdrv_pd3 pd3 g3_g vdd vss sg13g2_inv_8
+Xpre_pd3 pd3_p g3_g vdd vss sg13g2_inv_2
 Xdrv_pd3_b pd3_b pd3_p vdd vss sg13g2_inv_8
-Xdrv_pl2 pl2 g3_n vdd vss sg13g2_inv_8
-Xpre_pl2 pl2_p g3_n vdd vss sg13g2_inv_2
+Xdrv_pl2 pl2 g3_g vdd vss sg13g2_inv_8
+Xpre_pl2 pl2_p g3_g vdd vss sg13g2_inv_2
 Xdrv_pl2_b pl2_b pl2_p vdd vss sg13g2_inv_8
-Xdrv_dp dp level_p_n vdd vss sg13g2_inv_4
-Xpre_dp dp_p level_p_n vdd vss sg13g2_inv_2
-Xdrv_dp_b dp_b dp_p vdd vss sg13g2_inv_4
-Xdrv_dn dn level_n_n vdd vss sg13g2_inv_4
-Xpre_dn dn_p level_n_n vdd vss sg13g2_inv_2
-Xdrv_dn_b dn_b dn_p vdd vss sg13g2_inv_4
-Xdrv_dz dz level_z_n vdd vss sg13g2_inv_4
-Xpre_dz dz_p level_z_n vdd vss sg13g2_inv_2
-Xdrv_dz_b dz_b dz_p vdd vss sg13g2_inv_4
+Xdrv_dp_b dp_b lp_g vdd vss sg13g2_inv_4
+Xpre_dp dp_p lp_g vdd vss sg13g2_inv_2
+Xdrv_dp dp dp_p vdd vss sg13g2_inv_4
+Xdrv_dn_b dn_b ln_g vdd vss sg13g2_inv_4
+Xpre_dn dn_p ln_g vdd vss sg13g2_inv_2
+Xdrv_dn dn dn_p vdd vss sg13g2_inv_4
+Xdrv_dz_b dz_b lz_g vdd vss sg13g2_inv_4
+Xpre_dz dz_p lz_g vdd vss sg13g2_inv_2
+Xdrv_dz dz dz_p vdd vss sg13g2_inv_4
 
-* COMPARATOR CLOCK AND CMFB DIVIDER
-* Both follow a delayed clock, so the comparator reset and the CMFB
-* toggle land after the summing-side controls have opened.
-Xclkd1 clk_x clkb vdd vss sg13g2_dlygate4sd3_1
-Xclkd2 clk_late clk_x vdd vss sg13g2_dlygate4sd1_1
-Xcmpn cmp_n clkb clk_late vdd vss sg13g2_nand2_1
-Xcmpb cmp_p cmp_n vdd vss sg13g2_inv_1
-Xcmpd cmp_clk cmp_p vdd vss sg13g2_inv_4
-* No reset: either starting state gives the same two phases.
-Xdiv toggle toggle_n clk_late toggle_n vdd vdd vss sg13g2_dfrbp_1
-Xcm1d toggle_long toggle vdd vss sg13g2_dlygate4sd1_1
-Xcm2d toggle_n_long toggle_n vdd vss sg13g2_dlygate4sd1_1
-Xcm1n cm1_n toggle toggle_long vdd vss sg13g2_nand2_1
-Xcm2n cm2_n toggle_n toggle_n_long vdd vss sg13g2_nand2_1
+* CMFB DIVIDER
+* Toggles on the load pulse, inside the bottom window, which holds both
+* CMFB phases open meanwhile. No reset: either state will do.
+Xdiv_first toggle_n div_x div_y load_pulse_n load_pulse vdd vss phase_generator_latch
+Xdiv_next div_d div_y vdd vss sg13g2_inv_1
+Xdiv_second div_d toggle toggle_n load_pulse load_pulse_n vdd vss phase_generator_latch
+Xcm1n cm1_n toggle bottom_window_n vdd vss sg13g2_nand2_1
+Xcm2n cm2_n toggle_n bottom_window_n vdd vss sg13g2_nand2_1
 Xdrv_cm1 cm1 cm1_n vdd vss sg13g2_inv_4
 Xpre_cm1 cm1_p cm1_n vdd vss sg13g2_inv_1
 Xdrv_cm1_b cm1_b cm1_p vdd vss sg13g2_inv_4
@@ -179,3 +161,76 @@ Xwire_cm2 cm2 vss cparasitic c=30f
 Xwire_cm2_b cm2_b vss cparasitic c=30f
 Xwire_cmp_clk cmp_clk vss cparasitic c=30f
 .ends phase_generator
+
+* LATCH WITH KEEPER
+* q follows d while on is high. The keeper is long and narrow so that the
+* pass gate overwrites it at every corner.
+.subckt phase_generator_latch d q q_n on on_b vdd vss
+* minimum pass gate, PMOS wider for the high level
+XNpass d on q vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XPpass d on_b q vdd sg13_lv_pmos w=0.45u l=0.13u ad=0.1305p as=0.1305p pd=1.48u ps=1.48u
+* drives up to three decode inputs
+XNout q_n q vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XPout q_n q vdd vdd sg13_lv_pmos w=0.75u l=0.13u ad=0.2175p as=0.2175p pd=2.08u ps=2.08u
+* keeper, L = 1 um for a weak hold
+XNkeep q q_n vss vss sg13_lv_nmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XPkeep q q_n vdd vdd sg13_lv_pmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+.ends phase_generator_latch
+
+* HOLD NODE
+* The latch without its inverter. The keeper is fed from the control gate,
+* whose output is the complement of x whenever no window is open. A gate
+* that opens its control early also turns x over through the keeper, to the
+* value that the load pulse then brings.
+.subckt phase_generator_hold d x feedback on on_b vdd vss
+* minimum pass gate, PMOS wider for the high level
+XNpass d on x vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XPpass d on_b x vdd sg13_lv_pmos w=0.45u l=0.13u ad=0.1305p as=0.1305p pd=1.48u ps=1.48u
+* keeper, L = 1 um for a weak hold
+XNkeep x feedback vss vss sg13_lv_nmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XPkeep x feedback vdd vdd sg13_lv_pmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+.ends phase_generator_hold
+
+* CONTROL GATES
+* y = !((a1 | a2) & b1) and y = !((a1 & a2) | b1). The window input sits in
+* the series pair, which is sized for the opening edge into a driver of up
+* to 50 fF.
+.subckt phase_generator_oai y a1 a2 b1 vdd vss wn=1u wp=2u
+XNb1 y b1 mid vss sg13_lv_nmos w={wn} l=0.13u ad={wn*0.29u} as={wn*0.29u} pd={2*wn+0.58u} ps={2*wn+0.58u}
+XNa1 mid a1 vss vss sg13_lv_nmos w={wn} l=0.13u ad={wn*0.29u} as={wn*0.29u} pd={2*wn+0.58u} ps={2*wn+0.58u}
+XNa2 mid a2 vss vss sg13_lv_nmos w={wn} l=0.13u ad={wn*0.29u} as={wn*0.29u} pd={2*wn+0.58u} ps={2*wn+0.58u}
+XPa1 top a1 vdd vdd sg13_lv_pmos w={wp} l=0.13u ad={wp*0.29u} as={wp*0.29u} pd={2*wp+0.58u} ps={2*wp+0.58u}
+XPa2 y a2 top vdd sg13_lv_pmos w={wp} l=0.13u ad={wp*0.29u} as={wp*0.29u} pd={2*wp+0.58u} ps={2*wp+0.58u}
+* single device, half the series width
+XPb1 y b1 vdd vdd sg13_lv_pmos w={wp/2} l=0.13u ad={wp*0.145u} as={wp*0.145u} pd={wp+0.58u} ps={wp+0.58u}
+.ends phase_generator_oai
+
+.subckt phase_generator_aoi y a1 a2 b1 vdd vss wn=1u wp=2u
+XNa1 y a1 mid vss sg13_lv_nmos w={wn} l=0.13u ad={wn*0.29u} as={wn*0.29u} pd={2*wn+0.58u} ps={2*wn+0.58u}
+XNa2 mid a2 vss vss sg13_lv_nmos w={wn} l=0.13u ad={wn*0.29u} as={wn*0.29u} pd={2*wn+0.58u} ps={2*wn+0.58u}
+* single device, half the series width
+XNb1 y b1 vss vss sg13_lv_nmos w={wn/2} l=0.13u ad={wn*0.145u} as={wn*0.145u} pd={wn+0.58u} ps={wn+0.58u}
+XPa1 top a1 vdd vdd sg13_lv_pmos w={wp} l=0.13u ad={wp*0.29u} as={wp*0.29u} pd={2*wp+0.58u} ps={2*wp+0.58u}
+XPa2 top a2 vdd vdd sg13_lv_pmos w={wp} l=0.13u ad={wp*0.29u} as={wp*0.29u} pd={2*wp+0.58u} ps={2*wp+0.58u}
+XPb1 y b1 top vdd sg13_lv_pmos w={wp} l=0.13u ad={wp*0.29u} as={wp*0.29u} pd={2*wp+0.58u} ps={2*wp+0.58u}
+.ends phase_generator_aoi
+
+* y = !((a1 & a2 & a3) | b1), decode only
+.subckt phase_generator_aoi31 y a1 a2 a3 b1 vdd vss
+XNa1 y a1 mid1 vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XNa2 mid1 a2 mid2 vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XNa3 mid2 a3 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XNb1 y b1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XPa1 top a1 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XPa2 top a2 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XPa3 top a3 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XPb1 y b1 top vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+.ends phase_generator_aoi31
+
+* SLOW INVERTER
+* Narrow and long: at L of 0.5 um and more the threshold is low enough for
+* the higher mobility in the cold to offset the slow process.
+.subckt phase_generator_slow y a vdd vss l=1u
+XN y a vss vss sg13_lv_nmos w=0.3u l={l} ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XP y a vdd vdd sg13_lv_pmos w=0.3u l={l} ad=0.087p as=0.087p pd=1.18u ps=1.18u
+.ends phase_generator_slow

@@ -1,0 +1,127 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set work [file join $root build tests startup_bench]
+file mkdir $work
+
+# The bias draws a known current from its supply: a PWL of {us uA} points
+# counted from the end of the supply ramp {tramp}, or a current that
+# follows the supply. Its outputs are ideal levels, and the OTA and CMFB
+# loads draw nothing.
+proc stubs {current} {
+    set lines {}
+    lappend lines ".subckt bias refp refn vcm thp thm vcmi vbp vbpc vbn vbnc vbcm vdd vss"
+    if {$current eq "supply"} {
+        lappend lines "Bdraw vdd vss I = 64u * v(vdd) / 1.2"
+    } else {
+        set points {0 0}
+        foreach {time level} $current {
+            lappend points "{tramp+${time}u}" ${level}u
+        }
+        lappend lines "Idraw vdd vss PWL([join $points])"
+    }
+    foreach {node level} {vcm 0.55 thp 0.6 thm 0.5 vcmi 0.3 vbp 0.5 vbpc 0.4 vbn 0.5 vbnc 0.6 vbcm 0.5} {
+        lappend lines "V$node $node vss $level"
+    }
+    lappend lines "Rrefp refp vss 400k" "Rrefn refn vss 400k" ".ends bias"
+    lappend lines ".subckt ota inp inm outp outm vcmc vbp vbpc vbn vbnc vdd vss"
+    lappend lines "Routp outp vss 1meg" "Routm outm vss 1meg" ".ends ota"
+    lappend lines ".subckt cmfb outp outm vcmc vcm vbcm cm1 cm1_b cm2 cm2_b vdd vss"
+    lappend lines "Rvcmc vcmc vss 1meg" ".ends cmfb"
+    join $lines "\n"
+}
+
+proc run_bench {current {vdd 1.2} {tramp ""}} {
+    set channel [open [file join $::root benches startup.sp] r]
+    set deck [read $channel]
+    close $channel
+    regsub -all -line {^\.include.*$} $deck "" deck
+    if {$tramp ne ""} {
+        regsub -line {^\.param tramp\s*=.*$} $deck ".param tramp=$tramp" deck
+    }
+    set deck [string map [list "\n.end\n" "\n[stubs $current]\n.param vdd=$vdd\n.end\n"] $deck]
+    set path [file join $::work deck.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $deck
+    close $channel
+    catch {exec ngspice -b $path 2>@1} output
+    set channel [open [file join $::work deck.log] w]
+    puts -nonewline $channel $output
+    close $channel
+    set figures [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) =(.*)$} $line -> name value]} {
+            set value [string trim $value]
+            if {[string is double -strict $value]} {set value [format %.3f $value]}
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc figures {current args} {
+    set figures [run_bench $current {*}$args]
+    set result {}
+    foreach name {settle_us bias_ua} {
+        if {[dict exists $figures $name]} {
+            lappend result [dict get $figures $name]
+        } else {
+            lappend result missing
+        }
+    }
+    return $result
+}
+
+# KNOWN ANSWERS
+test ramp {64 uA reached 2 us after the ramp, within 5% at 1.95 us} -body {
+    figures {1 0 2 64 30 64}
+} -result {1.950 64.000}
+
+test overshoot {80 uA at 2 us falling to 64 uA at 4 us is within 5% at 3.6 us} -body {
+    figures {1 0 2 80 4 64 30 64}
+} -result {3.600 64.000}
+
+test undershoot {48 uA at 2 us rising to 64 uA at 4 us is within 5% at 3.6 us} -body {
+    figures {1 0 2 48 4 64 30 64}
+} -result {3.600 64.000}
+
+test late {a bias that starts 6 us after the ramp reads past the 5 us limit} -body {
+    figures {6 0 7 64 30 64}
+} -result {6.950 64.000}
+
+test supply {a current that follows the supply is settled when the ramp ends} -body {
+    figures supply
+} -result {0.000 64.000}
+
+test slow-ramp {the same start-up after a 100 us ramp} -body {
+    figures {1 0 2 64 30 64} 1.2 1e-4
+} -result {1.950 64.000}
+
+# DESIGN CURRENT BY SUPPLY
+test low-supply {39 uA is in band at 1.08 V} -body {
+    figures {1 0 2 39 30 39} 1.08
+} -result {1.950 39.000}
+
+test high-at-low-supply {64 uA is out of band at 1.08 V} -body {
+    figures {1 0 2 64 30 64} 1.08
+} -result {missing 64.000}
+
+test high-supply {96 uA is in band at 1.32 V} -body {
+    figures {1 0 2 96 30 96} 1.32
+} -result {1.950 96.000}
+
+# DEAD OR WRONG BIAS
+test dead {a bias that never starts gives no settling time} -body {
+    figures {30 0}
+} -result {missing 0.000}
+
+test doubled {twice the design current gives no settling time} -body {
+    figures {1 0 2 128 30 128}
+} -result {missing 128.000}
+
+test halved {half the design current gives no settling time} -body {
+    figures {1 0 2 32 30 32}
+} -result {missing 32.000}
+
+cleanupTests
