@@ -1,13 +1,15 @@
 eight-code conversion of the whole converter
 * Zero input, then eight inputs from -95% to +95% of full scale, one
 * conversion each. The sequencer runs in Icarus through d_cosim. Reset is
-* released at 8.5 clocks, the synchroniser takes two edges, and the first
-* conversion starts at the edge of clock 11. A code is read in phase 0 of
-* the conversion after its own, where valid must be high.
+* held through the 2.5 us wake-up (60 clocks at 24 MHz) less 1.5 clocks,
+* the synchroniser takes two edges, and the first conversion starts at the
+* edge after the wake-up. A code is read in phase 0 of the conversion after
+* its own, where valid must be high.
 
 .param fclk=24e6
 .param tper={1/fclk}
-.param tstart={11*tper}
+.param nwake={ceil(2.5u/tper)}
+.param tstart={(nwake+1)*tper}
 .param tframe={12*tper}
 .param tin={tstart-tper/2}
 .param fs=0.4
@@ -29,7 +31,7 @@ Rrefn refn_src refn 50
 * CLOCK AND RESET
 Vclk clk_src 0 PULSE(0 {vdd} {tper-50p} 100p 100p {tper/2-100p} {tper})
 Rclk clk_src clk 100
-Vrst rst_src 0 PWL(0 0 {8.5*tper} 0 {8.5*tper+100p} {vdd})
+Vrst rst_src 0 PWL(0 0 {(nwake-1.5)*tper} 0 {(nwake-1.5)*tper+100p} {vdd})
 Rrst rst_src rst_n 100
 
 * INPUTS

@@ -1,10 +1,10 @@
 supply current of the whole converter
 * The sequencer is the Yosys netlist in kit cells, on the same supply as
-* the analog core. Reset is released at 4.5 clocks, the first conversion
-* starts at clock 7, and the current is averaged over the third conversion.
+* the analog core. Reset is released after the 2.5 us wake-up, the first
+* conversion starts at clock 61, and the current is averaged over the third.
 
 .param tper=41.6667n
-.param tstart={7*tper}
+.param tstart={61*tper}
 .param tframe={12*tper}
 .csparam tstart={tstart}
 .csparam tframe={tframe}
@@ -21,7 +21,7 @@ Rrefn refn_src refn 50
 * CLOCK AND RESET
 Vclk clk_src 0 PULSE(0 {vdd} {tper-50p} 100p 100p {tper/2-100p} {tper})
 Rclk clk_src clk 100
-Vrst rst_src 0 PWL(0 0 {4.5*tper} 0 {4.5*tper+100p} {vdd})
+Vrst rst_src 0 PWL(0 0 {58.5*tper} 0 {58.5*tper+100p} {vdd})
 Rrst rst_src rst_n 100
 
 * INPUT

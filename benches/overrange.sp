@@ -4,7 +4,7 @@ overrange inputs and reset in mid-conversion
 * runs, whose code must be right.
 
 .param tper=41.6667n
-.param tstart={11*tper}
+.param tstart={61*tper}
 .param tframe={12*tper}
 .param tin={tstart-tper/2}
 .param trst={tstart+5*tframe+5.5*tper}
@@ -29,7 +29,7 @@ Rrefn refn_src refn 50
 * CLOCK AND RESET
 Vclk clk_src 0 PULSE(0 {vdd} {tper-50p} 100p 100p {tper/2-100p} {tper})
 Rclk clk_src clk 100
-Vrst rst_src 0 PWL(0 0 {8.5*tper} 0 {8.5*tper+100p} {vdd}
+Vrst rst_src 0 PWL(0 0 {58.5*tper} 0 {58.5*tper+100p} {vdd}
 + {trst} {vdd} {trst+100p} 0 {trst+2*tper} 0 {trst+2*tper+100p} {vdd})
 Rrst rst_src rst_n 100
 

@@ -1,11 +1,12 @@
 residue settling after a full-scale step
-* Whole core with the phase state driven from the deck. Phase 2, the first
+* Whole core with the phase state driven from the deck, after the 2.5 us
+* wake-up in which the common-mode loop settles. Phase 2, the first
 * amplification, is stretched to 300 ns by a long low clock half only, so
 * the comparators still evaluate 20.8 ns after the edge and their kickback
 * lands inside the 30 ns window as it does at 24 MHz.
 
 .param tper=41.6667n
-.param twarm={24*tper}
+.param twarm={60*tper}
 .param tedge={twarm+2*tper}
 .param tlong=300n
 .csparam tedge={tedge}
@@ -25,7 +26,7 @@ Rrefn refn_src refn 50
 
 * CLOCK
 * 24 MHz up to the edge of phase 2, then one pulse and a long low half.
-Vclk clk_src clk_mid PULSE(0 {vdd} {tper-50p} 100p 100p {tper/2-100p} {tper} 25)
+Vclk clk_src clk_mid PULSE(0 {vdd} {tper-50p} 100p 100p {tper/2-100p} {tper} 61)
 Vlong clk_mid 0 PULSE(0 {vdd} {tedge-50p} 100p 100p {tper/2-100p} {2*tlong} 1)
 Rclk clk_src clk 100
 

@@ -107,8 +107,14 @@ foreach state 0 1
   let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
+  * A failed measure keeps its last value, so the phase starts at a sentinel.
+  let ph_dm = -1000
   meas ac fc_dm when tdb=0 fall=1
   meas ac ph_dm find tph when tdb=0 fall=1
+  if ph_dm < -900
+    echo CMFB state $state: no differential unity-gain crossing
+    set valid = 0
+  end
   let pm = 180 + ph_dm
   echo CMFB state $state: differential crossover $&fc_dm Hz, margin $&pm deg
   if pm < $pmw
@@ -129,8 +135,13 @@ foreach state 0 1
   let tc = ({$vplot}.tvc*tic - 1)/({$vplot}.tvc + tic + 2)
   let tcdb = db(tc)
   let tcph = 180/pi*cph(tc)
+  let ph_cm = -1000
   meas ac fc_cm when tcdb=0 fall=1
   meas ac ph_cm find tcph when tcdb=0 fall=1
+  if ph_cm < -900
+    echo CMFB state $state: no common-mode unity-gain crossing
+    set valid = 0
+  end
   let cmpm = 180 + ph_cm
   echo CMFB state $state: common-mode crossover $&fc_cm Hz, margin $&cmpm deg
   if cmpm < $cmpmw

@@ -15,9 +15,10 @@ Xsup kick vss vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1 ad=0.087p as=0.087p pd=1.18
 Xsdet kick ng vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=2.9p as=5.8p pd=20.58u ps=41.16u
 Xskick vbp kick vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
-* VBCM, a quarter of the common-mode device at its share of the vbn branch
+* VBCM
+* replica of the common-mode device, sized for the least output common-mode error over the corners
 Xsbcm vbcm vbn vss vss sg13_lv_nmos w=4.67u l=1.5u ng=1 ad=1.3543p as=1.3543p pd=9.92u ps=9.92u
-Xdbcm vbcm vbcm vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+Xdbcm vbcm vbcm vdd vdd sg13_lv_pmos w=12u l=1u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u
 
 * VBPC
 * 10 uA, the resistor drop sets the OTA source headroom

@@ -6,9 +6,9 @@ Xcsp outp vcmc cap_cmim w=8.2u l=8.2u
 Xcsm outm vcmc cap_cmim w=8.2u l=8.2u
 
 * REFRESH CAPACITORS
-* 50 fF each, the loop corrects half the error every two clock periods
-Xcrp rtp rbp cap_cmim w=5.8u l=5.8u
-Xcrm rtm rbm cap_cmim w=5.8u l=5.8u
+* 100 fF each, as large as the sense capacitors for a fast refresh
+Xcrp rtp rbp cap_cmim w=8.2u l=8.2u
+Xcrm rtm rbm cap_cmim w=8.2u l=8.2u
 
 * CHARGE ON CM1
 * small gates, the refresh capacitors need no low resistance

@@ -22,12 +22,13 @@ Xpcasm outm vbpc sm vdd sg13_lv_pmos w=120u l=1u ng=12 ad=17.4p as=20.3p pd=123.
 Xpcasp outp vbpc sp vdd sg13_lv_pmos w=120u l=1u ng=12 ad=17.4p as=20.3p pd=123.48u ps=144.06u
 
 * PMOS SOURCES
-* fixed part on vbp, wide for a low saturation voltage
-Xsrcm sm vbp vdd vdd sg13_lv_pmos w=160u l=2u ng=16 ad=23.2p as=26.1p pd=164.64u ps=185.22u
-Xsrcp sp vbp vdd vdd sg13_lv_pmos w=160u l=2u ng=16 ad=23.2p as=26.1p pd=164.64u ps=185.22u
-* the part controlled by the common-mode loop
-Xcmm sm vcmc vdd vdd sg13_lv_pmos w=80u l=1u ng=8 ad=11.6p as=14.5p pd=82.32u ps=102.9u
-Xcmp sp vcmc vdd vdd sg13_lv_pmos w=80u l=1u ng=8 ad=11.6p as=14.5p pd=82.32u ps=102.9u
+* fixed part on vbp, two thirds of the branch current
+Xsrcm sm vbp vdd vdd sg13_lv_pmos w=300u l=2u ng=30 ad=43.5p as=46.4p pd=308.7u ps=329.3u
+Xsrcp sp vbp vdd vdd sg13_lv_pmos w=300u l=2u ng=30 ad=43.5p as=46.4p pd=308.7u ps=329.3u
+* Keep the common-mode devices small: their gate area sits on vcmc and
+* slowed the switched-capacitor refresh to tens of cycles after power-up.
+Xcmm sm vcmc vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u
+Xcmp sp vcmc vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u
 
 * BOOSTER MINUS SIDE
 * holds the folding node at vbnc

@@ -14,8 +14,8 @@ Xdelay_bottom1 bottom_a ck vdd vss phase_generator_slow l=0.55u
 Xdelay_bottom2 bottom_b bottom_a vdd vss phase_generator_slow l=0.55u
 Xbottom_n bottom_n bottom_b vdd vss sg13g2_inv_1
 Xbottom bottom bottom_n vdd vss sg13g2_inv_2
-Xdelay_load1 load_a bottom vdd vss phase_generator_slow l=1.4u
-Xdelay_load2 load_b load_a vdd vss phase_generator_slow l=1.4u
+Xdelay_load1 load_a bottom vdd vss phase_generator_slow l=1.45u
+Xdelay_load2 load_b load_a vdd vss phase_generator_slow l=1.45u
 Xload_n load_n load_b vdd vss sg13g2_inv_1
 Xr_done load_n done_rc vss rppd w=0.5u l=31u
 Xc_done done_rc vss cap_cmim w=5u l=5u
@@ -28,8 +28,8 @@ Xdone_n done_n done vdd vss sg13g2_inv_1
 Xearly_window_n early_window_n ck done_n vdd vss sg13g2_nand2_1
 Xbottom_window_n bottom_window_n bottom done_n vdd vss sg13g2_nand2_2
 Xbottom_window bottom_window bottom_window_n vdd vss sg13g2_inv_4
-Xload_pulse load_pulse load_n done vdd vss sg13g2_nor2_1
-Xload_pulse_n load_pulse_n load_pulse vdd vss sg13g2_inv_1
+Xload_pulse load_pulse load_n done vdd vss sg13g2_nor2_2
+Xload_pulse_n load_pulse_n load_pulse vdd vss sg13g2_inv_2
 
 * COMPARATOR CLOCK
 * Evaluation starts one bottom delay after the falling edge, and the reset
@@ -61,24 +61,24 @@ Xlz lz_n a lp_n ln_n s vdd vss phase_generator_aoi31
 * next state is off. OAI gates take true signals and drive active-low
 * nodes, AOI gates take complements and drive active-high ones.
 Xhold_sample sample sample_x sample_g load_pulse load_pulse_n vdd vss phase_generator_hold
-Xgate_sample sample_g sample bottom_window_n sample_x vdd vss phase_generator_oai wn=2u wp=4u
-Xearly_sample sample_e sample early_window_n sample_x vdd vss phase_generator_oai wn=1u wp=2u
+Xgate_sample sample_g sample bottom_window_n sample_x vdd vss phase_generator_oai wn=3u wp=4u
+Xearly_sample sample_e sample early_window_n sample_x vdd vss phase_generator_oai wn=1.5u wp=2u
 Xhold_amplify a_n amplify_x amplify_g load_pulse load_pulse_n vdd vss phase_generator_hold
-Xgate_amplify amplify_g bottom_window a_n amplify_x vdd vss phase_generator_aoi wn=1.5u wp=2u
+Xgate_amplify amplify_g bottom_window a_n amplify_x vdd vss phase_generator_aoi wn=1.5u wp=3u
 Xhold_f2 f2 f2_x f2_g load_pulse load_pulse_n vdd vss phase_generator_hold
-Xgate_f2 f2_g f2 bottom_window_n f2_x vdd vss phase_generator_oai wn=1u wp=2u
-Xearly_f2 f2_e f2 early_window_n f2_x vdd vss phase_generator_oai wn=1u wp=2u
+Xgate_f2 f2_g f2 bottom_window_n f2_x vdd vss phase_generator_oai wn=2u wp=2u
+Xearly_f2 f2_e f2 early_window_n f2_x vdd vss phase_generator_oai wn=1.5u wp=2u
 Xhold_g2 g2_n g2_x g2_g load_pulse load_pulse_n vdd vss phase_generator_hold
-Xgate_g2 g2_g bottom_window g2_n g2_x vdd vss phase_generator_aoi wn=1.5u wp=2u
+Xgate_g2 g2_g bottom_window g2_n g2_x vdd vss phase_generator_aoi wn=1.5u wp=3u
 Xhold_g3 g3 g3_x g3_g load_pulse load_pulse_n vdd vss phase_generator_hold
-Xgate_g3 g3_g g3 bottom_window_n g3_x vdd vss phase_generator_oai wn=2u wp=4u
-Xearly_g3 g3_e g3 early_window_n g3_x vdd vss phase_generator_oai wn=1u wp=2u
+Xgate_g3 g3_g g3 bottom_window_n g3_x vdd vss phase_generator_oai wn=3u wp=4u
+Xearly_g3 g3_e g3 early_window_n g3_x vdd vss phase_generator_oai wn=1.5u wp=2u
 Xhold_lp lp_n lp_x lp_g load_pulse load_pulse_n vdd vss phase_generator_hold
-Xgate_lp lp_g bottom_window lp_n lp_x vdd vss phase_generator_aoi wn=1.5u wp=2u
+Xgate_lp lp_g bottom_window lp_n lp_x vdd vss phase_generator_aoi wn=1.5u wp=3u
 Xhold_ln ln_n ln_x ln_g load_pulse load_pulse_n vdd vss phase_generator_hold
-Xgate_ln ln_g bottom_window ln_n ln_x vdd vss phase_generator_aoi wn=1.5u wp=2u
+Xgate_ln ln_g bottom_window ln_n ln_x vdd vss phase_generator_aoi wn=1.5u wp=3u
 Xhold_lz lz_n lz_x lz_g load_pulse load_pulse_n vdd vss phase_generator_hold
-Xgate_lz lz_g bottom_window lz_n lz_x vdd vss phase_generator_aoi wn=1.5u wp=2u
+Xgate_lz lz_g bottom_window lz_n lz_x vdd vss phase_generator_aoi wn=1.5u wp=3u
 
 * SUMMING-SIDE DRIVERS
 Xdrv_pse pse sample_e vdd vss sg13g2_inv_2
@@ -183,18 +183,18 @@ XPkeep q q_n vdd vdd sg13_lv_pmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps
 * that opens its control early also turns x over through the keeper, to the
 * value that the load pulse then brings.
 .subckt phase_generator_hold d x feedback on on_b vdd vss
-* minimum pass gate, PMOS wider for the high level
-XNpass d on x vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XPpass d on_b x vdd sg13_lv_pmos w=0.45u l=0.13u ad=0.1305p as=0.1305p pd=1.48u ps=1.48u
+* pass gate wide enough to load x early in the load pulse at ss_cold
+XNpass d on x vss sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XPpass d on_b x vdd sg13_lv_pmos w=0.9u l=0.13u ad=0.261p as=0.261p pd=2.38u ps=2.38u
 * keeper, L = 1 um for a weak hold
 XNkeep x feedback vss vss sg13_lv_nmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
 XPkeep x feedback vdd vdd sg13_lv_pmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
 .ends phase_generator_hold
 
 * CONTROL GATES
-* y = !((a1 | a2) & b1) and y = !((a1 & a2) | b1). The window input sits in
-* the series pair, which is sized for the opening edge into a driver of up
-* to 50 fF.
+* y = !((a1 | a2) & b1) and y = !((a1 & a2) | b1). Widths are set per
+* instance for drivers of up to 50 fF. The window input sits in the series
+* pair that opens the control, and b1 closes it through the other pair.
 .subckt phase_generator_oai y a1 a2 b1 vdd vss wn=1u wp=2u
 XNb1 y b1 mid vss sg13_lv_nmos w={wn} l=0.13u ad={wn*0.29u} as={wn*0.29u} pd={2*wn+0.58u} ps={2*wn+0.58u}
 XNa1 mid a1 vss vss sg13_lv_nmos w={wn} l=0.13u ad={wn*0.29u} as={wn*0.29u} pd={2*wn+0.58u} ps={2*wn+0.58u}
