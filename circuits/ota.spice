@@ -31,21 +31,23 @@ Xcmm sm vcmc vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ad=5.8p as=8.7p pd=41.16u ps=6
 Xcmp sp vcmc vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u
 
 * BOOSTER MINUS SIDE
-* holds the folding node at vbnc
-Xbtm bsm vbp vdd vdd sg13_lv_pmos w=80u l=2u ng=8 ad=11.6p as=14.5p pd=82.32u ps=102.9u
+* holds the folding node at vbnc, at twice the first width: the slower
+* booster left a 0.4 mV tail at 30 ns at tt
+Xbtm bsm vbp vdd vdd sg13_lv_pmos w=160u l=2u ng=16 ad=23.2p as=29p pd=164.64u ps=205.8u
 * bulk on vdd raises the source above the cascode gate
-Xbrefm bdm vbnc bsm vdd sg13_lv_pmos w=16u l=1.5u ng=4 ad=2.32p as=3.48p pd=17.16u ps=25.74u
-Xbinm gbm fm bsm vdd sg13_lv_pmos w=16u l=1.5u ng=4 ad=2.32p as=3.48p pd=17.16u ps=25.74u
-Xbldm bdm bdm vss vss sg13_lv_nmos w=16u l=4u ng=2 ad=2.32p as=4.64p pd=16.58u ps=33.16u
-Xblom gbm bdm vss vss sg13_lv_nmos w=16u l=4u ng=2 ad=2.32p as=4.64p pd=16.58u ps=33.16u
+Xbrefm bdm vbnc bsm vdd sg13_lv_pmos w=32u l=1.5u ng=8 ad=4.64p as=6.96p pd=34.32u ps=51.48u
+Xbinm gbm fm bsm vdd sg13_lv_pmos w=32u l=1.5u ng=8 ad=4.64p as=6.96p pd=34.32u ps=51.48u
+Xbldm bdm bdm vss vss sg13_lv_nmos w=32u l=4u ng=4 ad=4.64p as=9.28p pd=33.16u ps=66.32u
+Xblom gbm bdm vss vss sg13_lv_nmos w=32u l=4u ng=4 ad=4.64p as=9.28p pd=33.16u ps=66.32u
 
 * BOOSTER PLUS SIDE
-* holds the folding node at vbnc
-Xbtp bsp vbp vdd vdd sg13_lv_pmos w=80u l=2u ng=8 ad=11.6p as=14.5p pd=82.32u ps=102.9u
+* holds the folding node at vbnc, at twice the first width: the slower
+* booster left a 0.4 mV tail at 30 ns at tt
+Xbtp bsp vbp vdd vdd sg13_lv_pmos w=160u l=2u ng=16 ad=23.2p as=29p pd=164.64u ps=205.8u
 * bulk on vdd raises the source above the cascode gate
-Xbrefp bdp vbnc bsp vdd sg13_lv_pmos w=16u l=1.5u ng=4 ad=2.32p as=3.48p pd=17.16u ps=25.74u
-Xbinp gbp fp bsp vdd sg13_lv_pmos w=16u l=1.5u ng=4 ad=2.32p as=3.48p pd=17.16u ps=25.74u
-Xbldp bdp bdp vss vss sg13_lv_nmos w=16u l=4u ng=2 ad=2.32p as=4.64p pd=16.58u ps=33.16u
-Xblop gbp bdp vss vss sg13_lv_nmos w=16u l=4u ng=2 ad=2.32p as=4.64p pd=16.58u ps=33.16u
+Xbrefp bdp vbnc bsp vdd sg13_lv_pmos w=32u l=1.5u ng=8 ad=4.64p as=6.96p pd=34.32u ps=51.48u
+Xbinp gbp fp bsp vdd sg13_lv_pmos w=32u l=1.5u ng=8 ad=4.64p as=6.96p pd=34.32u ps=51.48u
+Xbldp bdp bdp vss vss sg13_lv_nmos w=32u l=4u ng=4 ad=4.64p as=9.28p pd=33.16u ps=66.32u
+Xblop gbp bdp vss vss sg13_lv_nmos w=32u l=4u ng=4 ad=4.64p as=9.28p pd=33.16u ps=66.32u
 
 .ends
