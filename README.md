@@ -69,7 +69,7 @@ The project's own rows, for the faults found in the design review:
 | bias_current after start-up | 30 to 120 uA | 38.7 to 95.8 uA | ss_cold, ff_hot | met |
 | overrange (+/-110% inputs, reset in mid-conversion) | 0 wrong codes | 0 | every corner | met |
 
-Only SIGNOFF PASS is signed off. The rows that are not built yet stand in signoff/pending with their reasons, together with the model, the residue-stage layout and the planted faults still to come.
+The rows that are not built yet stand in signoff/pending with their reasons, together with the model, the residue-stage layout and the planted faults still to come.
 
 ## Use
 
