@@ -20,7 +20,9 @@ proc comparator {name offset swap load} {
     lappend lines ".subckt $name inp inm thp thm clk out vdd vss"
     lappend lines "Bdecide decide vss V = (($pair) - ($threshold) > [expr {$offset / 1000.0}]) ? 2*v(vdd) : 0"
     lappend lines "Smaster decide master vss clk ${name}_track" "Cmaster master vss 1p"
-    lappend lines "Sslave master slave clk vss ${name}_hold" "Cslave slave vss 1p"
+    # The slave copies a buffered master, so no charge is shared between them.
+    lappend lines "Ebuffer buffer vss master vss 1"
+    lappend lines "Sslave buffer slave clk vss ${name}_hold" "Cslave slave vss 1p"
     lappend lines "Edrive drive vss slave vss 1" "Rsource drive line 50"
     lappend lines "Tline line vss out vss z0=50 td=1n" "Rend out vss 50"
     lappend lines "Rsupply vdd vss $load"
@@ -76,11 +78,10 @@ proc figure {figures name} {
     return [dict get $figures $name]
 }
 
-# A trip point read from a ramp of 2 mV per clock lies up to 2 mV beyond
-# the comparator's own, away from zero.
+# The search ends on a 0.39 mV bracket and reports its middle.
 proc trips {value trip} {
     if {![string is double -strict $value]} {return $value}
-    expr {$value * $trip > 0 && abs($value) >= abs($trip) && abs($value) <= abs($trip) + 2.1}
+    expr {abs($value - $trip) <= 0.2}
 }
 
 # KNOWN ANSWERS
@@ -98,6 +99,21 @@ test unequal-swapped {the same offsets on the other sides give hi at 117 mV and 
     set figures [run_bench hi_offset 17 lo_offset -12]
     list [figure $figures decision_errors] [trips [figure $figures hi_mv] 117] [trips [figure $figures lo_mv] -88]
 } -result {0 1 1}
+
+test offsets {offsets from the ladder's 100 mV keep their signs: hi -12 mV, lo -17 mV} -body {
+    set figures [run_bench hi_offset -12 lo_offset 17]
+    list [trips [figure $figures hi_offset_mv] -12] [trips [figure $figures lo_offset_mv] -17]
+} -result {1 1}
+
+test offsets-swapped {hi +17 mV, lo +12 mV} -body {
+    set figures [run_bench hi_offset 17 lo_offset -12]
+    list [trips [figure $figures hi_offset_mv] 17] [trips [figure $figures lo_offset_mv] 12]
+} -result {1 1}
+
+test range-edge {a hi at 195 mV is still found} -body {
+    set figures [run_bench hi_offset 95]
+    list [figure $figures decision_errors] [trips [figure $figures hi_mv] 195]
+} -result {1 1}
 
 test decision-delay {the 1 ns delay line is read as the decision time} -body {
     set delay [figure [run_bench] decide_ns]
@@ -118,26 +134,31 @@ test late-hi {hi at 130 mV still decides +150 mV right} -body {
     list [figure $figures decision_errors] [trips [figure $figures hi_mv] 130]
 } -result {0 1}
 
-test early-lo {lo at +10 mV fails at zero and reads the start of its ramp} -body {
+test early-lo {lo at +10 mV fails at zero and is never seen low in its range} -body {
     set figures [run_bench lo_offset -110]
-    list [figure $figures decision_errors] [trips [figure $figures lo_mv] -45]
-} -result {1 1}
+    list [figure $figures decision_errors] [figure $figures lo_mv]
+} -result {1 missing}
 
 test signal-swapped {a hi with its signal pair swapped decides at -100 mV} -body {
     set figures [run_bench hi_swap signal]
-    list [figure $figures decision_errors] [trips [figure $figures hi_mv] -100]
-} -result {2 1}
+    list [figure $figures decision_errors] [figure $figures hi_mv] [trips [figure $figures lo_mv] -100]
+} -result {2 missing 1}
 
 test threshold-swapped {a lo with its threshold pair swapped trips below +100 mV} -body {
     set figures [run_bench lo_swap threshold]
-    list [figure $figures decision_errors] [trips [figure $figures lo_mv] -45]
-} -result {1 1}
+    list [figure $figures decision_errors] [figure $figures lo_mv]
+} -result {1 missing}
 
 # NO TRIP
 test dead-hi {a hi that never trips gives no hi_mv} -body {
     set figures [run_bench hi_offset 1000]
-    list [figure $figures decision_errors] [figure $figures hi_mv] [trips [figure $figures lo_mv] -100]
-} -result {1 missing 1}
+    list [figure $figures decision_errors] [figure $figures hi_mv] [figure $figures hi_offset_mv] [trips [figure $figures lo_mv] -100]
+} -result {1 missing missing 1}
+
+test beyond-range {a hi at 205 mV is outside the search and gives no hi_mv} -body {
+    set figures [run_bench hi_offset 105]
+    list [figure $figures decision_errors] [figure $figures hi_mv]
+} -result {1 missing}
 
 test dead-lo {a lo that never trips gives no lo_mv} -body {
     set figures [run_bench lo_offset 1000]
