@@ -1,0 +1,72 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases sweep_report]
+set work [file join $root build tests sweep_report]
+file mkdir $work
+
+# The exit status and the page written.
+proc report {runs args} {
+    set page [file join $::work page.md]
+    file delete $page
+    set status [catch {exec tclsh [file join $::root scripts sweep_report.tcl] Sweep \
+        [file join $::cases sweep.toml] [file join $::cases $runs] $page {*}$args 2>@1} output]
+    set text ""
+    if {[file exists $page]} {
+        set channel [open $page r]
+        set text [read $channel]
+        close $channel
+    }
+    list $status $text
+}
+
+proc has {text pattern} {
+    regexp -line -- $pattern $text
+}
+
+# KNOWN ANSWERS
+test all-met {met rows only: exit 0 and the row under its corner} -body {
+    lassign [report runs fast/settling] status text
+    list $status [has $text {^## fast: ff, 1.08 V, 85 C, bcs passives$}] \
+        [has $text {^\| settling \| Residue settling \|.*\| 0.12 \|.*\| met on the schematic \|$}] \
+        [has $text {^Rows not met or not measured: 0\.$}]
+} -result {0 1 1 1}
+
+test missed-row {a missed row is counted and the page still written} -body {
+    lassign [report runs fast/settling fast/noise] status text
+    list $status [has $text {\| noise \| Noise margin \|.*missed on the schematic}] \
+        [has $text {^Rows not met or not measured: 1\.$}]
+} -result {1 1 1}
+
+test corner-order {corners keep the order given, each with its own description} -body {
+    lassign [report runs slow/settling fast/settling] status text
+    list [string first "## slow: ss, 1.32 V, -40 C, wcs passives" $text] [expr {[string first "## slow" $text] < [string first "## fast" $text]}]
+} -match regexp -result {^[0-9]+ 1$}
+
+# FAILED RUNS
+test no-table {a run with no table is failed with its log's last line} -body {
+    lassign [report runs slow/settling] status text
+    list $status [has $text {^\| settling \| no figures \|.*failed: settling slow: ngspice: Error: timestep too small \|$}]
+} -result {1 1}
+
+test no-log {a run that never started is failed} -body {
+    lassign [report runs slow/noise] status text
+    list $status [has $text {failed: no run log}]
+} -result {1 1}
+
+test garbled-table {a table row with missing cells stops the page} -body {
+    lassign [report garbled fast/settling] status text
+    list $status $text
+} -result {1 {}}
+
+test unknown-corner {a corner that the configuration lacks stops the page} -body {
+    lassign [report runs nocorner/settling] status text
+    list $status $text
+} -result {1 {}}
+
+test bad-pair {an item that is not CORNER/BENCH is refused} -body {
+    lindex [report runs fast] 0
+} -result 1
+
+cleanupTests
