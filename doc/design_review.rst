@@ -131,3 +131,96 @@ held, the fix that went into the design and the run that covers it.
      - The settling deck stretches only the low half of the clock, so the
        comparators still evaluate 20.8 ns after the edge.
      - settling bench.
+   * - C1
+     - The noise estimate of the first landed circuit is 241.4 uV at ff_hot
+       (amplifier 200 uV), and 255.3 uV at ff, 85 C and 1.08 V, above
+       250 uV.
+     - Serious
+     - The OTA's sinks, sources, boosters and common-mode devices are made
+       quieter against the input pair, to an estimate of at most 225 uV at
+       every corner and crossing. The method and the capacitors stay.
+     - Rows noise, noise_margin (225 uV) and noise_low_supply (ff_hot at
+       1.08 V); the noise bench prints its five largest contributors;
+       ``make crossings``.
+   * - C2
+     - The phase generator's long-channel delay inverters speed up in the
+       cold. At ff, -40 C and 1.32 V the least non-overlap is 0.75 ns and
+       the early lead 0.36 ns.
+     - Serious
+     - Delay elements whose delay holds over the whole temperature range.
+     - Rows non_overlap_cold and early_lead_cold (ff_hot at -40 C);
+       ``make crossings`` at ff_cold.
+   * - C3
+     - The two gain-boosting loops are feedback amplifiers whose stability
+       was not shown. A booster with too little margin rings or leaves a
+       slow settling tail.
+     - Serious
+     - The stability bench breaks each booster loop at its output, loaded
+       as in the amplification phase, in both CMFB states.
+     - Row booster_phase_margin (45 deg) at every corner.
+   * - C4
+     - The converter needed 2.5 us of reset after power-up, because the
+       CMFB sense capacitors start far from vcm - vbcm. The wake-up was
+       also most of the supply-current run, the long pole of CI.
+     - Moderate
+     - While reset is held the sense capacitors are charged between vcm
+       and vbcm, away from the outputs, and reconnected at release, under
+       a control registered in the phase generator. Every whole-converter
+       deck takes its wake-up from one include.
+     - codes_typical, codes_corners and fast_clock with the first
+       conversion as the zero code; row overrange (reset in mid-conversion).
+   * - C5
+     - At ss, 85 C and 1.08 V the output reached only +/-0.34 V
+       differential, the gain fell to 64.2 dB at 0.18 V and the settling
+       error was 1.09 mV at 30 ns, because the cascode biases did not follow
+       the saturation voltages with temperature. ss_cold is cold and never
+       showed it.
+     - Serious
+     - Cascode biases that track the devices' saturation voltages.
+     - Rows settling_slow_hot, dc_gain_slow_hot and dc_gain_full_slow_hot
+       (ss_cold at 85 C); ``make crossings`` at ss_hot.
+   * - T1
+     - Forcing vcmc to vbcm during reset opens the common-mode loop, and 1
+       mV between vbcm and the vcmc that the OTA needs moves the output
+       common mode by about 0.3 V. Tying the outputs to vcm loads a 200 kohm
+       node.
+     - Serious
+     - Neither is used. The sense capacitors are charged between vcm and
+       vbcm while reset is held and reconnected at release (C4).
+     - As C4.
+   * - T2
+     - A DAC control routed beside one summing node adds about 1 fF and
+       2.4 mV of residue at each digit change. The settling row takes a
+       difference from one run, so it cancels, and LVS sees only
+       connectivity.
+     - Serious
+     - The summing nodes are kept apart from switching lines in the drawn
+       stage, whose settling deck also prints the static residue error
+       against 2 vin - d Vref. The planted layout fault is such a coupling.
+     - Not built yet: the drawn residue stage and the layout fault are
+       listed in signoff/pending.
+   * - T3
+     - The runs that the plan adds (longer current run, seeds at tt,
+       sampled trip-point and phase decks) sum to about 36 minutes on 8
+       cores.
+     - Serious
+     - The sampled trip-point rows use a short deck that finds each trip
+       point by one bisection (about 15 s a run). The eight codes with
+       seeds and the phase timing with seeds run in ``make mismatch``. The
+       wake-up is shorter.
+     - The wall time of the whole CI run, recorded in the README.
+   * - T4
+     - The crossings missed fast and cold, where the phase generator's
+       delays are shortest.
+     - Serious
+     - ``make crossings`` runs ff at -40 C and 1.32 V and ss at 85 C and
+       1.08 V besides fast and hot at low supply and the passives against
+       the transistors.
+     - doc/crossings.md.
+   * - T5
+     - With the model's noise on, a 16-hit histogram has about 0.15 LSB of
+       DNL error of its own, and the worst of 1,022 codes reads about 0.5
+       LSB.
+     - Serious
+     - INL, DNL and missing codes are to come from the model without noise.
+     - Not built yet: the model is listed in signoff/pending.
