@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only
 the requirement and the plan and worked concrete cases through it. A second
-reading of the plan added cases S1 to S4. The table keeps each fault that
-held, the fix that went into the design and the run that covers it.
+reading of the plan added cases S1 to S4. Runs of the first landed circuit,
+at the corners and at crossings outside them, gave cases C1 to C5, and a
+review of the wake-up, mismatch, layout and model plan gave T1 to T5. The
+table keeps each fault that held, the fix that went into the design and the
+run that covers it.
 
 .. list-table::
    :header-rows: 1
