@@ -68,8 +68,9 @@ option itl1=1000 itl2=1000
 noise v(outp,outm) vinp dec 20 100k 10g 1
 setplot noise2
 echo noise input: output_v $&onoise_total
-* every contribution, for the poly-resistor check in the post script
+* every density, for the contributors and the poly-resistor check
+setplot noise1
 set filetype=ascii
-write noise_parts.raw all
+write noise_spectra.raw all
 .endc
 .end
