@@ -21,25 +21,29 @@ Xsbcm vbcm vbn vss vss sg13_lv_nmos w=4.67u l=1.5u ng=1 ad=1.3543p as=1.3543p pd
 Xdbcm vbcm vbcm vdd vdd sg13_lv_pmos w=12u l=1u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u
 
 * VBPC
-* 10 uA, the resistor drop sets the OTA source headroom
-Xrpc vdd pcr vss rppd w=1u l=85u
-Xdbpc vbpc vbpc pcr vdd sg13_lv_pmos w=10u l=1u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+* Low-voltage cascode bias, so that vbpc follows the saturation voltages over
+* temperature. The diode runs at the current density of the OTA cascodes, and
+* the triode device above it holds the OTA sources about 20 mV above their
+* saturation voltage at ss and 85 C.
+Xtbpc pcx vbpc vdd vdd sg13_lv_pmos w=8u l=2u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u
+Xdbpc vbpc vbpc pcx vdd sg13_lv_pmos w=30u l=1u ng=3 ad=5.8p as=5.8p pd=41.16u ps=41.16u
 Xsbpc vbpc ng vss vss sg13_lv_nmos w=40u l=1u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u
 
 * VBN
-* a tenth of the OTA tail from vbp, so the sinks follow the tail at every corner
+* a twentieth of the OTA tail from vbp, the diode cascoded so that its drain
+* sits at vbnc like the folding node and the sinks follow it at every corner
 Xpbn vbn vbp vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u
-Xdbn vbn vbn vss vss sg13_lv_nmos w=8u l=1.5u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u
+Xcbn vbn gnc nbn vss sg13_lv_nmos w=8u l=1.5u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u
+Xdbn nbn vbn vss vss sg13_lv_nmos w=8u l=1.5u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u
 
 * VBNC
-* a sixth of vdd, which follows the sink saturation voltage over the corners
-* better than the core current does
-Xrnc0 vdd nc1 vss rhigh w=1u l=56u
-Xrnc1 nc1 nc2 vss rhigh w=1u l=56u
-Xrnc2 nc2 nc3 vss rhigh w=1u l=56u
-Xrnc3 nc3 nc4 vss rhigh w=1u l=56u
-Xrnc4 nc4 vbnc vss rhigh w=1u l=56u
-Xrnc5 vbnc vss vss rhigh w=1u l=56u
+* The same arrangement for the folding node: the diode runs at the sink
+* current density and the sink replica below it, a fifth as wide, sits in
+* triode at the sink saturation voltage plus about 30 mV. The sixth of vdd
+* used before stayed at 0.18 V at ss and 85 C and left the sinks in triode.
+Xpbnc gnc vbp vdd vdd sg13_lv_pmos w=20u l=2u ng=2 ad=2.9p as=5.8p pd=20.58u ps=41.16u
+Xdbnc gnc gnc vbnc vss sg13_lv_nmos w=4u l=1.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+Xtbnc vbnc gnc vss vss sg13_lv_nmos w=0.8u l=1.5u ng=1 ad=0.232p as=0.232p pd=2.18u ps=2.18u
 Xcnc0 vbnc vss cap_cmim w=9.1u l=9.1u
 Xcnc1 vbnc vss cap_cmim w=9.1u l=9.1u
 
