@@ -44,11 +44,22 @@ Iprm 0 oam dc 0 ac 0
 Vprc vcmc vcmc_ota dc 0 ac 0
 Iprc 0 vcmc dc 0 ac 0
 
+* BOOSTER PROBES
+* current injection on both sides of each gate resistor, from which the
+* booster loop is broken between booster output and resistor
+Igbm 0 xota.gbm dc 0 ac 0
+Igcm 0 xota.gcm dc 0 ac 0
+Igbp 0 xota.gbp dc 0 ac 0
+Igcp 0 xota.gcp dc 0 ac 0
+
 * DC PATHS
-* 1 Gohm sets the DC of the capacitive nodes. A weak servo on sump takes out
-* the differential output offset that leakage through 1 Gohm leaves. Gate leakage moves vcmc by
-* tenths of a volt through 1 Gohm, so its level comes from a gain of 1000 on
-* the output common-mode error, the steady state of the switched-capacitor loop.
+* 1 Gohm sets the DC of the capacitive nodes. A servo on sump takes out the
+* differential output offset that leakage through 1 Gohm and the OTA's own
+* offset leave: its gain is 1 for the loop measurements, so that a mismatch
+* sample's offset moves the output by no more than itself, and 0.001 for the
+* DC gain. Gate leakage moves vcmc by tenths of a volt through 1 Gohm, so its
+* level comes from a gain of 1000 on the output common-mode error, the steady
+* state of the switched-capacitor loop.
 Rsump sump sump_dc 1g
 Esump sump_dc sump_ref outp outm 0.001
 Vsump sump_ref vcmi 0
@@ -65,6 +76,9 @@ set pmw = 1000
 set cmpmw = 1000
 set gainw = 1e12
 set gainfw = 1e12
+set bmw = 1000
+set boostvalid = 1
+set offsets = 0
 set valid = 1
 foreach state 0 1
   if $state = 0
@@ -79,6 +93,7 @@ foreach state 0 1
     alter vcm2b dc = 0
   end
 
+  alter esump gain = 1
   op
   let cm = (v(outp) + v(outm))/2 - v(vcm)
   let dm = v(outp) - v(outm)
@@ -148,6 +163,58 @@ foreach state 0 1
     set cmpmw = "$&cmpm"
   end
 
+  * booster loops
+  * Two current injections, one either side of the gate resistor, give the
+  * admittance matrix of the two nodes. Below the loop's poles the gate
+  * draws nothing, so the resistor's conductance is the real part of the
+  * gate node's admittance at the first point. Tian's two injections at the
+  * booster output are then solved from the matrix, as if an ideal source
+  * were placed between the booster output and the resistor.
+  foreach side m p
+    alter igb$side acmag = 1
+    ac dec 40 1k 10g
+    let za = v(xota.gb$side)
+    let zb = v(xota.gc$side)
+    set bplot = $curplot
+    alter igb$side acmag = 0
+    alter igc$side acmag = 1
+    ac dec 40 1k 10g
+    let det = {$bplot}.za*v(xota.gc$side) - v(xota.gb$side)*{$bplot}.zb
+    let yaa = v(xota.gc$side)/det
+    let yab = -v(xota.gb$side)/det
+    let yba = -{$bplot}.zb/det
+    let ybb = {$bplot}.za/det
+    alter igc$side acmag = 0
+    let gres = real(ybb[0])
+    let det2 = yba*yab - ybb*yaa
+    let vload = (ybb*(yaa - gres) - yab*(yba + gres))/det2
+    let tvb = -(vload + 1)/vload
+    let isrc = -gres*(ybb + yba)/det2
+    let tib = (1 - isrc)/isrc
+    let tb = (tvb*tib - 1)/(tvb + tib + 2)
+    let tbdb = db(tb)
+    let tbph = 180/pi*cph(tb)
+    let ph_boost = -1000
+    meas ac fc_boost when tbdb=0 fall=1
+    meas ac ph_boost find tbph when tbdb=0 fall=1
+    let ohms = 1/gres
+    if gres <= 0
+      echo CMFB state $state: booster $side has no gate resistor, conductance $&gres S
+      set boostvalid = 0
+    else
+      if ph_boost < -900
+        echo CMFB state $state: no unity-gain crossing of booster $side
+        set boostvalid = 0
+      else
+        let bm = 180 + ph_boost
+        echo CMFB state $state: booster $side crossover $&fc_boost Hz, margin $&bm deg, gate resistor $&ohms ohm
+        if bm < $bmw
+          set bmw = "$&bm"
+        end
+      end
+    end
+  end
+
   * open-loop DC gain over the output range
   * The servo on sump (gain k = 0.001) parks the output at each level. Two
   * operating points 20 uV either side give the closed slope S, and the OTA
@@ -155,14 +222,47 @@ foreach state 0 1
   * converge to scattered solutions at ss_cold and ff_hot, so they are not used.
   * The solver's current tolerance of 1 pA is 1 mV through 1 Gohm, so the DC
   * paths are 1 Mohm for these operating points, which carry no AC.
+  alter esump gain = 0.001
   alter rsump = 1meg
   alter rsumm = 1meg
   alter rvcmc = 1meg
   set g2first = 1e12
   set g4first = 1e12
   set reached = 0
+
+  * Input offset: the input, inp (summ) minus inm (sump), that nulls the
+  * differential output. Through the servo a millivolt of offset moves the
+  * output by most of a volt, so the null is found first, by four secant
+  * steps on the servo level, and the output range is swept about it.
+  set nullshift = 0
+  set offsetv = 0
+  repeat 4
+    let shiftp = $nullshift + 20u
+    let shiftm = $nullshift - 20u
+    set shiftps = "$&shiftp"
+    set shiftms = "$&shiftm"
+    alter vsump dc = $shiftps
+    op
+    let vodp = v(outp) - v(outm)
+    let vidp = v(summ) - v(sump)
+    set vodps = "$&vodp"
+    set vidps = "$&vidp"
+    alter vsump dc = $shiftms
+    op
+    let vodm = v(outp) - v(outm)
+    let vidm = v(summ) - v(sump)
+    let nulled = $shiftps - $vodps*($shiftms - $shiftps)/(vodm - $vodps)
+    let offset = $vidps - $vodps*(vidm - $vidps)/(vodm - $vodps)
+    set nullshift = "$&nulled"
+    set offsetv = "$&offset"
+  end
+  let offset_state = 1000*$offsetv
+  echo CMFB state $state: input offset $&offset_state mV
+  let offsets = $offsets + offset_state/2
+  set offsets = "$&offsets"
+
   foreach level -0.46 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.46
-    let shift = -0.00133*$level
+    let shift = $nullshift - 0.00133*$level
     let shiftp = shift + 20u
     let shiftm = shift - 20u
     set shiftps = "$&shiftp"
@@ -217,6 +317,12 @@ if $valid = 1
   echo "cm_phase_margin_deg = $cmpmw"
   echo "dc_gain_db = $&gdb"
   echo "dc_gain_full_db = $&gfdb"
+  echo "offset_mv = $offsets"
+  if $boostvalid = 1
+    echo "booster_margin_deg = $bmw"
+  else
+    echo "no booster_margin_deg: a booster loop gave no crossing"
+  end
 else
   echo "no figures: the output common mode missed vcm or the output range was not reached"
 end

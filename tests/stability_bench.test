@@ -13,10 +13,13 @@ file mkdir $work
 # connects 0.5 pF to each output, the other 0.5 pF to vcmc, so the two
 # states have their worst margins in different loops. The loads hang on
 # 1 S conductances gated by the state, because with ngspice's own switch
-# both states gave the same loop.
+# both states gave the same loop. Each booster is a transconductance from
+# its cascode gate through one pole into 100 kohm at its output, which
+# reaches the gate through 500 ohm loaded by 0.5 pF.
 set nominal {
     gain 3000 knee 0.25 outer 1500 pole 1e5 cm_gain 100 cm_pole 1e6 cm_offset 0
-    load_on cm1 vcmc_on cm2 ota yes cmfb yes
+    load_on cm1 vcmc_on cm2 ota yes cmfb yes null 0
+    boost_gm 1e-3 boost_m_pole 3e8 boost_p_pole 6e8 gate_resistor 500
 }
 
 proc stubs {options} {
@@ -26,7 +29,7 @@ proc stubs {options} {
 
     lappend lines ".subckt ota inp inm outp outm vcmc vbp vbpc vbn vbnc vdd vss"
     if {$ota} {
-        set x "(v(inp) - v(inm))"
+        set x "(v(inp) - v(inm) - $null)"
         lappend lines "Bgain vss first I = (abs($x) < $knee_input ? $gain * $x : sgn($x) * ($knee + $outer * (abs($x) - $knee_input))) / 1000"
         lappend lines "Rfirst first vss 1k" "Cfirst first vss [expr {1 / (2 * acos(-1) * 1000 * $pole)}]"
         lappend lines "Vreference reference vss 0.5" "Vlevel level vss [expr {0.55 + $cm_offset}]"
@@ -34,6 +37,16 @@ proc stubs {options} {
         lappend lines "Ccm common vss [expr {1 / (2 * acos(-1) * 100e3 * $cm_pole)}]"
         lappend lines "Bplus drivep vss V = v(common) + v(first) / 2" "Bminus drivem vss V = v(common) - v(first) / 2"
         lappend lines "Rplus drivep outp 1k" "Rminus drivem outm 1k"
+    }
+    foreach side {m p} booster_pole [list $boost_m_pole $boost_p_pole] {
+        lappend lines "Gdrive$side gb$side 0 filter$side 0 $boost_gm" "Rdrive$side gb$side 0 100k"
+        lappend lines "Gfilter$side filter$side 0 gc$side 0 -1m" "Rfilter$side filter$side 0 1k"
+        lappend lines "Cfilter$side filter$side 0 [expr {1 / (2 * acos(-1) * 1000 * $booster_pole)}]"
+        if {$gate_resistor eq "none"} {
+            lappend lines "Cgate$side gb$side 0 0.5p"
+        } else {
+            lappend lines "Rgate$side gb$side gc$side $gate_resistor" "Cgate$side gc$side 0 0.5p"
+        }
     }
     lappend lines ".ends ota"
 
@@ -133,6 +146,24 @@ proc figure {figures name} {
     dict get $figures $name
 }
 
+# Booster loop: the gain Gm times 100 kohm, the output pole of 0.5 pF
+# through 500 ohm and 100 kohm, and the booster's own pole.
+proc expected_booster {options} {
+    set options [dict merge $::nominal $options]
+    dict with options {}
+    set output_pole [pole_of [expr {100e3 + $gate_resistor}] 0.5e-12]
+    set margins {}
+    foreach booster_pole [list $boost_m_pole $boost_p_pole] {
+        lappend margins [margin [expr {$boost_gm * 100e3}] [list $output_pole $booster_pole]]
+    }
+    tcl::mathfunc::min {*}$margins
+}
+
+proc booster {args} {
+    set figures [run_bench {*}$args]
+    near [figure $figures booster_margin_deg] [expected_booster $args] 0.2
+}
+
 # Margins within 0.2 degree, gains within 0.05 dB.
 proc check {args} {
     set figures [run_bench {*}$args]
@@ -187,5 +218,44 @@ test no-cmfb {a CMFB with no sense path gives no common-mode margin} -body {
 test no-crossing {a loop that crosses unity below the sweep gives no margin} -body {
     figure [run_bench pole 1e-3] phase_margin_deg
 } -result missing
+
+# BOOSTER LOOPS
+test booster-known {the worse booster of the nominal stub, about 51 degrees} -body {
+    list [booster] [expr {abs([expected_booster {}] - 51.5) < 1}]
+} -result {1 1}
+
+test booster-swapped {the slower pole on the other side gives the same worst margin} -body {
+    booster boost_m_pole 6e8 boost_p_pole 3e8
+} -result 1
+
+test booster-gain {a booster with twice the transconductance has a smaller margin} -body {
+    list [booster boost_gm 2e-3] [expr {[expected_booster {boost_gm 2e-3}] < [expected_booster {}] - 5}]
+} -result {1 1}
+
+test booster-resistor {a 2 kohm gate resistor is measured from the run} -body {
+    booster gate_resistor 2000
+} -result 1
+
+test booster-no-crossing {a booster below unity gain gives no booster margin but the other figures} -body {
+    set figures [run_bench boost_gm 5e-6]
+    list [figure $figures booster_margin_deg] [expr {[figure $figures phase_margin_deg] ne "missing"}]
+} -result {missing 1}
+
+test booster-no-resistor {an OTA without the gate node cannot be broken there: no figures} -body {
+    dict keys [run_bench gate_resistor none]
+} -result {}
+
+# OFFSET
+test offset-positive {an OTA nulled by +2 mV at its input} -body {
+    near [figure [run_bench null 2e-3] offset_mv] 2.0 0.02
+} -result 1
+
+test offset-negative {an OTA nulled by -3 mV at its input} -body {
+    near [figure [run_bench null -3e-3] offset_mv] -3.0 0.02
+} -result 1
+
+test offset-none {the nominal stub has no offset} -body {
+    near [figure [run_bench] offset_mv] 0 0.001
+} -result 1
 
 cleanupTests
