@@ -222,7 +222,6 @@ foreach state 0 1
   * converge to scattered solutions at ss_cold and ff_hot, so they are not used.
   * The solver's current tolerance of 1 pA is 1 mV through 1 Gohm, so the DC
   * paths are 1 Mohm for these operating points, which carry no AC.
-  alter esump gain = 0.001
   alter rsump = 1meg
   alter rsumm = 1meg
   alter rvcmc = 1meg
@@ -231,9 +230,11 @@ foreach state 0 1
   set reached = 0
 
   * Input offset: the input, inp (summ) minus inm (sump), that nulls the
-  * differential output. Through the servo a millivolt of offset moves the
-  * output by most of a volt, so the null is found first, by four secant
-  * steps on the servo level, and the output range is swept about it.
+  * differential output. Through the weak servo a millivolt of offset moves
+  * the output by most of a volt, so the null is found first with the unity
+  * servo, which keeps the output near zero, by four secant steps on the
+  * servo level. The same level nulls the output with the weak servo, and
+  * the output range is swept about it.
   set nullshift = 0
   set offsetv = 0
   repeat 4
@@ -256,6 +257,7 @@ foreach state 0 1
     set nullshift = "$&nulled"
     set offsetv = "$&offset"
   end
+  alter esump gain = 0.001
   let offset_state = 1000*$offsetv
   echo CMFB state $state: input offset $&offset_state mV
   let offsets = $offsets + offset_state/2
@@ -275,6 +277,27 @@ foreach state 0 1
     op
     let vodm = v(outp) - v(outm)
     let slope = (vodm - $vodps)/40u
+    * An operating point that fails to converge keeps the last solution and
+    * gives a negative slope, so such a pair is solved once more from the
+    * other side, and a second failure withholds the figures.
+    if slope <= 0
+      echo CMFB state $state: operating points at output level $level did not converge, solved again
+      alter vsump dc = $shiftms
+      op
+      let vodm = v(outp) - v(outm)
+      set vodms = "$&vodm"
+      alter vsump dc = $shiftps
+      op
+      let vodp = v(outp) - v(outm)
+      set vodps = "$&vodp"
+      let vodm = $vodms
+      let slope = (vodm - $vodps)/40u
+    end
+    if slope <= 0
+      echo CMFB state $state: no DC gain at output level $level
+      set valid = 0
+      let slope = 1
+    end
     let g = slope/(1 - 0.001*slope)
     let vodmid = (vodm + $vodps)/2
     echo CMFB state $state: output $&vodmid V, gain $&g
@@ -302,6 +325,10 @@ foreach state 0 1
     set valid = 0
   end
   echo CMFB state $state: least gain $&gmin2 within 0.2 V, $&gmin4 within 0.4 V
+  if gmin4 <= 0
+    echo CMFB state $state: a gain above the servo's limit, no DC gain figure
+    set valid = 0
+  end
   if gmin2 < $gainw
     set gainw = "$&gmin2"
   end
