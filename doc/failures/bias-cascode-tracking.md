@@ -9,4 +9,4 @@ Attempts, each an operating point of the stability bench's circuit:
 - With the sources widened to 300 um for a lower saturation voltage, their current (set by the vbp mirror ratio) exceeded the branch current, and the outputs went to the top rail at every corner.
 - With the sinks at 140 um the common-mode devices carried nothing at ss_cold and the outputs went to the top rail there. The vbn diode ran at 0.36 V of drain voltage against 0.13 V at the sinks, so the sink-to-tail ratio fell from 0.84 at ff_hot to 0.72 at ss_cold. The diode is now cascoded by a device on the vbnc replica's gate, so its drain sits at the folding-node level, and the ratio is 0.85 to 0.88 at every corner.
 
-The stability bench then gave 68.4 dB within +/-0.2 V and 62.6 dB to +/-0.4 V at ss, 85 C and 1.08 V, and the settling bench 0.034 mV there.
+The stability bench then gave 68.4 dB within +/-0.2 V and 62.6 dB to +/-0.4 V at ss, 85 C and 1.08 V, and the settling bench 0.030 mV there.
