@@ -10,3 +10,5 @@ Attempts, each an operating point of the stability bench's circuit:
 - With the sinks at 140 um the common-mode devices carried nothing at ss_cold and the outputs went to the top rail there. The vbn diode ran at 0.36 V of drain voltage against 0.13 V at the sinks, so the sink-to-tail ratio fell from 0.84 at ff_hot to 0.72 at ss_cold. The diode is now cascoded by a device on the vbnc replica's gate, so its drain sits at the folding-node level, and the ratio is 0.85 to 0.88 at every corner.
 
 The stability bench then gave 68.4 dB within +/-0.2 V and 62.6 dB to +/-0.4 V at ss, 85 C and 1.08 V, and the settling bench 0.030 mV there.
+
+With five mismatch samples at that point (`--corner ss_cold --at temp=85 --samples 5`) the full-swing gain ranged from 59.1 to 62.9 dB, one sample below 60 dB, while the gain within +/-0.2 V stayed at 67.6 dB or more. The output swing still ends within about 20 mV of the cascodes' saturation there, so an output offset of a millivolt or two is enough. The dc_gain_full_slow_hot row runs without samples. More margin needs lower cascode saturation voltages (wider PMOS cascodes or a lower branch density) and has not been tried yet.
