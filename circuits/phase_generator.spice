@@ -5,17 +5,22 @@ Xck_n ck_n clk vdd vss sg13g2_inv_2
 Xck ck ck_n vdd vss sg13g2_inv_2
 
 * EDGE TIMING
-* Pairs of long-channel inverters set the bottom-plate opening (bottom) and
-* the closing (load). Their delay moves by a third at most over the corners,
-* where a gate or RC delay doubles from ff_hot to ss_cold, so the 1 ns gap
-* held at ff_hot costs little settling time at ss_cold. The RC stage only
-* has to end the windows after the load pulse.
+* A pair of long-channel inverters sets the bottom-plate opening (bottom).
+* Its delay moves little with process but falls by a third from ff_hot to
+* ff at -40 C, which the early lead can afford and the gap cannot.
 Xdelay_bottom1 bottom_a ck vdd vss phase_generator_slow l=0.55u
 Xdelay_bottom2 bottom_b bottom_a vdd vss phase_generator_slow l=0.55u
 Xbottom_n bottom_n bottom_b vdd vss sg13g2_inv_1
 Xbottom bottom bottom_n vdd vss sg13g2_inv_2
-Xdelay_load1 load_a bottom vdd vss phase_generator_slow l=1.45u
-Xdelay_load2 load_b load_a vdd vss phase_generator_slow l=1.45u
+
+* The closing (load) waits for an rppd RC that discharges from vdd into a
+* detector with a low trip point. rppd is nearly flat with temperature, and
+* the low trip point lengthens the delay at high supply and low thresholds,
+* which offsets part of the passive spread between ff_hot and ss_cold.
+Xdelay_load_drive load_a bottom vdd vss sg13g2_inv_1
+Xdelay_load_r load_a load_rc vss rppd w=0.5u l=42u
+Xdelay_load_c load_rc vss cap_cmim w=5u l=5u
+Xdelay_load_detect load_b load_rc vdd vss phase_generator_detect
 Xload_n load_n load_b vdd vss sg13g2_inv_1
 Xr_done load_n done_rc vss rppd w=0.5u l=31u
 Xc_done done_rc vss cap_cmim w=5u l=5u
@@ -234,3 +239,10 @@ XPb1 y b1 top vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XN y a vss vss sg13_lv_nmos w=0.3u l={l} ad=0.087p as=0.087p pd=1.18u ps=1.18u
 XP y a vdd vdd sg13_lv_pmos w=0.3u l={l} ad=0.087p as=0.087p pd=1.18u ps=1.18u
 .ends phase_generator_slow
+
+* LOW-TRIP DETECTOR
+* NMOS six times the PMOS width puts the trip point near 0.45 V.
+.subckt phase_generator_detect y a vdd vss
+XN y a vss vss sg13_lv_nmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
+XP y a vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+.ends phase_generator_detect
