@@ -1,15 +1,12 @@
 eight-code conversion of the whole converter
 * Zero input, then eight inputs from -95% to +95% of full scale, one
-* conversion each. The sequencer runs in Icarus through d_cosim. Reset is
-* held through the 2.5 us wake-up (60 clocks at 24 MHz) less 1.5 clocks,
-* the synchroniser takes two edges, and the first conversion starts at the
-* edge after the wake-up. A code is read in phase 0 of the conversion after
-* its own, where valid must be high.
+* conversion each, after the wake-up. The sequencer runs in Icarus through
+* d_cosim. A code is read in phase 0 of the conversion after its own, where
+* valid must be high.
 
 .param fclk=24e6
 .param tper={1/fclk}
-.param nwake={ceil(2.5u/tper)}
-.param tstart={(nwake+1)*tper}
+.include wakeup.inc
 .param tframe={12*tper}
 .param tin={tstart-tper/2}
 .param fs=0.4
@@ -31,7 +28,7 @@ Rrefn refn_src refn 50
 * CLOCK AND RESET
 Vclk clk_src 0 PULSE(0 {vdd} {tper-50p} 100p 100p {tper/2-100p} {tper})
 Rclk clk_src clk 100
-Vrst rst_src 0 PWL(0 0 {(nwake-1.5)*tper} 0 {(nwake-1.5)*tper+100p} {vdd})
+Vrst rst_src 0 PWL(0 0 {trelease} 0 {trelease+100p} {vdd})
 Rrst rst_src rst_n 100
 
 * INPUTS
@@ -54,7 +51,7 @@ Rinp vinp_in vinp 500
 Rinm vinm_in vinm 500
 
 * CONVERTER
-Xcore vinp vinm refp refn vcm clk sample_next amplify_next swap_next hi lo vdd 0 adc_core
+Xcore vinp vinm refp refn vcm clk rst_n sample_next amplify_next swap_next hi lo vdd 0 adc_core
 Xsequencer clk rst_n hi lo sample_next amplify_next swap_next
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid vdd 0 sequencer_cosim
 .include ../circuits/adc_core.spice

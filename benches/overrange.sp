@@ -4,7 +4,7 @@ overrange inputs and reset in mid-conversion
 * runs, whose code must be right.
 
 .param tper=41.6667n
-.param tstart={61*tper}
+.include wakeup.inc
 .param tframe={12*tper}
 .param tin={tstart-tper/2}
 .param trst={tstart+5*tframe+5.5*tper}
@@ -29,7 +29,7 @@ Rrefn refn_src refn 50
 * CLOCK AND RESET
 Vclk clk_src 0 PULSE(0 {vdd} {tper-50p} 100p 100p {tper/2-100p} {tper})
 Rclk clk_src clk 100
-Vrst rst_src 0 PWL(0 0 {58.5*tper} 0 {58.5*tper+100p} {vdd}
+Vrst rst_src 0 PWL(0 0 {trelease} 0 {trelease+100p} {vdd}
 + {trst} {vdd} {trst+100p} 0 {trst+2*tper} 0 {trst+2*tper+100p} {vdd})
 Rrst rst_src rst_n 100
 
@@ -49,7 +49,7 @@ Rinp vinp_in vinp 500
 Rinm vinm_in vinm 500
 
 * CONVERTER
-Xcore vinp vinm refp refn vcm clk sample_next amplify_next swap_next hi lo vdd 0 adc_core
+Xcore vinp vinm refp refn vcm clk rst_n sample_next amplify_next swap_next hi lo vdd 0 adc_core
 Xsequencer clk rst_n hi lo sample_next amplify_next swap_next
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid vdd 0 sequencer_cosim
 .include ../circuits/adc_core.spice

@@ -30,13 +30,13 @@ Rinp vinp_in vinp 500
 Rinm vinm_in vinm 500
 
 * CONVERTER
-Xcore vinp vinm refp refn vcm clk sample_next amplify_next swap_next hi lo vdd 0 adc_core
+Xcore vinp vinm refp refn vcm clk rst_n sample_next amplify_next swap_next hi lo vdd 0 adc_core
 Xsequencer clk rst_n hi lo sample_next amplify_next swap_next
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid vdd 0 sequencer_cosim
 .include ../circuits/adc_core.spice
 .include sequencer_cosim.inc
 
-.save v(vdd) v(clk) v(hi) v(lo) v(sample_next) v(amplify_next) v(swap_next) v(xcore.cmp_clk) v(xcore.cm1) v(xcore.cm2) v(xcore.pse) v(xcore.pd2e) v(xcore.pd3e) v(xcore.pl2e) v(xcore.pl3e) v(xcore.ps) v(xcore.ps_b) v(xcore.pa) v(xcore.pa_b) v(xcore.pd2) v(xcore.pd2_b) v(xcore.pd3) v(xcore.pd3_b) v(xcore.pl2) v(xcore.pl2_b) v(xcore.pl3) v(xcore.pl3_b) v(xcore.dp) v(xcore.dp_b) v(xcore.dn) v(xcore.dn_b) v(xcore.dz) v(xcore.dz_b)
+.save v(vdd) v(clk) v(rst_n) v(xcore.wk) v(hi) v(lo) v(sample_next) v(amplify_next) v(swap_next) v(xcore.cmp_clk) v(xcore.cm1) v(xcore.cm2) v(xcore.pse) v(xcore.pd2e) v(xcore.pd3e) v(xcore.pl2e) v(xcore.pl3e) v(xcore.ps) v(xcore.ps_b) v(xcore.pa) v(xcore.pa_b) v(xcore.pd2) v(xcore.pd2_b) v(xcore.pd3) v(xcore.pd3_b) v(xcore.pl2) v(xcore.pl2_b) v(xcore.pl3) v(xcore.pl3_b) v(xcore.dp) v(xcore.dp_b) v(xcore.dn) v(xcore.dn_b) v(xcore.dz) v(xcore.dz_b)
 
 .control
 tran 0.01n 890n 0 0.05n uic
@@ -47,12 +47,13 @@ let last = length(v(vdd)) - 1
 let half = v(vdd)[last] / 2
 let t_stop = time[last]
 * CONTROL GROUPS
-* For a _b control a rise opens the switch.
-foreach c pse pd2e pd3e pl2e pl3e ps ps_b pa pa_b pd2 pd2_b pd3 pd3_b pl2 pl2_b pl3 pl3_b dp dp_b dn dn_b dz dz_b
+* For a _b control a rise opens the switch. wk counts the same way: its fall
+* at the release closes the CMFB's sense switches.
+foreach c pse pd2e pd3e pl2e pl3e ps ps_b pa pa_b pd2 pd2_b pd3 pd3_b pl2 pl2_b pl3 pl3_b dp dp_b dn dn_b dz dz_b wk
   let pol_$c = 0
   let early_$c = 0
 end
-foreach c ps_b pa_b pd2_b pd3_b pl2_b pl3_b dp_b dn_b dz_b
+foreach c ps_b pa_b pd2_b pd3_b pl2_b pl3_b dp_b dn_b dz_b wk
   let pol_$c = 1
 end
 foreach c pse pd2e pd3e pl2e pl3e
@@ -90,6 +91,7 @@ while k < 22
   meas tran s_at find v(sample_next) at=$&t_edge
   meas tran a_at find v(amplify_next) at=$&t_edge
   meas tran w_at find v(swap_next) at=$&t_edge
+  meas tran r_at find v(rst_n) at=$&t_edge
   let s = s_at gt half
   let a = a_at gt half
   let w = w_at gt half
@@ -122,13 +124,14 @@ while k < 22
   let exp_dn_b = 1 - ln
   let exp_dz = lz
   let exp_dz_b = 1 - lz
+  let exp_wk = r_at lt half
 
   let last_open = -1
   let first_close = 1e9
   let last_early = -1
   let first_bottom = 1e9
   let early_due = 0
-  foreach c pse pd2e pd3e pl2e pl3e ps ps_b pa pa_b pd2 pd2_b pd3 pd3_b pl2 pl2_b pl3 pl3_b dp dp_b dn dn_b dz dz_b
+  foreach c pse pd2e pd3e pl2e pl3e ps ps_b pa pa_b pd2 pd2_b pd3 pd3_b pl2 pl2_b pl3 pl3_b dp dp_b dn dn_b dz dz_b wk
     meas tran level_before find v(xcore.$c) at=$&t_before
     meas tran level_after find v(xcore.$c) at=$&t_after
     let was = level_before gt half

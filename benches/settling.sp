@@ -1,13 +1,14 @@
 residue settling after a full-scale step
-* Whole core with the phase state driven from the deck, after the 2.5 us
-* wake-up in which the common-mode loop settles. Phase 2, the first
-* amplification, is stretched to 300 ns by a long low clock half only, so
-* the comparators still evaluate 20.8 ns after the edge and their kickback
-* lands inside the 30 ns window as it does at 24 MHz.
+* Whole core with the phase state driven from the deck, after the same
+* wake-up as the converter, with phase 2, the first amplification, where
+* the first conversion has it. That phase is stretched to 300 ns by a long
+* low clock half only, so the comparators still evaluate 20.8 ns after the
+* edge and their kickback lands inside the 30 ns window as it does at
+* 24 MHz.
 
 .param tper=41.6667n
-.param twarm={60*tper}
-.param tedge={twarm+2*tper}
+.include wakeup.inc
+.param tedge={tstart+2*tper}
 .param tlong=300n
 .csparam tedge={tedge}
 .csparam tlong={tlong}
@@ -24,16 +25,18 @@ Vrefn refn_src 0 0.35
 Rrefp refp_src refp 50
 Rrefn refn_src refn 50
 
-* CLOCK
+* CLOCK AND RESET
 * 24 MHz up to the edge of phase 2, then one pulse and a long low half.
-Vclk clk_src clk_mid PULSE(0 {vdd} {tper-50p} 100p 100p {tper/2-100p} {tper} 61)
+Vclk clk_src clk_mid PULSE(0 {vdd} {tper-50p} 100p 100p {tper/2-100p} {tper} {nwake+2})
 Vlong clk_mid 0 PULSE(0 {vdd} {tedge-50p} 100p 100p {tper/2-100p} {2*tlong} 1)
 Rclk clk_src clk 100
+Vrst rst_src 0 PWL(0 0 {trelease} 0 {trelease+100p} {vdd})
+Rrst rst_src rst_n 100
 
 * PHASE STATE
 * Presented a phase ahead, 0.3 ns after each edge, as the sequencer does.
-Vsample sample_src 0 PWL(0 {vdd} {twarm+tper+0.3n} {vdd} {twarm+tper+0.4n} 0)
-Vamplify amplify_src 0 PWL(0 0 {twarm+tper+0.3n} 0 {twarm+tper+0.4n} {vdd})
+Vsample sample_src 0 PWL(0 {vdd} {tedge-tper+0.3n} {vdd} {tedge-tper+0.4n} 0)
+Vamplify amplify_src 0 PWL(0 0 {tedge-tper+0.3n} 0 {tedge-tper+0.4n} {vdd})
 Vswap swap_src 0 PWL(0 0 {tedge+0.3n} 0 {tedge+0.4n} {vdd})
 Rsample sample_src sample_next 100
 Ramplify amplify_src amplify_next 100
@@ -47,7 +50,7 @@ Vdm vinm_lo vinm_src -0.2
 Rinp vinp_hi vinp 500
 Rinm vinm_lo vinm 500
 
-Xcore vinp vinm refp refn vcm clk sample_next amplify_next swap_next hi lo vdd 0 adc_core
+Xcore vinp vinm refp refn vcm clk rst_n sample_next amplify_next swap_next hi lo vdd 0 adc_core
 .include ../circuits/adc_core.spice
 
 .save v(xcore.outp) v(xcore.outm) v(hi) v(lo)

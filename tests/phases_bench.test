@@ -10,7 +10,7 @@ file mkdir $work
 # time after its clock edge. Times are in ns after the edge and mark the
 # middle of a 100 ps ramp.
 set period 41.6667
-set controls {pse pd2e pd3e pl2e pl3e ps ps_b pa pa_b pd2 pd2_b pd3 pd3_b pl2 pl2_b pl3 pl3_b dp dp_b dn dn_b dz dz_b}
+set controls {pse pd2e pd3e pl2e pl3e ps ps_b pa pa_b pd2 pd2_b pd3 pd3_b pl2 pl2_b pl3 pl3_b dp dp_b dn dn_b dz dz_b wk}
 set early {pse pd2e pd3e pl2e pl3e}
 set nominal {early 0.25 bottom 0.7 close 1.5 reset 0.55 toggle 0.4 rise 0.8}
 
@@ -33,6 +33,7 @@ proc state {edge} {
 }
 
 # Control levels in a phase, from the phase state and the registered digit.
+# wk follows the deck's reset, released between edges 2 and 3.
 proc levels {edge} {
     lassign [state $edge] s a w
     set d [digit $edge]
@@ -46,7 +47,9 @@ proc levels {edge} {
         dz [expr {$s || ($a && $h == $l)}]]
     set result {}
     foreach control $::controls {
-        if {[string match *_b $control]} {
+        if {$control eq "wk"} {
+            dict set result wk [expr {$edge < 3}]
+        } elseif {[string match *_b $control]} {
             dict set result $control [expr {![dict get $up [string range $control 0 end-2]]}]
         } else {
             dict set result $control [dict get $up $control]
@@ -76,8 +79,8 @@ proc stub {args} {
         dict set times "$edge $name" $delay
     }
     set lines {}
-    lappend lines ".subckt adc_core vinp vinm refp refn vcm clk sample_next amplify_next swap_next hi lo vdd vss"
-    lappend lines "Vcm vcm vss 0.55" "Rclk clk vss 1meg" "Rvinp vinp vss 1meg" "Rvinm vinm vss 1meg"
+    lappend lines ".subckt adc_core vinp vinm refp refn vcm clk rst_n sample_next amplify_next swap_next hi lo vdd vss"
+    lappend lines "Vcm vcm vss 0.55" "Rclk clk vss 1meg" "Rrst_n rst_n vss 1meg" "Rvinp vinp vss 1meg" "Rvinm vinm vss 1meg"
     foreach node {refp refn} {lappend lines "R$node $node vss 1meg"}
 
     # sequencer state, one phase ahead
@@ -132,7 +135,7 @@ proc stub {args} {
             set after [dict get [levels $edge] $source]
             if {$after != $before} {
                 set opening [expr {$after < $before}]
-                if {[string match *_b $source]} {set opening [expr {!$opening}]}
+                if {[string match *_b $source] || $source eq "wk"} {set opening [expr {!$opening}]}
                 if {!$opening} {
                     set delay [dict get $::nominal close]
                 } elseif {$source in $::early} {
@@ -236,6 +239,14 @@ test overlap {a closing ahead of the last opening gives a negative gap} -body {
     figures {timing_errors nonoverlap_ns close_after_edge_ns} times {9 pd3 0.5}
 } -result {0.000 -0.200 0.500}
 
+test early-wake {wk falling 0.5 ns after the release edge sets the close delay} -body {
+    figures {timing_errors close_after_edge_ns} times {3 wk 0.5}
+} -result {0.000 0.500}
+
+test late-wake {wk still high after the release edge is an error} -body {
+    figures {timing_errors nonoverlap_ns} times {3 wk 42.0}
+} -result {1.000 missing}
+
 # WORST OF TWO, BOTH ORDERS
 test worst-early-edge {gaps of 0.3 ns at edge 2 and 0.5 ns at edge 21 give 0.3} -body {
     figures nonoverlap_ns times {2 pd3 1.2 21 pd2 1.0}
@@ -277,6 +288,10 @@ test missing-control {a core without pl3e gives no figure} -body {
 
 test missing-twin {a core without pl3, whose levels equal pl2_b's, gives no figure} -body {
     lrange [figures $all drop pl3] 1 end
+} -result {missing missing missing missing missing}
+
+test missing-wake {a core without wk gives no figure} -body {
+    lrange [figures $all drop wk] 1 end
 } -result {missing missing missing missing missing}
 
 test missing-reset {a comparator clock that never falls is an error} -body {

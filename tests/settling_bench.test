@@ -10,9 +10,9 @@ file mkdir $work
 # after the deck's own phase-2 edge {tedge}.
 proc stub {start final tau {delay 0} {outputs {outp outm}}} {
     set lines {}
-    lappend lines ".subckt adc_core vinp vinm refp refn vcm clk sample_next amplify_next swap_next hi lo vdd vss"
+    lappend lines ".subckt adc_core vinp vinm refp refn vcm clk rst_n sample_next amplify_next swap_next hi lo vdd vss"
     lappend lines "Vvcm vcm vss 0.55"
-    foreach node {vinp vinm refp refn clk sample_next amplify_next swap_next hi lo} {
+    foreach node {vinp vinm refp refn clk rst_n sample_next amplify_next swap_next hi lo} {
         lappend lines "R$node $node vss 1meg"
     }
     foreach node $outputs sign {1 -1} {
@@ -28,6 +28,10 @@ proc run_bench {args} {
     set channel [open [file join $::root benches settling.sp] r]
     set deck [read $channel]
     close $channel
+    set channel [open [file join $::root benches wakeup.inc] r]
+    set wakeup [read $channel]
+    close $channel
+    set deck [string map [list ".include wakeup.inc\n" $wakeup] $deck]
     regsub -all -line {^\.include.*$} $deck "" deck
     set deck [string map [list "\n.end\n" "\n[stub {*}$args]\n.param vdd=1.2\n.end\n"] $deck]
     set path [file join $::work deck.sp]
