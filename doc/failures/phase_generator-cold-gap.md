@@ -11,3 +11,6 @@ The closing delay is now an inv_1 driving rppd (0.5 by 42 um) onto a 5 by 5 um c
 | inverter pair | 0.75 ns | 1.33 ns | 2.83 ns |
 | 40 um | 1.06 ns | 1.65 ns | 3.13 ns |
 | 44 um, with the wake-up latch | 1.17 ns | 1.79 ns | 3.28 ns |
+| 42 um, with the wake-up latch | not run | 1.73 ns | 3.21 ns |
+
+At 42 um, ss at 85 C and 1.08 V gave a 1.68 ns gap and the first closing at 3.26 ns. Before the change these were 2.0 ns for the inverter pair alone in the scratch deck. The settling deck read 0.171 mV at tt.
