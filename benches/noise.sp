@@ -29,7 +29,7 @@ Vinm vinm vcm 0
 
 * AMPLIFIER
 Xota summ sump outp outm vcmc vbp vbpc vbn vbnc vdd 0 ota
-Xcmfb outp outm vcmc vcm vbcm cm1 cm1_b cm2 cm2_b vdd 0 cmfb
+Xcmfb outp outm vcmc vcm vbcm cm1 cm1_b cm2 cm2_b 0 vdd vdd 0 cmfb
 
 * COMPARATORS IN RESET
 Xhi cinp cinm thp thm clk hi vdd 0 comparator

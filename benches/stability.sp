@@ -30,7 +30,7 @@ Vinm vinm vcm 0
 * AMPLIFIER
 * the OTA outputs oa reach the array outputs through the loop probes
 Xota summ sump oap oam vcmc_ota vbp vbpc vbn vbnc vdd 0 ota
-Xcmfb outp outm vcmc vcm vbcm cm1 cm1_b cm2 cm2_b vdd 0 cmfb
+Xcmfb outp outm vcmc vcm vbcm cm1 cm1_b cm2 cm2_b 0 vdd vdd 0 cmfb
 
 * COMPARATORS IN RESET
 Xhi cinp cinm thp thm clk hi vdd 0 comparator

@@ -17,7 +17,7 @@ Xbias refp refn vcm thp thm vcmi vbp vbpc vbn vbnc vbcm vddb 0 bias
 * LOADS
 * the OTA inputs at vcmi as in sampling, the CMFB parked with cm2 closed
 Xota vcmi vcmi outp outm vcmc vbp vbpc vbn vbnc vdd 0 ota
-Xcmfb outp outm vcmc vcm vbcm 0 vdd vdd 0 vdd 0 cmfb
+Xcmfb outp outm vcmc vcm vbcm 0 vdd vdd 0 0 vdd vdd 0 cmfb
 
 * RAMP END AND DESIGN CURRENT
 * the bias block current from the operating point at each corner, in uA

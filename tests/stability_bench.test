@@ -50,7 +50,7 @@ proc stubs {options} {
     }
     lappend lines ".ends ota"
 
-    lappend lines ".subckt cmfb outp outm vcmc vcm vbcm cm1 cm1_b cm2 cm2_b vdd vss"
+    lappend lines ".subckt cmfb outp outm vcmc vcm vbcm cm1 cm1_b cm2 cm2_b wk wk_b vdd vss"
     if {$cmfb} {
         lappend lines "Bsense sense vss V = v(vbcm) + (v(outp) + v(outm)) / 2 - v(vcm)"
         lappend lines "Rsense sense vcmc 1k" "Csense vcmc vss 0.3p"

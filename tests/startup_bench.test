@@ -27,7 +27,7 @@ proc stubs {current} {
     lappend lines "Rrefp refp vss 400k" "Rrefn refn vss 400k" ".ends bias"
     lappend lines ".subckt ota inp inm outp outm vcmc vbp vbpc vbn vbnc vdd vss"
     lappend lines "Routp outp vss 1meg" "Routm outm vss 1meg" ".ends ota"
-    lappend lines ".subckt cmfb outp outm vcmc vcm vbcm cm1 cm1_b cm2 cm2_b vdd vss"
+    lappend lines ".subckt cmfb outp outm vcmc vcm vbcm cm1 cm1_b cm2 cm2_b wk wk_b vdd vss"
     lappend lines "Rvcmc vcmc vss 1meg" ".ends cmfb"
     join $lines "\n"
 }
