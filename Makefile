@@ -8,6 +8,7 @@ CORNER ?= tt
 all: build
 
 include mk/sequencer.mk
+include mk/layout.mk
 
 # VIEWS
 build: sequencer-cosim sequencer-cells

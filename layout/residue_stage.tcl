@@ -1,0 +1,730 @@
+# Magic script for the residue stage layout, run from the project's root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/residue_stage.tcl
+# It writes CELL.mag and CELL.gds into $LAYOUT_OUT (default build/layout).
+
+set out build/layout
+if {[info exists env(LAYOUT_OUT)]} {set out $env(LAYOUT_OUT)}
+file mkdir $out
+cd $out
+
+crashbackups stop
+drc off
+snap internal
+units microns
+
+# DRAWING PRIMITIVES
+
+# Every coordinate is rounded to the 5 nm grid before it reaches Magic.
+proc grid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [grid [expr {min($x1, $x2)}]]
+    set xb [grid [expr {max($x1, $x2)}]]
+    set ya [grid [expr {min($y1, $y2)}]]
+    set yb [grid [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc hwire {layer x1 x2 y width} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+proc pin {name layer x y} {
+    set xa [grid [expr {$x - 0.05}]]
+    set xb [grid [expr {$x + 0.05}]]
+    set ya [grid [expr {$y - 0.05}]]
+    set yb [grid [expr {$y + 0.05}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    label $name c $layer
+    port make
+}
+
+# Via pads. Magic's contact types carry both metals; the cut itself is
+# made by the GDS output rules, so each pad is the cut plus its enclosure.
+proc via1_at {x y} {
+    square via1 $x $y 0.1
+    rect m1 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+}
+
+proc via2_at {x y} {
+    square via2 $x $y 0.1
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+}
+
+proc via3_at {x y} {
+    square via3 $x $y 0.1
+    rect m4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+}
+
+proc via4_at {x y} {
+    square via4 $x $y 0.1
+    rect m4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect m5 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# TopMetal2 down to Metal4 in one place.
+proc top_stack {x y} {
+    square via6 $x $y 0.95
+    square m7 $x $y 1.0
+    square via5 $x $y 0.31
+    square m5 $x $y 0.5
+    via4_at $x $y
+}
+
+# CELL GEOMETRY
+# A device cell is read back from its own .mag: the Metal1-Metal2 vias
+# give the source and drain columns (tall) and the gate pads (short).
+
+proc mag_rects {cell layers} {
+    set file [open $cell.mag]
+    set text [read $file]
+    close $file
+    set scale 0.01
+    if {[regexp {magscale (\d+) (\d+)} $text -> num den]} {
+        set scale [expr {0.01 * $num / $den}]
+    }
+    set rects {}
+    set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {continue}
+        if {[lsearch -exact $layers $layer] < 0} {continue}
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            lappend rects [list [expr {$a * $scale}] [expr {$b * $scale}] \
+                               [expr {$c * $scale}] [expr {$d * $scale}]]
+        }
+    }
+    return $rects
+}
+
+proc merge_touching {rects} {
+    set changed 1
+    while {$changed} {
+        set changed 0
+        set result {}
+        foreach r $rects {
+            set merged 0
+            for {set i 0} {$i < [llength $result]} {incr i} {
+                lassign [lindex $result $i] a b c d
+                lassign $r e f g h
+                if {$e <= $c + 1e-6 && $g >= $a - 1e-6 && $f <= $d + 1e-6 && $h >= $b - 1e-6} {
+                    lset result $i [list [expr {min($a,$e)}] [expr {min($b,$f)}] \
+                                        [expr {max($c,$g)}] [expr {max($d,$h)}]]
+                    set merged 1
+                    set changed 1
+                    break
+                }
+            }
+            if {!$merged} {lappend result $r}
+        }
+        set rects $result
+    }
+    return $rects
+}
+
+proc device_geometry {cell} {
+    set columns {}
+    set gates {}
+    set top -1e9
+    set bottom 1e9
+    foreach r [merge_touching [mag_rects $cell {via1}]] {
+        lassign $r a b c d
+        set x [expr {($a + $c) / 2.0}]
+        if {$d - $b > 1.0} {
+            lappend columns [list $x $b $d]
+        } else {
+            lappend gates [list $x [expr {($b + $d) / 2.0}]]
+        }
+    }
+    foreach r [mag_rects $cell {ndiff pdiff nmos pmos poly}] {
+        set top [expr {max($top, [lindex $r 3])}]
+        set bottom [expr {min($bottom, [lindex $r 1])}]
+    }
+    set left 1e9
+    set right -1e9
+    foreach r [mag_rects $cell {ndiff pdiff}] {
+        set left [expr {min($left, [lindex $r 0])}]
+        set right [expr {max($right, [lindex $r 2])}]
+    }
+    return [dict create columns [lsort -real -index 0 $columns] \
+                gates [lsort -real -index 0 $gates] top $top bottom $bottom \
+                left $left right $right]
+}
+
+# DEVICE CELLS
+
+proc mos_cell {name type w l nf} {
+    global geometry
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    set p [sg13g2::${type}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    dict set p guard 0
+    dict set p topc 0
+    dict set p botc 1
+    dict set p doports 0
+    sg13g2::${type}_draw $p
+    save $name
+    dict set geometry $name [device_geometry $name]
+    dict set geometry $name type $type
+}
+
+proc cap_unit_cell {name} {
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    set p [sg13g2::cap_cmim_defaults]
+    dict set p w 9.08
+    dict set p l 9.08
+    dict set p doports 0
+    sg13g2::cap_cmim_draw $p
+    save $name
+}
+
+proc place {cell x y} {
+    set xa [grid $x]
+    set ya [grid $y]
+    box values ${xa}um ${ya}um ${xa}um ${ya}um
+    getcell $cell child 0 0
+}
+
+# CHANNELS
+# A channel is a stack of Metal3 tracks, one net each, top to bottom.
+# Stubs reach a track on Metal2 (devices) or Metal4 (array, side
+# connectors) and end on it with a via; each track is then drawn from its
+# first to its last via.
+
+set pitch_track 0.6
+
+proc channel {name top nets} {
+    global channels pitch_track
+    set y $top
+    set tracks {}
+    foreach net $nets {
+        dict set tracks $net $y
+        set y [expr {$y - $pitch_track}]
+    }
+    dict set channels $name tracks $tracks
+    dict set channels $name bottom [expr {$y + $pitch_track}]
+    return [expr {$y + $pitch_track}]
+}
+
+proc track_y {chan net} {
+    global channels
+    return [dict get $channels $chan tracks $net]
+}
+
+# Metal2 stub from (x, y) to the track, via2 on the track.
+proc m2_to {chan net x y} {
+    global vias
+    set ty [track_y $chan $net]
+    set end [expr {$ty > $y ? $ty + 0.15 : $ty - 0.15}]
+    vwire m2 $x $y $end 0.2
+    via2_at $x $ty
+    dict lappend vias $chan [list $net $x]
+}
+
+# Metal4 drop from (x, y) to the track, via3 on the track.
+proc m4_to {chan net x y} {
+    global vias
+    set ty [track_y $chan $net]
+    set end [expr {$ty > $y ? $ty + 0.15 : $ty - 0.15}]
+    vwire m4 $x $y $end 0.3
+    via3_at $x $ty
+    dict lappend vias $chan [list $net $x]
+}
+
+proc draw_tracks {} {
+    global channels vias
+    dict for {chan info} $channels {
+        set span {}
+        foreach v [dict get $vias $chan] {
+            lassign $v net x
+            if {[dict exists $span $net]} {
+                lassign [dict get $span $net] a b
+                dict set span $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+            } else {
+                dict set span $net [list $x $x]
+            }
+        }
+        dict for {net ends} $span {
+            lassign $ends a b
+            hwire m3 [expr {$a - 0.3}] [expr {$b + 0.3}] [dict get $info tracks $net] 0.3
+        }
+    }
+}
+
+# DEVICE ROWS
+# Every device in a row has its sources and drains going up to the channel
+# above and its gates going down to the channel below. A row is a list of
+# {name cell x d g s} with x the device centre; flipped devices swap their
+# columns so that a row reads the same from both ends.
+
+proc device {cell x yrow d g s upper lower} {
+    global geometry
+    set geo [dict get $geometry $cell]
+    place $cell $x $yrow
+    set index 0
+    foreach column [dict get $geo columns] {
+        lassign $column cx cb ct
+        set net [expr {$index % 2 == 0 ? $d : $s}]
+        m2_to $upper $net [expr {$x + $cx}] [expr {$yrow + $ct - 0.1}]
+        incr index
+    }
+    foreach gate [dict get $geo gates] {
+        lassign $gate gx gy
+        m2_to $lower $g [expr {$x + $gx}] [expr {$yrow + $gy}]
+    }
+}
+
+# Substrate or well tie strip on Metal1 with ties reaching the channel
+# above at the given x positions.
+proc tap_strip {kind x1 x2 y chan net ties} {
+    if {$kind eq "p"} {
+        set diff psd
+        set cont psc
+    } else {
+        set diff nsd
+        set cont nsc
+    }
+    rect $diff $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    rect $cont [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+    rect m1 [expr {$x1 + 0.02}] [expr {$y - 0.13}] [expr {$x2 - 0.02}] [expr {$y + 0.13}]
+    foreach x $ties {
+        via1_at $x $y
+        m2_to $chan $net $x $y
+    }
+}
+
+# ARRAY
+# Sites of an 8 by 6 grid at an 11 um pitch; the inner 6 by 4 sites hold
+# the 24 units and the ring around them the dummies. Column c of the core
+# holds capacitor k of one side in rows 0 and 1 and of the other side in
+# rows 2 and 3, column 5 - c the reverse, so every capacitor's four units
+# are point-symmetric about the centre and the P half mirrors the M half.
+
+set unit_pitch 11.0
+set plate_half 5.14                      ;# Metal5 bottom plate
+set top_half 4.34                        ;# TopMetal1 over Vmim
+set frame_gap 1.0
+set frame_width 2.0
+set track_offset 2.5                     ;# TopMetal2 tracks from the column centre
+set bottom_offset 4.84                   ;# Metal4 bottom-plate lines
+
+proc site_x {i} {global unit_pitch; return [expr {$i * $unit_pitch}]}
+proc site_y {j} {global unit_pitch; return [expr {$j * $unit_pitch}]}
+
+proc core_unit {c r} {
+    set k [lindex {3 2 1 1 2 3} $c]
+    set left [expr {$c < 3}]
+    set low [expr {$r < 2}]
+    set side [expr {$left == $low ? "p" : "m"}]
+    set top [expr {$k == 1 ? "sum$side" : "t$k$side"}]
+    return [list $k $side $top b$k$side]
+}
+
+# Offsets of the outer (rows 0 and 1) and inner (rows 2 and 3) lines.
+proc column_offsets {c offset} {
+    if {$c < 3} {return [list [expr {-$offset}] $offset]}
+    return [list $offset [expr {-$offset}]]
+}
+
+proc draw_array_caps {ys} {
+    global plate_half top_half frame_gap frame_width track_offset bottom_offset
+    set x0 [expr {[site_x 0] - $plate_half - $frame_gap - $frame_width}]
+    set x1 [expr {[site_x 7] + $plate_half + $frame_gap + $frame_width}]
+    set y0 [expr {[site_y 0] - $plate_half - $frame_gap - $frame_width}]
+    set y1 [expr {[site_y 5] + $plate_half + $frame_gap + $frame_width}]
+
+    # units and dummies
+    for {set i 0} {$i < 8} {incr i} {
+        for {set j 0} {$j < 6} {incr j} {
+            place array_unit [site_x $i] [site_y $j]
+        }
+    }
+
+    # dummy frame at vss on Metal5 and TopMetal1
+    foreach layer {m5 m6} {
+        rect $layer $x0 $y0 $x1 [expr {$y0 + $frame_width}]
+        rect $layer $x0 [expr {$y1 - $frame_width}] $x1 $y1
+        rect $layer $x0 $y0 [expr {$x0 + $frame_width}] $y1
+        rect $layer [expr {$x1 - $frame_width}] $y0 $x1 $y1
+    }
+    set mid [expr {$frame_width / 2.0}]
+    for {set i 0} {$i < 8} {incr i} {
+        foreach y [list [expr {$y0 + $mid}] [expr {$y1 - $mid}]] {
+            square via5 [expr {[site_x $i] + 5.5}] $y 0.31
+        }
+    }
+    for {set j 0} {$j < 6} {incr j} {
+        foreach x [list [expr {$x0 + $mid}] [expr {$x1 - $mid}]] {
+            square via5 $x [expr {[site_y $j] + 5.5}] 0.31
+        }
+    }
+
+    # dummy plates tied to the frame, outwards
+    for {set i 0} {$i < 8} {incr i} {
+        for {set j 0} {$j < 6} {incr j} {
+            if {$i > 0 && $i < 7 && $j > 0 && $j < 5} {continue}
+            set x [site_x $i]
+            set y [site_y $j]
+            if {$i == 0} {
+                rect m5 $x0 [expr {$y - 1}] [expr {$x - $plate_half}] [expr {$y + 1}]
+                rect m6 $x0 [expr {$y - 1}] [expr {$x - $top_half}] [expr {$y + 1}]
+            } elseif {$i == 7} {
+                rect m5 [expr {$x + $plate_half}] [expr {$y - 1}] $x1 [expr {$y + 1}]
+                rect m6 [expr {$x + $top_half}] [expr {$y - 1}] $x1 [expr {$y + 1}]
+            } elseif {$j == 0} {
+                rect m5 [expr {$x - 1}] $y0 [expr {$x + 1}] [expr {$y - $plate_half}]
+                rect m6 [expr {$x - 1}] $y0 [expr {$x + 1}] [expr {$y - $top_half}]
+            } else {
+                rect m5 [expr {$x - 1}] [expr {$y + $plate_half}] [expr {$x + 1}] $y1
+                rect m6 [expr {$x - 1}] [expr {$y + $top_half}] [expr {$x + 1}] $y1
+            }
+        }
+    }
+
+    # top plates up to TopMetal2, down to Metal4 below the frame
+    set drops {}
+    for {set c 0} {$c < 6} {incr c} {
+        set x [site_x [expr {$c + 1}]]
+        lassign [column_offsets $c $track_offset] outer inner
+        foreach offset [list $outer $inner] rows {{0 1} {2 3}} {
+            set net [lindex [core_unit $c [lindex $rows 0]] 2]
+            set tx [expr {$x + $offset}]
+            foreach r $rows {
+                square via6 $tx [site_y [expr {$r + 1}]] 0.95
+            }
+            vwire m7 $tx $ys [expr {[site_y [expr {[lindex $rows 1] + 1}]] + 1.0}] 2.0
+            top_stack $tx $ys
+            lappend drops [list $net $tx]
+        }
+    }
+
+    # bottom plates down to Metal4
+    set lines {}
+    for {set c 0} {$c < 6} {incr c} {
+        set x [site_x [expr {$c + 1}]]
+        lassign [column_offsets $c $bottom_offset] outer inner
+        foreach offset [list $outer $inner] rows {{0 1} {2 3}} {
+            set net [lindex [core_unit $c [lindex $rows 0]] 3]
+            set bx [expr {$x + $offset}]
+            foreach r $rows {
+                via4_at $bx [site_y [expr {$r + 1}]]
+            }
+            lappend lines [list $net $bx [expr {[site_y [expr {[lindex $rows 1] + 1}]] + 0.15}]]
+        }
+    }
+    return [dict create drops $drops lines $lines x0 $x0 x1 $x1 y0 $y0 y1 $y1]
+}
+
+# Centres for a row of cells, each gap between device edges given.
+proc row_positions {cells gaps start} {
+    global geometry
+    set x $start
+    set result {}
+    set previous ""
+    foreach cell $cells gap $gaps {
+        set geo [dict get $geometry $cell]
+        if {$previous ne ""} {
+            set x [expr {$x + [dict get $geometry $previous right] + $gap - [dict get $geo left]}]
+        }
+        lappend result $x
+        set previous $cell
+    }
+    return $result
+}
+
+proc row_top {cells} {
+    global geometry
+    set top -1e9
+    foreach cell $cells {set top [expr {max($top, [dict get $geometry $cell top])}]}
+    return $top
+}
+
+proc row_gate_bottom {cells} {
+    global geometry
+    set bottom 1e9
+    foreach cell $cells {
+        foreach gate [dict get $geometry $cell gates] {
+            set bottom [expr {min($bottom, [lindex $gate 1] - 0.15)}]
+        }
+    }
+    return $bottom
+}
+
+# Draws a row: entries are {cell d g s}, placed at xs with the diffusion
+# centre on yrow.
+proc draw_row {entries xs yrow upper lower} {
+    foreach entry $entries x $xs {
+        lassign $entry cell d g s
+        device $cell $x $yrow $d $g $s $upper $lower
+    }
+}
+
+# Middle of each gap between neighbouring devices, and one beyond each end.
+proc tie_positions {cells xs} {
+    global geometry
+    set first [dict get $geometry [lindex $cells 0]]
+    set last [dict get $geometry [lindex $cells end]]
+    set result [list [expr {[lindex $xs 0] + [dict get $first left] - 0.6}]]
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set a [dict get $geometry [lindex $cells [expr {$i - 1}]]]
+        set b [dict get $geometry [lindex $cells $i]]
+        lappend result [expr {([lindex $xs [expr {$i - 1}]] + [dict get $a right] \
+                                   + [lindex $xs $i] + [dict get $b left]) / 2.0}]
+    }
+    lappend result [expr {[lindex $xs end] + [dict get $last right] + 0.6}]
+    return $result
+}
+
+# Tie strip over a group of devices: substrate ties reach past both ends,
+# well ties stay inside the well and keep to the gaps.
+proc group_ties {kind cells xs y chan net} {
+    global geometry
+    set left [expr {[lindex $xs 0] + [dict get $geometry [lindex $cells 0] left]}]
+    set right [expr {[lindex $xs end] + [dict get $geometry [lindex $cells end] right]}]
+    set ties [tie_positions $cells $xs]
+    if {$kind eq "p"} {
+        set margin 1.0
+    } else {
+        set margin 0.4
+        set ties [lrange $ties 1 end-1]
+    }
+    tap_strip $kind [expr {$left - $margin}] [expr {$right + $margin}] $y $chan $net $ties
+}
+
+proc spine {x ytop stops} {
+    global vias
+    set ybottom $ytop
+    foreach stop $stops {
+        lassign $stop chan net
+        set ty [track_y $chan $net]
+        set ybottom [expr {min($ybottom, $ty - 0.15)}]
+        via3_at $x $ty
+        dict lappend vias $chan [list $net $x]
+    }
+    vwire m4 $x $ytop $ybottom 0.3
+}
+
+# Transmission gates as two entries, NMOS and PMOS.
+proc tg {size a b on off flip} {
+    if {$flip} {lassign [list $b $a] a b}
+    return [list [list sw_n$size $a $on $b] [list sw_p$size $a $off $b]]
+}
+
+proc array_cell {} {
+    global channels vias geometry
+    set channels {}
+    set vias {}
+
+    cap_unit_cell array_unit
+    mos_cell sw_ns sg13_lv_nmos 4 0.13 1
+    mos_cell sw_n20 sg13_lv_nmos 10 0.5 2
+    mos_cell sw_p20 sg13_lv_pmos 10 0.3 2
+    mos_cell sw_n10 sg13_lv_nmos 10 0.5 1
+    mos_cell sw_p10 sg13_lv_pmos 10 0.3 1
+    mos_cell sw_nsel sg13_lv_nmos 10 0.3 1
+    mos_cell sw_psel sg13_lv_pmos 10 0.3 4
+
+    cellname create array
+    load array
+    set centre [site_x 3.5]
+
+    # CAPACITORS
+    set ys -11.0
+    set caps [draw_array_caps $ys]
+    set x0 [dict get $caps x0]
+    set x1 [dict get $caps x1]
+    set y0 [dict get $caps y0]
+
+    # SUMMING-SIDE SWITCHES
+    # Centre gap of 3 um keeps the C1 bottom-plate lines off the devices.
+    set a_bottom [channel A [expr {$ys - 1.2}] {t3p t3m t2p t2m sump summ vcmi vss}]
+    set row1 {}
+    set xs1 {}
+    set p_side {
+        {XSEP sump pse vcmi} {XD2EP t2p pd2e sump} {XD3EP t3p pd3e sump}
+        {XL2EP t2p pl2e vcmi} {XL3EP t3p pl3e vcmi}
+    }
+    for {set k 4} {$k >= 0} {incr k -1} {
+        lassign [lindex $p_side $k] name d g s
+        lappend row1 [list sw_ns $d $g $s]
+        lappend xs1 [expr {$centre - 1.5 - 2.0 * $k}]
+    }
+    for {set k 0} {$k < 5} {incr k} {
+        lassign [lindex $p_side $k] name d g s
+        set d [string map {sump summ t2p t2m t3p t3m} $d]
+        set s [string map {sump summ t2p t2m t3p t3m} $s]
+        lappend row1 [list sw_ns $s $g $d]
+        lappend xs1 [expr {$centre + 1.5 + 2.0 * $k}]
+    }
+    set cells1 [lmap e $row1 {lindex $e 0}]
+    set tap1 [expr {$a_bottom - 0.6}]
+    set y1 [expr {$tap1 - [row_top $cells1] - 0.45}]
+
+    # BOTTOM-PLATE SWITCHES
+    set b_top [expr {$y1 + [row_gate_bottom $cells1] - 0.6}]
+    set b_bottom [channel B $b_top {pse pd2e pd3e pl2e pl3e b1p b1m b2p b2m b3p b3m vinp vinm outp outm dacp dacm vss vdd}]
+    set gates_p {
+        {vinp b1p ps ps_b} {vinp b2p ps ps_b} {b1p outp pa pa_b} {b2p outp pl2 pl2_b}
+        {b3p outp pl3 pl3_b} {b2p dacp pd2 pd2_b} {b3p dacp pd3 pd3_b}
+    }
+    set n_left {}
+    set p_left {}
+    foreach g $gates_p {
+        lassign [tg 20 {*}$g 0] n p
+        lappend n_left $n
+        set p_left [linsert $p_left 0 $p]
+    }
+    set n_right {}
+    set p_right {}
+    foreach g $gates_p {
+        set g [string map {vinp vinm b1p b1m b2p b2m b3p b3m outp outm dacp dacm} $g]
+        lassign [tg 20 {*}$g 1] n p
+        set n_right [linsert $n_right 0 $n]
+        lappend p_right $p
+    }
+    set row2 [concat $n_left $p_left $p_right $n_right]
+    set cells2 [lmap e $row2 {lindex $e 0}]
+    set gaps2 {}
+    foreach cell $cells2 previous [concat {{}} [lrange $cells2 0 end-1]] {
+        lappend gaps2 [expr {[string index $cell 3] ne [string index $previous 3] ? 2.8 : 1.0}]
+    }
+    set xs2 [row_positions $cells2 $gaps2 0]
+    set shift [expr {$centre - ([lindex $xs2 0] + [lindex $xs2 end]) / 2.0}]
+    set xs2 [lmap x $xs2 {expr {$x + $shift}}]
+    set tap2 [expr {$b_bottom - 0.6}]
+    set y2 [expr {$tap2 - [row_top $cells2] - 0.45}]
+
+    # DAC BUS, RESET AND COMPARATOR SELECTOR
+    set c_top [expr {$y2 + [row_gate_bottom $cells2] - 0.6}]
+    set c_bottom [channel C $c_top {ps ps_b pa pa_b pl2 pl2_b pl3 pl3_b pd2 pd2_b pd3 pd3_b
+        vinp vinm outp outm cinp cinm dacp dacm refp refn vss vdd}]
+    set row3n [list \
+        [list sw_n10 vinp ps cinp] [list sw_n10 outp pa cinp] [list sw_nsel dacp dn refn] \
+        [list sw_n20 dacp dz dacm] [list sw_n10 outp ps outm] [list sw_nsel dacm dp refn] \
+        [list sw_n10 outm pa cinm] [list sw_n10 vinm ps cinm]]
+    set row3p [list \
+        [list sw_p10 vinm ps_b cinm] [list sw_p10 outm pa_b cinm] [list sw_psel dacm dn_b refp] \
+        [list sw_p10 outp ps_b outm] [list sw_p20 dacp dz_b dacm] [list sw_psel dacp dp_b refp] \
+        [list sw_p10 outp pa_b cinp] [list sw_p10 vinp ps_b cinp]]
+    set row3 [concat $row3n $row3p]
+    set cells3 [lmap e $row3 {lindex $e 0}]
+    set gaps3 {}
+    foreach cell $cells3 previous [concat {{}} [lrange $cells3 0 end-1]] {
+        lappend gaps3 [expr {[string index $cell 3] ne [string index $previous 3] ? 2.8 : 1.0}]
+    }
+    set xs3 [row_positions $cells3 $gaps3 0]
+    set shift [expr {$centre - ([lindex $xs3 0] + [lindex $xs3 end]) / 2.0}]
+    set xs3 [lmap x $xs3 {expr {$x + $shift}}]
+    set tap3 [expr {$c_bottom - 0.6}]
+    set y3 [expr {$tap3 - [row_top $cells3] - 0.45}]
+    set d_top [expr {$y3 + [row_gate_bottom $cells3] - 0.6}]
+    channel D $d_top {ps ps_b pa pa_b dp dp_b dn dn_b dz dz_b}
+
+    # ROWS
+    draw_row $row1 $xs1 $y1 A B
+    group_ties p $cells1 $xs1 $tap1 A vss
+
+    draw_row $row2 $xs2 $y2 B C
+    set xn1 [lrange $xs2 0 6]
+    set xp [lrange $xs2 7 20]
+    set xn2 [lrange $xs2 21 27]
+    set cn1 [lrange $cells2 0 6]
+    set cp [lrange $cells2 7 20]
+    set cn2 [lrange $cells2 21 27]
+    group_ties p $cn1 $xn1 $tap2 B vss
+    group_ties p $cn2 $xn2 $tap2 B vss
+    group_ties n $cp $xp $tap2 B vdd
+    rect nwell [expr {[lindex $xp 0] - 1.6}] [expr {$y2 + [row_gate_bottom $cells2] - 0.2}] \
+        [expr {[lindex $xp end] + 1.6}] [expr {$tap2 + 0.6}]
+
+    draw_row $row3 $xs3 $y3 C D
+    set xn [lrange $xs3 0 7]
+    set xq [lrange $xs3 8 15]
+    set cn [lrange $cells3 0 7]
+    set cq [lrange $cells3 8 15]
+    group_ties p $cn $xn $tap3 C vss
+    group_ties n $cq $xq $tap3 C vdd
+    rect nwell [expr {[lindex $xq 0] - 1.6}] [expr {$y3 + [row_gate_bottom $cells3] - 0.2}] \
+        [expr {[lindex $xq end] + 1.6}] [expr {$tap3 + 0.6}]
+
+    # ARRAY TO CHANNELS
+    foreach drop [dict get $caps drops] {
+        lassign $drop net x
+        m4_to A $net $x $ys
+    }
+    foreach line [dict get $caps lines] {
+        lassign $line net x y
+        m4_to B $net $x $y
+    }
+
+    # SIDE CONNECTORS
+    set left [expr {$x0 + 1.0}]
+    set right [expr {$x1 - 1.0}]
+    via4_at $left [expr {$y0 + 1.0}]
+    spine $left [expr {$y0 + 1.0}] {{A vss} {B vss} {C vss}}
+    spine $right [track_y B vdd] {{B vdd} {C vdd}}
+    foreach net {vinp outp dacp} x {-6.2 -5.5 -4.8} {
+        spine $x [track_y B $net] [list [list B $net] [list C $net]]
+    }
+    foreach net {vinm outm dacm} x {83.2 82.5 81.8} {
+        spine $x [track_y B $net] [list [list B $net] [list C $net]]
+    }
+    foreach net {ps ps_b} x {-4.1 -3.4} {
+        spine $x [track_y C $net] [list [list C $net] [list D $net]]
+    }
+    foreach net {pa pa_b} x {81.1 80.4} {
+        spine $x [track_y C $net] [list [list C $net] [list D $net]]
+    }
+    draw_tracks
+
+    # PORTS
+    foreach net {vinp vinm outp outm sump summ vcmi refp refn cinp cinm ps ps_b pse pa pa_b
+                 pd2 pd2_b pd3 pd3_b pd2e pd3e pl2 pl2_b pl3 pl3_b pl2e pl3e
+                 dp dp_b dn dn_b dz dz_b vdd vss} {
+        port_label $net
+    }
+    select top cell
+    save array
+    gds write array
+}
+
+# Label on the first via of the net's first track found.
+proc port_label {net} {
+    global vias
+    foreach chan [lsort [dict keys $vias]] {
+        foreach v [dict get $vias $chan] {
+            if {[lindex $v 0] eq $net} {
+                pin $net m3 [lindex $v 1] [track_y $chan $net]
+                return
+            }
+        }
+    }
+    error "no track for port $net"
+}
+
+# TOP LEVEL
+
+if {[catch {array_cell} problem]} {
+    puts stderr "layout failed: $::errorInfo"
+    exit 1
+}
+quit -noprompt
