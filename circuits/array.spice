@@ -89,26 +89,6 @@ XSCIM vinm cinm ps ps_b vdd vss array_tg wn=10u wp=10u
 XSCOP outp cinp pa pa_b vdd vss array_tg wn=10u wp=10u
 XSCOM outm cinm pa pa_b vdd vss array_tg wn=10u wp=10u
 
-* WIRING
-* Summing-node routing counts in the 0.15 pF of the feedback-factor budget.
-XWSP sump vss cparasitic c=40f
-XWSM summ vss cparasitic c=40f
-XWT2P t2p vss cparasitic c=20f
-XWT2M t2m vss cparasitic c=20f
-XWT3P t3p vss cparasitic c=20f
-XWT3M t3m vss cparasitic c=20f
-XWB1P b1p vss cparasitic c=20f
-XWB1M b1m vss cparasitic c=20f
-XWB2P b2p vss cparasitic c=20f
-XWB2M b2m vss cparasitic c=20f
-XWB3P b3p vss cparasitic c=20f
-XWB3M b3m vss cparasitic c=20f
-XWOP outp vss cparasitic c=40f
-XWOM outm vss cparasitic c=40f
-XWDP dacp vss cparasitic c=30f
-XWDM dacm vss cparasitic c=30f
-XWCP cinp vss cparasitic c=20f
-XWCM cinm vss cparasitic c=20f
 .ends array
 
 * TRANSMISSION GATE
