@@ -254,6 +254,7 @@ proc draw_tracks {} {
     global channels vias
     dict for {chan info} $channels {
         set span {}
+        if {![dict exists $vias $chan]} {continue}
         foreach v [dict get $vias $chan] {
             lassign $v net x
             if {[dict exists $span $net]} {
@@ -272,9 +273,9 @@ proc draw_tracks {} {
 
 # DEVICE ROWS
 # Every device in a row has its sources and drains going up to the channel
-# above and its gates going down to the channel below. A row is a list of
-# {name cell x d g s} with x the device centre; flipped devices swap their
-# columns so that a row reads the same from both ends.
+# above and its gates going down to the channel below. Columns alternate
+# drain and source from the left, so a device on the M half is entered with
+# d and s exchanged and the row reads the same from both ends.
 
 proc device {cell x yrow d g s upper lower} {
     global geometry
@@ -286,6 +287,18 @@ proc device {cell x yrow d g s upper lower} {
         set net [expr {$index % 2 == 0 ? $d : $s}]
         m2_to $upper $net [expr {$x + $cx}] [expr {$yrow + $ct - 0.1}]
         incr index
+    }
+    # a dummy's gates are strapped to its own columns on Metal2
+    if {$g eq "dummy"} {
+        set gy [lindex [dict get $geo gates] 0 1]
+        foreach column [dict get $geo columns] {
+            vwire m2 [expr {$x + [lindex $column 0]}] [expr {$yrow + [lindex $column 1] + 0.1}] \
+                [expr {$yrow + $gy}] 0.2
+        }
+        set first [lindex [dict get $geo columns] 0 0]
+        set last [lindex [dict get $geo columns] end 0]
+        hwire m2 [expr {$x + $first - 0.1}] [expr {$x + $last + 0.1}] [expr {$yrow + $gy}] 0.29
+        return
     }
     foreach gate [dict get $geo gates] {
         lassign $gate gx gy
@@ -721,9 +734,240 @@ proc port_label {net} {
     error "no track for port $net"
 }
 
+# OTA
+# Rows from the array side down: the input pair in its own well at tail,
+# the PMOS tail, sources, cascodes and boosters in one well at vdd, then the
+# NMOS cascodes, booster loads and sinks. Matched devices are split into
+# units of a few fingers and interleaved A B B A; every row ends in dummy
+# units and sits in its own tie ring.
+
+proc ota_sizes {} {
+    # name  type  w per finger  l  fingers  fingers per unit  d g s
+    return {
+        inp   p 5  0.25 16 2 fm   inp  tail
+        inm   p 5  0.25 16 2 fp   inm  tail
+        tail  p 10 2    80 4 tail vbp  vdd
+        srcm  p 10 2    30 3 sm   vbp  vdd
+        srcp  p 10 2    30 3 sp   vbp  vdd
+        cmm   p 10 1    4  2 sm   vcmc vdd
+        cmp   p 10 1    4  2 sp   vcmc vdd
+        pcasm p 10 1    12 4 outm vbpc sm
+        pcasp p 10 1    12 4 outp vbpc sp
+        btm   p 10 2    16 4 bsm  vbp  vdd
+        btp   p 10 2    16 4 bsp  vbp  vdd
+        brefm p 4  1.5  8  4 bdm  vbnc bsm
+        brefp p 4  1.5  8  4 bdp  vbnc bsp
+        binm  p 4  1.5  8  4 gbm  fm   bsm
+        binp  p 4  1.5  8  4 gbp  fp   bsp
+        ncasm n 8  0.8  12 4 outm gbm  fm
+        ncasp n 8  0.8  12 4 outp gbp  fp
+        bldm  n 8  4    4  2 bdm  bdm  vss
+        bldp  n 8  4    4  2 bdp  bdp  vss
+        blom  n 8  4    4  2 gbm  bdm  vss
+        blop  n 8  4    4  2 gbp  bdp  vss
+        sinkm n 7  1.5  24 4 fm   vbn  vss
+        sinkp n 7  1.5  24 4 fp   vbn  vss
+    }
+}
+
+# Units of one device, or of a pair interleaved A B B A; part k of n
+# takes that share of each device's units.
+proc ota_units {sizes names {part 0} {parts 1}} {
+    set lists {}
+    foreach name $names {
+        set entry [dict get $sizes $name]
+        lassign $entry type w l fingers unit d g s
+        set cell ota_${type}_[string map {. p} $w]_[string map {. p} $l]_$unit
+        set count [expr {$fingers / $unit / $parts}]
+        set units {}
+        for {set k 0} {$k < $count} {incr k} {
+            lappend units [list $cell $d $g $s]
+        }
+        lappend lists $units
+    }
+    if {[llength $lists] == 1} {return [lindex $lists 0]}
+    lassign $lists a b
+    set result {}
+    set ia 0
+    set ib 0
+    for {set k 0} {$k < [llength $a] + [llength $b]} {incr k} {
+        if {(($k + 1) / 2) % 2 == 0 && $ia < [llength $a] || $ib >= [llength $b]} {
+            lappend result [lindex $a $ia]
+            incr ia
+        } else {
+            lappend result [lindex $b $ib]
+            incr ib
+        }
+    }
+    return $result
+}
+
+proc ota_cells {sizes} {
+    global geometry
+    foreach {name entry} $sizes {
+        lassign $entry type w l fingers unit
+        set cell ota_${type}_[string map {. p} $w]_[string map {. p} $l]_$unit
+        if {[dict exists $geometry $cell]} {continue}
+        set kind [expr {$type eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+        mos_cell $cell $kind $w $l $unit
+    }
+}
+
+# Tie ring around a row: top strip with its ties, bottom strip below the
+# gate pads, and the two sides.
+proc tie_ring {kind cells xs ytop ybottom chan net} {
+    global geometry
+    set left [expr {[lindex $xs 0] + [dict get $geometry [lindex $cells 0] left] - 1.0}]
+    set right [expr {[lindex $xs end] + [dict get $geometry [lindex $cells end] right] + 1.0}]
+    set ties [lrange [tie_positions $cells $xs] 1 end-1]
+    set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set cont [expr {$kind eq "p" ? "psc" : "nsc"}]
+    tap_strip $kind $left $right $ytop $chan $net $ties
+    tap_strip $kind $left $right $ybottom $chan $net {}
+    foreach x [list $left [expr {$right - 0.3}]] {
+        rect $diff [expr {$x}] [expr {$ybottom - 0.15}] [expr {$x + 0.3}] [expr {$ytop + 0.15}]
+        rect $cont [expr {$x + 0.07}] [expr {$ybottom - 0.08}] [expr {$x + 0.23}] [expr {$ytop + 0.08}]
+        rect m1 [expr {$x + 0.02}] [expr {$ybottom - 0.13}] [expr {$x + 0.28}] [expr {$ytop + 0.13}]
+    }
+    return [list $left $right]
+}
+
+proc ota_cell {} {
+    global channels vias geometry
+    set channels {}
+    set vias {}
+    set sizes {}
+    foreach {name type w l fingers unit d g s} [ota_sizes] {
+        dict set sizes $name [list $type $w $l $fingers $unit $d $g $s]
+    }
+    ota_cells $sizes
+
+    # dummy units: every terminal on the row's bulk
+    set dummy_p ota_p_10_1_2
+    set dummy_n ota_n_8_0p8_4
+    set dummy_in ota_p_5_0p25_2
+
+    set rows {}
+    foreach {kind bulk parts} [list \
+        p tail [list [ota_units $sizes {inp inm}]] \
+        p vdd [list [lrange [ota_units $sizes tail] 0 9]] \
+        p vdd [list [lrange [ota_units $sizes tail] 10 19]] \
+        p vdd [list [ota_units $sizes {srcm srcp} 0 2] [ota_units $sizes {cmm cmp}]] \
+        p vdd [list [ota_units $sizes {srcm srcp} 1 2] [ota_units $sizes {pcasm pcasp}]] \
+        p vdd [list [ota_units $sizes {btm btp}]] \
+        p vdd [list [ota_units $sizes {brefm brefp}] [ota_units $sizes {binm binp}]] \
+        n vss [list [ota_units $sizes {ncasm ncasp}] [ota_units $sizes {bldm bldp}] [ota_units $sizes {blom blop}]] \
+        n vss [list [ota_units $sizes {sinkm sinkp}]]] {
+        set dummy [dict get {tail ota_p_5_0p25_2 vdd ota_p_10_1_2 vss ota_n_8_0p8_4} $bulk]
+        set entries [list [list $dummy $bulk dummy $bulk]]
+        foreach part $parts {set entries [concat $entries $part]}
+        lappend entries [list $dummy $bulk dummy $bulk]
+        lappend rows [list $kind $bulk $entries]
+    }
+    set chan_nets {
+        {fm fp tail}
+        {inp inm tail vdd}
+        {vbp tail vdd}
+        {vbp sm sp vdd}
+        {vbp vcmc outm outp sm sp vdd}
+        {vbpc vbp bsm bsp vdd}
+        {vbp bdm bdp bsm bsp gbm gbp vdd}
+        {vbnc vdd fm fp outm outp bdm bdp gbm gbp vss}
+        {gbm gbp bdm bdp fm fp vss}
+        {vbn vss}
+    }
+
+    cellname create ota
+    load ota
+
+    # geometry, top down
+    set y 0.0
+    set layout {}
+    for {set k 0} {$k < [llength $rows]} {incr k} {
+        set bottom [channel C$k $y [lindex $chan_nets $k]]
+        lassign [lindex $rows $k] kind bulk entries
+        set cells [lmap e $entries {lindex $e 0}]
+        set gaps [lmap c $cells {expr {1.0}}]
+        set xs [row_positions $cells $gaps 0]
+        set shift [expr {-([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+        set xs [lmap x $xs {expr {$x + $shift}}]
+        set tap [expr {$bottom - 0.6}]
+        set yrow [expr {$tap - [row_top $cells] - 0.45}]
+        set ring_bottom [expr {$yrow + [row_gate_bottom $cells] - 0.45}]
+        lappend layout [list $kind $bulk $entries $cells $xs $yrow $tap $ring_bottom]
+        set y [expr {$ring_bottom - 0.75}]
+    }
+    channel C[llength $rows] $y [lindex $chan_nets end]
+
+    # rows, rings and wells
+    set left 1e9
+    set right -1e9
+    set well_top -1e9
+    set well_bottom 1e9
+    set well_left 1e9
+    set well_right -1e9
+    for {set k 0} {$k < [llength $layout]} {incr k} {
+        lassign [lindex $layout $k] kind bulk entries cells xs yrow tap ring_bottom
+        draw_row $entries $xs $yrow C$k C[expr {$k + 1}]
+        set ring_kind [expr {$kind eq "p" ? "n" : "p"}]
+        lassign [tie_ring $ring_kind $cells $xs $tap $ring_bottom C$k $bulk] a b
+        set left [expr {min($left, $a)}]
+        set right [expr {max($right, $b)}]
+        if {$kind eq "p" && $bulk eq "tail"} {
+            rect nwell [expr {$a - 0.6}] [expr {$ring_bottom - 0.6}] [expr {$b + 0.6}] [expr {$tap + 0.6}]
+        } elseif {$kind eq "p"} {
+            set well_top [expr {max($well_top, $tap + 0.6)}]
+            set well_bottom [expr {min($well_bottom, $ring_bottom - 0.6)}]
+            set well_left [expr {min($well_left, $a - 0.6)}]
+            set well_right [expr {max($well_right, $b + 0.6)}]
+        }
+    }
+    rect nwell $well_left $well_bottom $well_right $well_top
+
+    # side connectors: M nets on the left, P nets on the right
+    set spines {
+        l tail {C0 C1 C2}
+        l vdd {C1 C2 C3 C4 C5 C6 C7}
+        l vss {C7 C8 C9}
+        l vbp {C2 C3 C4 C5 C6}
+        l fm {C0 C7 C8}
+        l outm {C4 C7}
+        l sm {C3 C4}
+        l bsm {C5 C6}
+        l bdm {C6 C7 C8}
+        l gbm {C6 C7 C8}
+        r fp {C0 C7 C8}
+        r outp {C4 C7}
+        r sp {C3 C4}
+        r bsp {C5 C6}
+        r bdp {C6 C7 C8}
+        r gbp {C6 C7 C8}
+    }
+    set xl [expr {$left - 1.0}]
+    set xr [expr {$right + 1.0}]
+    foreach {side net chans} $spines {
+        set stops [lmap c $chans {list $c $net}]
+        if {$side eq "l"} {
+            spine $xl [track_y [lindex $chans 0] $net] $stops
+            set xl [expr {$xl - 0.7}]
+        } else {
+            spine $xr [track_y [lindex $chans 0] $net] $stops
+            set xr [expr {$xr + 0.7}]
+        }
+    }
+    draw_tracks
+
+    foreach net {inp inm outp outm vcmc vbp vbpc vbn vbnc vdd vss} {
+        port_label $net
+    }
+    select top cell
+    save ota
+    gds write ota
+}
+
 # TOP LEVEL
 
-if {[catch {array_cell} problem]} {
+if {[catch {array_cell; ota_cell} problem]} {
     puts stderr "layout failed: $::errorInfo"
     exit 1
 }
