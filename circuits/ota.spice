@@ -8,46 +8,57 @@ Xinp fm inp tail tail sg13_lv_pmos w=80u l=0.25u ng=16 ad=11.6p as=13.05p pd=84.
 Xinm fp inm tail tail sg13_lv_pmos w=80u l=0.25u ng=16 ad=11.6p as=13.05p pd=84.64u ps=95.22u
 
 * FOLDING SINKS
-* wide for a low saturation voltage
-Xsinkm fm vbn vss vss sg13_lv_nmos w=168u l=1.5u ng=24 ad=24.36p as=26.39p pd=174.96u ps=189.54u
-Xsinkp fp vbn vss vss sg13_lv_nmos w=168u l=1.5u ng=24 ad=24.36p as=26.39p pd=174.96u ps=189.54u
+* 210 uA at tt, half the tail and a 90 uA branch. The branch was 110 uA,
+* and the lower current cut the sink and source noise.
+Xsinkm fm vbn vss vss sg13_lv_nmos w=140u l=1.5u ng=20 ad=20.3p as=22.33p pd=145.8u ps=160.38u
+Xsinkp fp vbn vss vss sg13_lv_nmos w=140u l=1.5u ng=20 ad=20.3p as=22.33p pd=145.8u ps=160.38u
 
 * NMOS CASCODES
-* 110 uA at tt, gates driven by the boosters
-Xncasm outm gbm fm vss sg13_lv_nmos w=96u l=0.8u ng=12 ad=13.92p as=16.24p pd=99.48u ps=116.06u
-Xncasp outp gbp fp vss sg13_lv_nmos w=96u l=0.8u ng=12 ad=13.92p as=16.24p pd=99.48u ps=116.06u
+* 90 uA at tt, gates driven by the boosters
+Xncasm outm gcm fm vss sg13_lv_nmos w=96u l=0.8u ng=12 ad=13.92p as=16.24p pd=99.48u ps=116.06u
+Xncasp outp gcp fp vss sg13_lv_nmos w=96u l=0.8u ng=12 ad=13.92p as=16.24p pd=99.48u ps=116.06u
+* Gate resistors between each booster output and its cascode gate give the
+* stability bench a branch at which to break the booster loop. Their pole
+* with the gate is above 1 GHz.
+Xrgm gbm gcm vss rppd w=1u l=2u
+Xrgp gbp gcp vss rppd w=1u l=2u
 
 * PMOS CASCODES
-Xpcasm outm vbpc sm vdd sg13_lv_pmos w=120u l=1u ng=12 ad=17.4p as=20.3p pd=123.48u ps=144.06u
-Xpcasp outp vbpc sp vdd sg13_lv_pmos w=120u l=1u ng=12 ad=17.4p as=20.3p pd=123.48u ps=144.06u
+* wide for a low saturation voltage, which the output needs at ss and 85 C
+Xpcasm outm vbpc sm vdd sg13_lv_pmos w=240u l=1u ng=24 ad=34.8p as=37.7p pd=246.96u ps=267.54u
+Xpcasp outp vbpc sp vdd sg13_lv_pmos w=240u l=1u ng=24 ad=34.8p as=37.7p pd=246.96u ps=267.54u
 
 * PMOS SOURCES
 * fixed part on vbp, two thirds of the branch current
-Xsrcm sm vbp vdd vdd sg13_lv_pmos w=300u l=2u ng=30 ad=43.5p as=46.4p pd=308.7u ps=329.3u
-Xsrcp sp vbp vdd vdd sg13_lv_pmos w=300u l=2u ng=30 ad=43.5p as=46.4p pd=308.7u ps=329.3u
+Xsrcm sm vbp vdd vdd sg13_lv_pmos w=200u l=2u ng=20 ad=29p as=31.9p pd=205.8u ps=226.38u
+Xsrcp sp vbp vdd vdd sg13_lv_pmos w=200u l=2u ng=20 ad=29p as=31.9p pd=205.8u ps=226.38u
 * Keep the common-mode devices small: their gate area sits on vcmc and
 * slowed the switched-capacitor refresh to tens of cycles after power-up.
 Xcmm sm vcmc vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u
 Xcmp sp vcmc vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u
 
 * BOOSTER MINUS SIDE
-* holds the folding node at vbnc, at twice the first width: the slower
-* booster left a 0.4 mV tail at 30 ns at tt
+* holds the folding node at vbnc, the tail at twice the first width: the
+* slower booster left a 0.4 mV tail at 30 ns at tt
 Xbtm bsm vbp vdd vdd sg13_lv_pmos w=160u l=2u ng=16 ad=23.2p as=29p pd=164.64u ps=205.8u
-* bulk on vdd raises the source above the cascode gate
-Xbrefm bdm vbnc bsm vdd sg13_lv_pmos w=32u l=1.5u ng=8 ad=4.64p as=6.96p pd=34.32u ps=51.48u
-Xbinm gbm fm bsm vdd sg13_lv_pmos w=32u l=1.5u ng=8 ad=4.64p as=6.96p pd=34.32u ps=51.48u
-Xbldm bdm bdm vss vss sg13_lv_nmos w=32u l=4u ng=4 ad=4.64p as=9.28p pd=33.16u ps=66.32u
-Xblom gbm bdm vss vss sg13_lv_nmos w=32u l=4u ng=4 ad=4.64p as=9.28p pd=33.16u ps=66.32u
+* bulk on vdd raises the source above the cascode gate. Short channels
+* keep the gate load on the folding node small, through which the booster
+* noise reached the output, and the narrow mirror has a low gm.
+Xbrefm bdm vbnc bsm vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=4.64p as=5.8p pd=34.32u ps=42.9u
+Xbinm gbm fm bsm vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=4.64p as=5.8p pd=34.32u ps=42.9u
+Xbldm bdm bdm vss vss sg13_lv_nmos w=16u l=4u ng=2 ad=2.32p as=4.64p pd=16.58u ps=33.16u
+Xblom gbm bdm vss vss sg13_lv_nmos w=16u l=4u ng=2 ad=2.32p as=4.64p pd=16.58u ps=33.16u
 
 * BOOSTER PLUS SIDE
-* holds the folding node at vbnc, at twice the first width: the slower
-* booster left a 0.4 mV tail at 30 ns at tt
+* holds the folding node at vbnc, the tail at twice the first width: the
+* slower booster left a 0.4 mV tail at 30 ns at tt
 Xbtp bsp vbp vdd vdd sg13_lv_pmos w=160u l=2u ng=16 ad=23.2p as=29p pd=164.64u ps=205.8u
-* bulk on vdd raises the source above the cascode gate
-Xbrefp bdp vbnc bsp vdd sg13_lv_pmos w=32u l=1.5u ng=8 ad=4.64p as=6.96p pd=34.32u ps=51.48u
-Xbinp gbp fp bsp vdd sg13_lv_pmos w=32u l=1.5u ng=8 ad=4.64p as=6.96p pd=34.32u ps=51.48u
-Xbldp bdp bdp vss vss sg13_lv_nmos w=32u l=4u ng=4 ad=4.64p as=9.28p pd=33.16u ps=66.32u
-Xblop gbp bdp vss vss sg13_lv_nmos w=32u l=4u ng=4 ad=4.64p as=9.28p pd=33.16u ps=66.32u
+* bulk on vdd raises the source above the cascode gate. Short channels
+* keep the gate load on the folding node small, through which the booster
+* noise reached the output, and the narrow mirror has a low gm.
+Xbrefp bdp vbnc bsp vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=4.64p as=5.8p pd=34.32u ps=42.9u
+Xbinp gbp fp bsp vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=4.64p as=5.8p pd=34.32u ps=42.9u
+Xbldp bdp bdp vss vss sg13_lv_nmos w=16u l=4u ng=2 ad=2.32p as=4.64p pd=16.58u ps=33.16u
+Xblop gbp bdp vss vss sg13_lv_nmos w=16u l=4u ng=2 ad=2.32p as=4.64p pd=16.58u ps=33.16u
 
 .ends

@@ -747,26 +747,26 @@ proc ota_sizes {} {
         inp   p 5  0.25 16 2 fm   inp  tail
         inm   p 5  0.25 16 2 fp   inm  tail
         tail  p 10 2    80 4 tail vbp  vdd
-        srcm  p 10 2    30 3 sm   vbp  vdd
-        srcp  p 10 2    30 3 sp   vbp  vdd
+        srcm  p 10 2    20 5 sm   vbp  vdd
+        srcp  p 10 2    20 5 sp   vbp  vdd
         cmm   p 10 1    4  2 sm   vcmc vdd
         cmp   p 10 1    4  2 sp   vcmc vdd
-        pcasm p 10 1    12 4 outm vbpc sm
-        pcasp p 10 1    12 4 outp vbpc sp
+        pcasm p 10 1    24 4 outm vbpc sm
+        pcasp p 10 1    24 4 outp vbpc sp
         btm   p 10 2    16 4 bsm  vbp  vdd
         btp   p 10 2    16 4 bsp  vbp  vdd
-        brefm p 4  1.5  8  4 bdm  vbnc bsm
-        brefp p 4  1.5  8  4 bdp  vbnc bsp
-        binm  p 4  1.5  8  4 gbm  fm   bsm
-        binp  p 4  1.5  8  4 gbp  fp   bsp
-        ncasm n 8  0.8  12 4 outm gbm  fm
-        ncasp n 8  0.8  12 4 outp gbp  fp
-        bldm  n 8  4    4  2 bdm  bdm  vss
-        bldp  n 8  4    4  2 bdp  bdp  vss
-        blom  n 8  4    4  2 gbm  bdm  vss
-        blop  n 8  4    4  2 gbp  bdp  vss
-        sinkm n 7  1.5  24 4 fm   vbn  vss
-        sinkp n 7  1.5  24 4 fp   vbn  vss
+        brefm p 4  0.5  8  4 bdm  vbnc bsm
+        brefp p 4  0.5  8  4 bdp  vbnc bsp
+        binm  p 4  0.5  8  4 gbm  fm   bsm
+        binp  p 4  0.5  8  4 gbp  fp   bsp
+        ncasm n 8  0.8  12 4 outm gcm  fm
+        ncasp n 8  0.8  12 4 outp gcp  fp
+        bldm  n 8  4    2  2 bdm  bdm  vss
+        bldp  n 8  4    2  2 bdp  bdp  vss
+        blom  n 8  4    2  2 gbm  bdm  vss
+        blop  n 8  4    2  2 gbp  bdp  vss
+        sinkm n 7  1.5  20 4 fm   vbn  vss
+        sinkp n 7  1.5  20 4 fp   vbn  vss
     }
 }
 
@@ -813,6 +813,27 @@ proc ota_cells {sizes} {
     }
 }
 
+# Poly resistor without guard ring; returns the heights of its two
+# Metal2 terminals.
+proc rppd_cell {name w l} {
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    set p [sg13g2::rppd_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p guard 0
+    dict set p bar 0
+    dict set p doports 0
+    sg13g2::rppd_draw $p
+    save $name
+    set ends {}
+    foreach r [merge_touching [mag_rects $name {via1}]] {
+        lappend ends [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}]
+    }
+    return [lsort -real $ends]
+}
+
 # Tie ring around a row: top strip with its ties, bottom strip below the
 # gate pads, and the two sides.
 proc tie_ring {kind cells xs ytop ybottom chan net} {
@@ -842,10 +863,7 @@ proc ota_cell {} {
     }
     ota_cells $sizes
 
-    # dummy units: every terminal on the row's bulk
-    set dummy_p ota_p_10_1_2
-    set dummy_n ota_n_8_0p8_4
-    set dummy_in ota_p_5_0p25_2
+    set gate_ends [rppd_cell ota_rgate 1 2]
 
     set rows {}
     foreach {kind bulk parts} [list \
@@ -873,7 +891,7 @@ proc ota_cell {} {
         {vbpc vbp bsm bsp vdd}
         {vbp bdm bdp bsm bsp gbm gbp vdd}
         {vbnc vdd fm fp outm outp bdm bdp gbm gbp vss}
-        {gbm gbp bdm bdp fm fp vss}
+        {gcm gcp bdm bdp fm fp vss}
         {vbn vss}
     }
 
@@ -935,13 +953,13 @@ proc ota_cell {} {
         l sm {C3 C4}
         l bsm {C5 C6}
         l bdm {C6 C7 C8}
-        l gbm {C6 C7 C8}
+        l gbm {C6 C7}
         r fp {C0 C7 C8}
         r outp {C4 C7}
         r sp {C3 C4}
         r bsp {C5 C6}
         r bdp {C6 C7 C8}
-        r gbp {C6 C7 C8}
+        r gbp {C6 C7}
     }
     set xl [expr {$left - 1.0}]
     set xr [expr {$right + 1.0}]
@@ -954,6 +972,15 @@ proc ota_cell {} {
             spine $xr [track_y [lindex $chans 0] $net] $stops
             set xr [expr {$xr + 0.7}]
         }
+    }
+
+    # cascode gate resistors beside the NMOS row, outside the spines
+    set ycas [lindex $layout 7 5]
+    lassign $gate_ends low high
+    foreach x [list [expr {$xl - 0.5}] [expr {$xr + 0.5}]] side {m p} {
+        place ota_rgate $x $ycas
+        m2_to C7 gb$side $x [expr {$ycas + $high}]
+        m2_to C8 gc$side $x [expr {$ycas + $low}]
     }
     draw_tracks
 

@@ -13,6 +13,7 @@ $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds) &: $(LAYOUT_SCRIPT)
 	@mkdir -p $(LAYOUT_BUILD)
 	LAYOUT_OUT=$(LAYOUT_BUILD) magic -dnull -noconsole -rcfile $(LAYOUT_RC) $(LAYOUT_SCRIPT) \
 	  > $(LAYOUT_BUILD)/magic.log 2>&1 || { tail -20 $(LAYOUT_BUILD)/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
 
 # Benches of signoff/adc.toml simulate the extracted array.
 build: layout
