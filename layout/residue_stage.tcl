@@ -140,10 +140,19 @@ proc device_geometry {cell} {
     set gates {}
     set top -1e9
     set bottom 1e9
+    set left 1e9
+    set right -1e9
+    set diff_bottom 1e9
+    foreach r [mag_rects $cell {ndiff pdiff}] {
+        set left [expr {min($left, [lindex $r 0])}]
+        set right [expr {max($right, [lindex $r 2])}]
+        set diff_bottom [expr {min($diff_bottom, [lindex $r 1])}]
+    }
+    # gate pads lie below the diffusion (botc), columns on it
     foreach r [merge_touching [mag_rects $cell {via1}]] {
         lassign $r a b c d
         set x [expr {($a + $c) / 2.0}]
-        if {$d - $b > 1.0} {
+        if {($b + $d) / 2.0 > $diff_bottom} {
             lappend columns [list $x $b $d]
         } else {
             lappend gates [list $x [expr {($b + $d) / 2.0}]]
@@ -152,12 +161,6 @@ proc device_geometry {cell} {
     foreach r [mag_rects $cell {ndiff pdiff nmos pmos poly}] {
         set top [expr {max($top, [lindex $r 3])}]
         set bottom [expr {min($bottom, [lindex $r 1])}]
-    }
-    set left 1e9
-    set right -1e9
-    foreach r [mag_rects $cell {ndiff pdiff}] {
-        set left [expr {min($left, [lindex $r 0])}]
-        set right [expr {max($right, [lindex $r 2])}]
     }
     return [dict create columns [lsort -real -index 0 $columns] \
                 gates [lsort -real -index 0 $gates] top $top bottom $bottom \
@@ -179,9 +182,21 @@ proc mos_cell {name type w l nf} {
     dict set p topc 0
     dict set p botc 1
     dict set p doports 0
+    # Below 0.5 um the generator's gate pad comes within 0.16 um of the
+    # column Metal1 (M1.b), and a column alone is under the M1.d area.
+    if {$w < 0.5} {dict set p gate_to_polycont 0.27}
     sg13g2::${type}_draw $p
     save $name
-    dict set geometry $name [device_geometry $name]
+    set geo [device_geometry $name]
+    if {$w < 0.5} {
+        foreach column [dict get $geo columns] {
+            lassign $column cx cb ct
+            rect m1 [expr {$cx - 0.15}] [expr {$cb - 0.005}] [expr {$cx + 0.15}] [expr {$cb + 0.31}]
+        }
+        save $name
+        set geo [device_geometry $name]
+    }
+    dict set geometry $name $geo
     dict set geometry $name type $type
 }
 
@@ -992,9 +1007,184 @@ proc ota_cell {} {
     gds write ota
 }
 
+# CMFB
+# The four capacitors in a row on top (refresh outside, sense inside), the
+# NMOS row and the PMOS row below, each on its own channel. The P half is
+# on the left and the M half mirrors it; the wake-up gates sit between.
+
+proc cmfb_cell {} {
+    global channels vias geometry
+    set channels {}
+    set vias {}
+
+    mos_cell cm_n1 sg13_lv_nmos 1 0.3 1
+    mos_cell cm_p2 sg13_lv_pmos 2 0.3 1
+    mos_cell cm_n2 sg13_lv_nmos 2 0.3 1
+    mos_cell cm_p4 sg13_lv_pmos 4 0.3 1
+    mos_cell cm_nslow sg13_lv_nmos 0.3 0.5 1
+    mos_cell cm_pslow sg13_lv_pmos 0.6 0.5 1
+    mos_cell cm_nlogic sg13_lv_nmos 1 0.13 1
+    mos_cell cm_plogic1 sg13_lv_pmos 1 0.13 1
+    mos_cell cm_plogic2 sg13_lv_pmos 2 0.13 1
+    cellname create cmfb_cap
+    load cmfb_cap
+    box values 0 0 0 0
+    set p [sg13g2::cap_cmim_defaults]
+    dict set p w 8.2
+    dict set p l 8.2
+    dict set p doports 0
+    sg13g2::cap_cmim_draw $p
+    save cmfb_cap
+
+    # switches of the P half, outermost first; the M half is the mirror
+    set p_n {
+        {cm_n1 rtp cm1 vcm} {cm_n1 rbp cm1 vbcm} {cm_n1 rtp cm2 outp} {cm_n1 rbp cm2 vcmc}
+        {cm_n1 sp run outp} {cm_n1 sp wake vcm} {cm_n2 outp wake vcmc}
+    }
+    set p_p {
+        {cm_p2 rtp cm1_b vcm} {cm_p2 rbp cm1_b vbcm} {cm_p2 rtp cm2_b outp} {cm_p2 rbp cm2_b vcmc}
+        {cm_p2 sp run_b outp} {cm_p2 sp wake_n vcm} {cm_p4 outp wake_n vcmc}
+    }
+    set centre_n {
+        {cm_n1 sb run vcmc} {cm_nslow wk_late wk_b vss} {cm_nlogic wake_n wk wake_mid}
+        {cm_nlogic wake_mid wk_late vss} {cm_nlogic wake wake_n vss} {cm_nlogic run wk vss}
+        {cm_nlogic run wk_late vss} {cm_nlogic run_b run vss} {cm_n1 sb wake vbcm}
+    }
+    set centre_p {
+        {cm_p2 sb run_b vcmc} {cm_pslow wk_late wk_b vdd} {cm_plogic1 wake_n wk vdd}
+        {cm_plogic1 wake_n wk_late vdd} {cm_plogic2 wake wake_n vdd} {cm_plogic2 run_mid wk vdd}
+        {cm_plogic2 run wk_late run_mid} {cm_plogic2 run_b run vdd} {cm_p2 sb wake_n vbcm}
+    }
+    set mirror {rtp rtm rbp rbm sp sm outp outm}
+    set rows {}
+    foreach half [list $p_n $p_p] centre [list $centre_n $centre_p] {
+        set right {}
+        foreach entry $half {set right [linsert $right 0 [string map $mirror $entry]]}
+        lappend rows [concat $half $centre $right]
+    }
+
+    # channels of the nets each row reaches
+    set caps {
+        {-15.75 rtp rbp 1} {-5.25 sp sb 1} {5.25 sm sb -1} {15.75 rtm rbm -1}
+    }
+    set reach [dict create]
+    set roles [dict create]
+    foreach cap $caps {
+        lassign $cap x top bottom
+        foreach net [list $top $bottom] {
+            dict lappend reach $net K0
+            dict set roles K0 $net below 1
+        }
+    }
+    foreach row $rows upper {K0 K1} lower {K1 K2} {
+        foreach entry $row {
+            lassign $entry cell d g s
+            foreach net [list $d $s] {
+                dict lappend reach $net $upper
+                dict set roles $upper $net below 1
+            }
+            dict lappend reach $g $lower
+            dict set roles $lower $g above 1
+        }
+    }
+    # Gate stubs come down from the row above and drain stubs up from the
+    # row below, so in each channel the gate nets lie above the others. Of
+    # the wake-up nets that are both, each must lie above those that the
+    # PMOS under its gates drives.
+    set both {wk_late wake_n run wake}
+    set nets {}
+    foreach chan {K0 K1 K2} {
+        set order {}
+        dict for {net role} [dict get $roles $chan] {
+            set rank [expr {[dict exists $role below] + 2 * ![dict exists $role above]}]
+            lappend order [list $rank [lsearch $both $net] $net]
+        }
+        set order [lsort -index 0 -integer [lsort -index 1 -integer [lsort -index 2 $order]]]
+        dict set nets $chan [lmap e $order {lindex $e 2}]
+    }
+
+    cellname create cmfb
+    load cmfb
+
+    # capacitors: top plate up to TopMetal2 and down beside the plate,
+    # bottom plate straight down on Metal4
+    # The stack keeps 1.64 um of TopMetal1 space to the top plate (TM1.b).
+    channel K0 -9.0 [dict get $nets K0]
+    foreach cap $caps {
+        lassign $cap x top bottom side
+        place cmfb_cap $x 0
+        set tx [expr {$x - 2.0 * $side}]
+        set bx [expr {$x + 2.0 * $side}]
+        square via6 $tx 0 0.95
+        vwire m7 $tx 1.0 -7.2 2.0
+        top_stack $tx -7.2
+        m4_to K0 $top $tx -7.2
+        via4_at $bx -4.4
+        m4_to K0 $bottom $bx -4.4
+    }
+
+    set y [dict get $channels K0 bottom]
+    set placed {}
+    foreach row $rows upper {K0 K1} lower {K1 K2} kind {p n} {
+        set cells [lmap e $row {lindex $e 0}]
+        set gaps [lmap c $cells {expr {1.0}}]
+        set xs [row_positions $cells $gaps 0]
+        set shift [expr {-([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+        set xs [lmap x $xs {expr {$x + $shift}}]
+        set tap [expr {$y - 0.6}]
+        set yrow [expr {$tap - [row_top $cells] - 0.45}]
+        lappend placed [list $row $cells $xs $yrow $tap $upper $lower $kind]
+        set y [channel $lower [expr {$yrow + [row_gate_bottom $cells] - 0.6}] [dict get $nets $lower]]
+        set y [expr {$y - 0.6}]
+    }
+    foreach entry $placed {
+        lassign $entry row cells xs yrow tap upper lower kind
+        draw_row $row $xs $yrow $upper $lower
+        if {$kind eq "p"} {
+            group_ties p $cells $xs $tap $upper vss
+        } else {
+            group_ties n $cells $xs $tap $upper vdd
+            rect nwell [expr {[lindex $xs 0] - 1.6}] [expr {$yrow + [row_gate_bottom $cells] - 0.2}] \
+                [expr {[lindex $xs end] + 1.6}] [expr {$tap + 0.6}]
+        }
+    }
+
+    # spines for nets on more than one channel, P half and wake-up nets left
+    set left 1e9
+    set right -1e9
+    foreach entry $placed {
+        lassign $entry row cells xs
+        set left [expr {min($left, [lindex $xs 0] + [dict get $geometry [lindex $cells 0] left] - 1.0)}]
+        set right [expr {max($right, [lindex $xs end] + [dict get $geometry [lindex $cells end] right] + 1.0)}]
+    }
+    set xl [expr {$left - 1.0}]
+    set xr [expr {$right + 1.0}]
+    foreach net [lsort [dict keys $reach]] {
+        set chans [lsort -unique [dict get $reach $net]]
+        if {[llength $chans] < 2} {continue}
+        set stops [lmap c $chans {list $c $net}]
+        set ytop [track_y [lindex $chans 0] $net]
+        if {[regexp {m$} $net] && $net ne "wake_n" || $net in {vcmc vbcm run run_b run_mid}} {
+            spine $xr $ytop $stops
+            set xr [expr {$xr + 0.7}]
+        } else {
+            spine $xl $ytop $stops
+            set xl [expr {$xl - 0.7}]
+        }
+    }
+    draw_tracks
+
+    foreach net {outp outm vcmc vcm vbcm cm1 cm1_b cm2 cm2_b wk wk_b vdd vss} {
+        port_label $net
+    }
+    select top cell
+    save cmfb
+    gds write cmfb
+}
+
 # TOP LEVEL
 
-if {[catch {array_cell; ota_cell} problem]} {
+if {[catch {array_cell; ota_cell; cmfb_cell} problem]} {
     puts stderr "layout failed: $::errorInfo"
     exit 1
 }
