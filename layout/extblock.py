@@ -1,19 +1,24 @@
 import sys
 import klayout.db as db
 
-# Magic writes rppd bodies without EXTBlock (111/0). Every cell that holds
-# a poly resistor marker (128/0) gets one box over its pSD, as the kit's
-# PCell draws it.
+# Magic writes rppd bodies without EXTBlock (111/0), and in a hierarchy it
+# also leaves out their pSD (14/0), which it writes for the same cell as a
+# top cell. Every cell that holds a poly resistor marker (128/0) gets both
+# as one box over its poly and contact heads, 0.18 um wider on every side
+# like the kit's PCell.
 for path in sys.argv[1:]:
     layout = db.Layout()
     layout.read(path)
     marker = layout.find_layer(128, 0)
-    psd = layout.find_layer(14, 0)
-    if marker is None or psd is None:
+    poly = layout.find_layer(5, 0)
+    if marker is None or poly is None:
         continue
-    block = layout.layer(111, 0)
     for cell in layout.each_cell():
-        if cell.shapes(marker).is_empty() or not cell.shapes(block).is_empty():
+        if cell.shapes(marker).is_empty():
             continue
-        cell.shapes(block).insert(cell.bbox_per_layer(psd))
+        outline = cell.bbox_per_layer(poly).enlarged(180, 180)
+        for layer in [(111, 0), (14, 0)]:
+            shapes = cell.shapes(layout.layer(*layer))
+            if shapes.is_empty():
+                shapes.insert(outline)
     layout.write(path)

@@ -212,11 +212,11 @@ proc cap_unit_cell {name} {
     save $name
 }
 
-proc place {cell x y} {
+proc place {cell x y {orientation 0}} {
     set xa [grid $x]
     set ya [grid $y]
     box values ${xa}um ${ya}um ${xa}um ${ya}um
-    getcell $cell child 0 0
+    getcell $cell $orientation child 0 0 parent ${xa}um ${ya}um
 }
 
 # CHANNELS
@@ -539,7 +539,7 @@ proc group_ties {kind cells xs y chan net} {
 }
 
 proc spine {x ytop stops} {
-    global vias
+    global vias spines
     set ybottom $ytop
     foreach stop $stops {
         lassign $stop chan net
@@ -549,6 +549,7 @@ proc spine {x ytop stops} {
         dict lappend vias $chan [list $net $x]
     }
     vwire m4 $x $ytop $ybottom 0.3
+    dict set spines [lindex $stops 0 1] [list $x $ytop $ybottom]
 }
 
 # Transmission gates as two entries, NMOS and PMOS.
@@ -558,9 +559,11 @@ proc tg {size a b on off flip} {
 }
 
 proc array_cell {} {
-    global channels vias geometry
+    global channels vias geometry spines ports
     set channels {}
     set vias {}
+    set spines {}
+    set ports {}
 
     cap_unit_cell array_unit
     mos_cell sw_ns sg13_lv_nmos 4 0.13 1
@@ -733,15 +736,17 @@ proc array_cell {} {
     select top cell
     save array
     gds write array
+    remember array
 }
 
 # Label on the first via of the net's first track found.
 proc port_label {net} {
-    global vias
+    global vias ports
     foreach chan [lsort [dict keys $vias]] {
         foreach v [dict get $vias $chan] {
             if {[lindex $v 0] eq $net} {
                 pin $net m3 [lindex $v 1] [track_y $chan $net]
+                dict set ports $net [list [lindex $v 1] [track_y $chan $net]]
                 return
             }
         }
@@ -869,9 +874,11 @@ proc tie_ring {kind cells xs ytop ybottom chan net} {
 }
 
 proc ota_cell {} {
-    global channels vias geometry
+    global channels vias geometry spines ports
     set channels {}
     set vias {}
+    set spines {}
+    set ports {}
     set sizes {}
     foreach {name type w l fingers unit d g s} [ota_sizes] {
         dict set sizes $name [list $type $w $l $fingers $unit $d $g $s]
@@ -1005,6 +1012,7 @@ proc ota_cell {} {
     select top cell
     save ota
     gds write ota
+    remember ota
 }
 
 # CMFB
@@ -1013,9 +1021,11 @@ proc ota_cell {} {
 # on the left and the M half mirrors it; the wake-up gates sit between.
 
 proc cmfb_cell {} {
-    global channels vias geometry
+    global channels vias geometry spines ports
     set channels {}
     set vias {}
+    set spines {}
+    set ports {}
 
     mos_cell cm_n1 sg13_lv_nmos 1 0.3 1
     mos_cell cm_p2 sg13_lv_pmos 2 0.3 1
@@ -1180,11 +1190,190 @@ proc cmfb_cell {} {
     select top cell
     save cmfb
     gds write cmfb
+    remember cmfb
+}
+
+# RESIDUE STAGE
+# The OTA sits under the array, mirrored so that its outputs face the
+# array's, with its input pair on top; the CMFB sits under the OTA. The
+# summing nodes run straight down on Metal5 at equal distances from the
+# centre, over a Metal4 strip at vss that shields them from the switch
+# rows and the DAC and digit tracks of the array's lower channels.
+
+set stage_centre 38.5
+
+proc remember {cell} {
+    global info channels vias spines ports
+    dict set info $cell [dict create channels $channels vias $vias spines $spines ports $ports]
+}
+
+proc xf {cell x y} {
+    global origin stage_centre
+    lassign [dict get $origin $cell] ox oy
+    if {$cell eq "ota"} {return [list [expr {$ox - $x}] [expr {$oy + $y}]]}
+    return [list [expr {$ox + $x}] [expr {$oy + $y}]]
+}
+
+# Track of a net in a leaf, in stage coordinates: x from, x to, y.
+proc leaf_track {cell chan net} {
+    global info
+    set xs {}
+    foreach v [dict get $info $cell vias $chan] {
+        if {[lindex $v 0] eq $net} {lappend xs [lindex [xf $cell [lindex $v 1] 0] 0]}
+    }
+    set y [lindex [xf $cell 0 [dict get $info $cell channels $chan tracks $net]] 1]
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y]
+}
+
+proc leaf_spine {cell net} {
+    global info
+    lassign [dict get $info $cell spines $net] x ytop ybottom
+    lassign [xf $cell $x $ytop] sx stop
+    lassign [xf $cell $x $ybottom] sx sbottom
+    return [list $sx $stop $sbottom]
+}
+
+proc on_track {cell chan net x} {
+    lassign [leaf_track $cell $chan $net] a b y
+    if {$x < $a - 0.3 || $x > $b + 0.3} {error "$net of $cell does not reach x = $x"}
+    return $y
+}
+
+proc via35_at {x y} {
+    via3_at $x $y
+    via4_at $x $y
+    square m4 $x $y 0.2
+}
+
+proc via5_at {x y} {
+    square via5 $x $y 0.31
+    square m5 $x $y 0.5
+    square m6 $x $y 1.0
+}
+
+proc stage_cell {} {
+    global origin info stage_centre
+    set centre $stage_centre
+    set array_bottom -77.15
+    set ota_y [expr {$array_bottom - 5.0}]
+    set ota_bottom [expr {$ota_y - 132.75}]
+    set cmfb_y [expr {$ota_bottom - 5.0 - 4.7}]
+    set origin [dict create array {0 0} ota [list [expr {$centre}] $ota_y] cmfb [list $centre $cmfb_y]]
+
+    cellname create residue_stage
+    load residue_stage
+    place array 0 0
+    place ota $centre $ota_y h
+    place cmfb $centre $cmfb_y
+
+    # SUMMING NODES
+    set offset 5.5
+    set shield_top -15.65
+    set shield_bottom [expr {$array_bottom - 0.45}]
+    foreach net {sump summ} input {inm inp} x [list [expr {$centre - $offset}] [expr {$centre + $offset}]] {
+        set ya [on_track array A $net $x]
+        set yo [on_track ota C1 $input [expr {$centre - ($x - $centre)}]]
+        set yo [lindex [leaf_track ota C1 $input] 2]
+        via35_at $x $ya
+        vwire m5 $x $ya $yo 0.3
+        via35_at $x $yo
+        rect m4 [expr {$x - 1.0}] $shield_top [expr {$x + 1.0}] $shield_bottom
+        foreach chan {A B} {
+            lassign [leaf_track array $chan vss] a b yv
+            if {$x > $a && $x < $b} {via3_at $x $yv}
+        }
+    }
+
+    # OUTPUTS
+    set gap_top [expr {$array_bottom - 2.45}]
+    set gap_bottom [expr {$ota_bottom - 1.5}]
+    foreach net {outp outm} {
+        lassign [leaf_spine array $net] ax atop abottom
+        lassign [leaf_spine ota $net] ox otop obottom
+        lassign [leaf_spine cmfb $net] cx ctop cbottom
+        vwire m4 $ax [expr {$abottom + 0.3}] [expr {$gap_top - 0.15}] 0.3
+        hwire m4 $ax $ox $gap_top 0.3
+        vwire m4 $ox [expr {$gap_top + 0.15}] [expr {$otop - 0.3}] 0.3
+        vwire m4 $ox [expr {$obottom + 0.3}] [expr {$gap_bottom - 0.15}] 0.3
+        hwire m4 $ox $cx $gap_bottom 0.3
+        vwire m4 $cx [expr {$gap_bottom + 0.15}] [expr {$ctop - 0.3}] 0.3
+    }
+
+    # COMMON-MODE CONTROL
+    set vias_vcmc [lsort -real [lmap v [dict get $info ota vias C4] {
+        if {[lindex $v 0] ne "vcmc"} continue
+        lindex [xf ota [lindex $v 1] 0] 0
+    }]]
+    set xv [lindex $vias_vcmc end]
+    set yv [lindex [leaf_track ota C4 vcmc] 2]
+    set ygap [expr {$ota_bottom - 3.0}]
+    lassign [leaf_spine cmfb vcmc] cx ctop cbottom
+    via35_at $xv $yv
+    vwire m5 $xv $yv $ygap 0.3
+    hwire m5 $xv $cx $ygap 0.3
+    via4_at $cx $ygap
+    vwire m4 $cx $ygap [expr {$ctop - 0.3}] 0.3
+
+    # SUPPLIES
+    # vss on a Metal5 trunk, vdd on TopMetal1 beside it
+    set xvdd 121.0
+    set xvss 124.0
+    set taps {}
+    lassign [leaf_track array B vss] a b y
+    via35_at $b $y
+    lappend taps [list vss $b $y]
+    lassign [leaf_spine array vdd] x top bottom
+    set y [lindex [leaf_track array C vdd] 2]
+    via4_at $x $y
+    lappend taps [list vdd $x $y]
+    lassign [leaf_spine ota vss] x top bottom
+    set y [lindex [leaf_track ota C8 vss] 2]
+    via4_at $x $y
+    lappend taps [list vss $x $y]
+    lassign [leaf_spine ota vdd] x top bottom
+    set y [lindex [leaf_track ota C2 vdd] 2]
+    via4_at $x $y
+    lappend taps [list vdd $x $y]
+    lassign [leaf_track cmfb K0 vss] a b y
+    via35_at $b $y
+    lappend taps [list vss $b $y]
+    lassign [leaf_track cmfb K1 vdd] a b y
+    via35_at $b $y
+    lappend taps [list vdd $b $y]
+    set span {vss {} vdd {}}
+    foreach tap $taps {
+        lassign $tap net x y
+        set trunk [expr {$net eq "vss" ? $xvss : $xvdd}]
+        hwire m5 $x $trunk $y 0.4
+        if {$net eq "vdd"} {via5_at $trunk $y}
+        dict lappend span $net $y
+    }
+    set ys [dict get $span vss]
+    vwire m5 $xvss [tcl::mathfunc::max {*}$ys] [tcl::mathfunc::min {*}$ys] 1.0
+    set ys [dict get $span vdd]
+    vwire m6 $xvdd [expr {[tcl::mathfunc::max {*}$ys] + 1.0}] [expr {[tcl::mathfunc::min {*}$ys] - 1.0}] 2.0
+
+    # PORTS
+    foreach {cell nets} {
+        array {vinp vinm outp outm cinp cinm refp refn vcmi ps ps_b pse pa pa_b pd2 pd2_b pd3 pd3_b
+               pd2e pd3e pl2 pl2_b pl3 pl3_b pl2e pl3e dp dp_b dn dn_b dz dz_b vdd vss}
+        ota {vbp vbpc vbn vbnc}
+        cmfb {vcm vbcm cm1 cm1_b cm2 cm2_b wk wk_b}
+    } {
+        foreach net $nets {
+            lassign [xf $cell {*}[dict get $info $cell ports $net]] x y
+            square m3 $x $y 0.15
+            pin $net m3 $x $y
+        }
+    }
+    select top cell
+    save residue_stage
+    gds write residue_stage
 }
 
 # TOP LEVEL
 
-if {[catch {array_cell; ota_cell; cmfb_cell} problem]} {
+if {[catch {array_cell; ota_cell; cmfb_cell; stage_cell} problem]} {
     puts stderr "layout failed: $::errorInfo"
     exit 1
 }

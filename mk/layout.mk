@@ -5,7 +5,7 @@ LAYOUT_RC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
 
 # MAGIC LAYOUT
-LAYOUT_CELLS  := array ota cmfb
+LAYOUT_CELLS  := array ota cmfb residue_stage
 
 layout: $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
 
