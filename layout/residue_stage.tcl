@@ -1277,7 +1277,7 @@ proc stage_cell {} {
         via35_at $x $ya
         vwire m5 $x $ya $yo 0.3
         via35_at $x $yo
-        rect m4 [expr {$x - 1.0}] $shield_top [expr {$x + 1.0}] $shield_bottom
+        rect m4 [expr {$x - 2.0}] $shield_top [expr {$x + 2.0}] $shield_bottom
         foreach chan {A B} {
             lassign [leaf_track array $chan vss] a b yv
             if {$x > $a && $x < $b} {via3_at $x $yv}
