@@ -1,21 +1,26 @@
-.subckt phase_generator clk sample_next amplify_next swap_next hi lo ps ps_b pse pa pa_b pd2 pd2_b pd3 pd3_b pd2e pd3e pl2 pl2_b pl3 pl3_b pl2e pl3e dp dp_b dn dn_b dz dz_b cm1 cm1_b cm2 cm2_b cmp_clk vdd vss
+.subckt phase_generator clk sample_next amplify_next swap_next hi lo rst_n ps ps_b pse pa pa_b pd2 pd2_b pd3 pd3_b pd2e pd3e pl2 pl2_b pl3 pl3_b pl2e pl3e dp dp_b dn dn_b dz dz_b cm1 cm1_b cm2 cm2_b wk wk_b cmp_clk vdd vss
 
 * CLOCK BUFFER
 Xck_n ck_n clk vdd vss sg13g2_inv_2
 Xck ck ck_n vdd vss sg13g2_inv_2
 
 * EDGE TIMING
-* Pairs of long-channel inverters set the bottom-plate opening (bottom) and
-* the closing (load). Their delay moves by a third at most over the corners,
-* where a gate or RC delay doubles from ff_hot to ss_cold, so the 1 ns gap
-* held at ff_hot costs little settling time at ss_cold. The RC stage only
-* has to end the windows after the load pulse.
+* A pair of long-channel inverters sets the bottom-plate opening (bottom).
+* Its delay moves little with process but falls by a third from ff_hot to
+* ff at -40 C, which the early lead can afford and the gap cannot.
 Xdelay_bottom1 bottom_a ck vdd vss phase_generator_slow l=0.55u
 Xdelay_bottom2 bottom_b bottom_a vdd vss phase_generator_slow l=0.55u
 Xbottom_n bottom_n bottom_b vdd vss sg13g2_inv_1
 Xbottom bottom bottom_n vdd vss sg13g2_inv_2
-Xdelay_load1 load_a bottom vdd vss phase_generator_slow l=1.45u
-Xdelay_load2 load_b load_a vdd vss phase_generator_slow l=1.45u
+
+* The closing (load) waits for an rppd RC that discharges from vdd into a
+* detector with a low trip point. rppd is nearly flat with temperature, and
+* the low trip point lengthens the delay at high supply and low thresholds,
+* which offsets part of the passive spread between ff_hot and ss_cold.
+Xdelay_load_drive load_a bottom vdd vss sg13g2_inv_1
+Xdelay_load_r load_a load_rc vss rppd w=0.5u l=42u
+Xdelay_load_c load_rc vss cap_cmim w=5u l=5u
+Xdelay_load_detect load_b load_rc vdd vss phase_generator_detect
 Xload_n load_n load_b vdd vss sg13g2_inv_1
 Xr_done load_n done_rc vss rppd w=0.5u l=31u
 Xc_done done_rc vss cap_cmim w=5u l=5u
@@ -44,6 +49,7 @@ Xin_amplify amplify_next a a_n ck_n ck vdd vss phase_generator_latch
 Xin_swap swap_next w w_n ck_n ck vdd vss phase_generator_latch
 Xin_hi hi h h_n ck_n ck vdd vss phase_generator_latch
 Xin_lo lo l l_n ck_n ck vdd vss phase_generator_latch
+Xin_rst rst_n r r_n ck_n ck vdd vss phase_generator_latch
 
 * NEXT-PHASE DECODE
 Xsample sample s_n vdd vss sg13g2_inv_1
@@ -79,6 +85,14 @@ Xhold_ln ln_n ln_x ln_g load_pulse load_pulse_n vdd vss phase_generator_hold
 Xgate_ln ln_g bottom_window ln_n ln_x vdd vss phase_generator_aoi wn=1.5u wp=3u
 Xhold_lz lz_n lz_x lz_g load_pulse load_pulse_n vdd vss phase_generator_hold
 Xgate_lz lz_g bottom_window lz_n lz_x vdd vss phase_generator_aoi wn=1.5u wp=3u
+
+* WAKE-UP
+* Taken by the load pulse like the phase holds, so wk moves with the
+* closings of the edge that registers the reset. wk_b comes from wk and
+* lags it, which the CMFB uses for its break-before-make.
+Xhold_wake r_n wake wake_n load_pulse load_pulse_n vdd vss phase_generator_latch
+Xdrv_wk wk wake_n vdd vss sg13g2_inv_2
+Xdrv_wk_b wk_b wk vdd vss sg13g2_inv_2
 
 * SUMMING-SIDE DRIVERS
 Xdrv_pse pse sample_e vdd vss sg13g2_inv_2
@@ -122,8 +136,13 @@ Xdrv_dz dz dz_p vdd vss sg13g2_inv_4
 Xdiv_first toggle_n div_x div_y load_pulse_n load_pulse vdd vss phase_generator_latch
 Xdiv_next div_d div_y vdd vss sg13g2_inv_1
 Xdiv_second div_d toggle toggle_n load_pulse load_pulse_n vdd vss phase_generator_latch
-Xcm1n cm1_n toggle bottom_window_n vdd vss sg13g2_nand2_1
-Xcm2n cm2_n toggle_n bottom_window_n vdd vss sg13g2_nand2_1
+
+* The wake-up parks the refresh capacitors on cm1, between vcm and vbcm,
+* because on cm2 they would be shorted across the tied outputs and vcmc.
+Xcm1_select cm1_select toggle_n wake_n vdd vss sg13g2_nand2_1
+Xcm2_select cm2_select toggle wake vdd vss sg13g2_nor2_1
+Xcm1n cm1_n cm1_select bottom_window_n vdd vss sg13g2_nand2_1
+Xcm2n cm2_n cm2_select bottom_window_n vdd vss sg13g2_nand2_1
 Xdrv_cm1 cm1 cm1_n vdd vss sg13g2_inv_4
 Xpre_cm1 cm1_p cm1_n vdd vss sg13g2_inv_1
 Xdrv_cm1_b cm1_b cm1_p vdd vss sg13g2_inv_4
@@ -159,6 +178,8 @@ Xwire_cm1 cm1 vss cparasitic c=30f
 Xwire_cm1_b cm1_b vss cparasitic c=30f
 Xwire_cm2 cm2 vss cparasitic c=30f
 Xwire_cm2_b cm2_b vss cparasitic c=30f
+Xwire_wk wk vss cparasitic c=30f
+Xwire_wk_b wk_b vss cparasitic c=30f
 Xwire_cmp_clk cmp_clk vss cparasitic c=30f
 .ends phase_generator
 
@@ -234,3 +255,10 @@ XPb1 y b1 top vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XN y a vss vss sg13_lv_nmos w=0.3u l={l} ad=0.087p as=0.087p pd=1.18u ps=1.18u
 XP y a vdd vdd sg13_lv_pmos w=0.3u l={l} ad=0.087p as=0.087p pd=1.18u ps=1.18u
 .ends phase_generator_slow
+
+* LOW-TRIP DETECTOR
+* NMOS six times the PMOS width puts the trip point near 0.45 V.
+.subckt phase_generator_detect y a vdd vss
+XN y a vss vss sg13_lv_nmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
+XP y a vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+.ends phase_generator_detect

@@ -1,0 +1,142 @@
+residue stage settling and static error, extracted stage
+* The drawn stage with the schematic bias, comparators and phase generator.
+* The phase state is driven from the deck after the converter's wake-up,
+* and phase 2, the first amplification, is stretched to 300 ns by a long
+* low clock half only, so the comparators still evaluate 20.8 ns after the
+* edge and their kickback lands inside the 30 ns window as at 24 MHz.
+
+.param tper=41.6667n
+
+* WAKE-UP
+* rst_n is released 1.5 clocks before the 1 us wake-up ends, and the first
+* conversion starts at the edge after it.
+.param twake=1.0u
+.param nwake={ceil(twake/tper)}
+.param trelease={(nwake-1.5)*tper}
+.param tstart={(nwake+1)*tper}
+
+.param tedge={tstart+2*tper}
+.param tlong=300n
+.csparam tedge={tedge}
+.csparam tlong={tlong}
+
+* A 0.4 mV error on a 0.4 V step needs a tighter tolerance than the rest.
+.options reltol=1e-4
+
+* SUPPLY AND REFERENCE
+* Power-up from zero: no operating point is solved, so no latch starts
+* metastable and the bias must start by itself.
+Vdd vdd 0 PWL(0 0 50n {vdd})
+Vrefp refp_src 0 0.75
+Vrefn refn_src 0 0.35
+Rrefp refp_src refp 50
+Rrefn refn_src refn 50
+
+* CLOCK AND RESET
+* 24 MHz up to the edge of phase 2, then one pulse and a long low half.
+Vclk clk_src clk_mid PULSE(0 {vdd} {tper-50p} 100p 100p {tper/2-100p} {tper} {nwake+2})
+Vlong clk_mid 0 PULSE(0 {vdd} {tedge-50p} 100p 100p {tper/2-100p} {2*tlong} 1)
+Rclk clk_src clk 100
+Vrst rst_src 0 PWL(0 0 {trelease} 0 {trelease+100p} {vdd})
+Rrst rst_src rst_n 100
+
+* PHASE STATE
+* Presented a phase ahead, 0.3 ns after each edge, as the sequencer does.
+Vsample sample_src 0 PWL(0 {vdd} {tedge-tper+0.3n} {vdd} {tedge-tper+0.4n} 0)
+Vamplify amplify_src 0 PWL(0 0 {tedge-tper+0.3n} 0 {tedge-tper+0.4n} {vdd})
+Vswap swap_src 0 PWL(0 0 {tedge+0.3n} 0 {tedge+0.4n} {vdd})
+Rsample sample_src sample_next 100
+Ramplify amplify_src amplify_next 100
+Rswap swap_src swap_next 100
+
+* FULL-SCALE INPUT
+* 0.4 V differential gives d = +1, so C2 takes refp - refn.
+Einp vinp_src 0 vcm 0 1
+Vdp vinp_hi vinp_src 0.2
+Einm vinm_src 0 vcm 0 1
+Vdm vinm_lo vinm_src -0.2
+Rinp vinp_hi vinp 500
+Rinm vinm_lo vinm 500
+
+* STAGE, BIAS, COMPARATORS, PHASES
+Xbias refp refn vcm thp thm vcmi vbp vbpc vbn vbnc vbcm vdd 0 bias
+Xstage vinp vinm outp outm cinp cinm refp refn vcm vcmi vbp vbpc vbn vbnc vbcm
++ ps ps_b pse pa pa_b pd2 pd2_b pd3 pd3_b pd2e pd3e pl2 pl2_b pl3 pl3_b pl2e pl3e
++ dp dp_b dn dn_b dz dz_b cm1 cm1_b cm2 cm2_b wk wk_b vdd 0 residue_stage
+* lo swaps only the signal pair, so it trips at -Vref/4.
+Xhi cinp cinm thp thm cmp_clk hi vdd 0 comparator
+Xlo cinm cinp thp thm cmp_clk lo vdd 0 comparator
+Xphases clk sample_next amplify_next swap_next hi lo rst_n
++ ps ps_b pse pa pa_b pd2 pd2_b pd3 pd3_b pd2e pd3e pl2 pl2_b pl3 pl3_b pl2e pl3e
++ dp dp_b dn dn_b dz dz_b cm1 cm1_b cm2 cm2_b wk wk_b cmp_clk vdd 0 phase_generator
+.include ../circuits/bias.spice
+.include ../circuits/comparator.spice
+.include ../circuits/phase_generator.spice
+
+.save v(outp) v(outm) v(vinp) v(vinm) v(refp) v(refn) v(hi) v(lo) v(vdd)
+
+.control
+let tstop = tedge + tlong - 1n
+tran 0.1n $&tstop 0 0.5n uic
+let residue = v(outp) - v(outm)
+let vin = v(vinp) - v(vinm)
+let vref = v(refp) - v(refn)
+let t30 = tedge + 30n
+let tfinal = tedge + tlong - 5n
+* The input and the digit of phase 2 are read just before its edge.
+let tsample = tedge - 2n
+
+* A failed measure keeps its last value, so every one starts at a sentinel.
+let early = -100
+let final = -100
+let vin_s = -100
+let vref_f = -100
+let hi_s = -100
+let lo_s = -100
+let vdd_s = -100
+meas tran early find residue at=$&t30
+meas tran final find residue at=$&tfinal
+meas tran vin_s find vin at=$&tsample
+meas tran vref_f find vref at=$&tfinal
+meas tran hi_s find v(hi) at=$&tsample
+meas tran lo_s find v(lo) at=$&tsample
+meas tran vdd_s find v(vdd) at=$&tsample
+
+if early > -10
+  if final > -10
+    let settle_error_mv = 1000*abs(early - final)
+    let final_mv = 1000*final
+    echo "final_mv = $&final_mv"
+    echo "settle_error_mv = $&settle_error_mv"
+  else
+    echo "no final residue"
+  end
+else
+  echo "no residue 30 ns after the edge"
+end
+
+* STATIC ERROR
+* Withheld when a level is missing or no DAC level was switched (d = 0).
+let digit = 0
+if hi_s > vdd_s/2
+  let digit = digit + 1
+end
+if lo_s > vdd_s/2
+  let digit = digit - 1
+end
+if final > -10 and vin_s > -10 and vref_f > -10 and hi_s > -10 and lo_s > -10 and vdd_s > 0.5
+  if abs(digit) > 0.5
+    let ideal = 2*vin_s - digit*vref_f
+    let static_error_mv = 1000*abs(final - ideal)
+    let vref_mv = 1000*vref_f
+    echo "digit = $&digit"
+    echo "vref_mv = $&vref_mv"
+    echo "static_error_mv = $&static_error_mv"
+  else
+    echo "no DAC level switched: the comparators gave d = 0"
+  end
+else
+  echo "no static error: the input, the reference or the digit was not measured"
+end
+.endc
+.end

@@ -1,0 +1,132 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set work [file join $root build tests stage_settling_bench]
+file mkdir $work
+
+# STUB CELLS
+# The stage's outputs follow an exponential from start to final (the
+# differential residue in V) with a 5 ns time constant from the deck's
+# phase-2 edge {tedge}. The comparator inputs carry a fixed difference
+# compare, so the stub comparators give d = +1, -1 or 0.
+proc stub {final compare {outputs {outp outm}}} {
+    set lines {}
+    lappend lines ".subckt residue_stage vinp vinm outp outm cinp cinm refp refn vcm vcmi vbp vbpc vbn vbnc vbcm"
+    lappend lines "+ ps ps_b pse pa pa_b pd2 pd2_b pd3 pd3_b pd2e pd3e pl2 pl2_b pl3 pl3_b pl2e pl3e"
+    lappend lines "+ dp dp_b dn dn_b dz dz_b cm1 cm1_b cm2 cm2_b wk wk_b vdd vss"
+    foreach node {vinp vinm refp refn vcm vcmi vbp vbpc vbn vbnc vbcm ps pa wk} {
+        lappend lines "R$node $node vss 1e12"
+    }
+    foreach node $outputs sign {1 -1} {
+        set to [expr {0.55 + $sign * $final / 2.0}]
+        lappend lines "V$node $node vss EXP(0.55 $to {tedge} 5n {tedge+10u} 5n)"
+    }
+    lappend lines "Vcinm cinm vss 0.55"
+    lappend lines "Vcinp cinp vss [expr {0.55 + $compare}]"
+    lappend lines ".ends residue_stage"
+    lappend lines ".subckt bias refp refn vcm thp thm vcmi vbp vbpc vbn vbnc vbcm vdd vss"
+    lappend lines "Vvcm vcm vss 0.55"
+    lappend lines "Vthp thp vss 0.6"
+    lappend lines "Vthm thm vss 0.5"
+    foreach node {vcmi vbp vbpc vbn vbnc vbcm} {lappend lines "R$node $node vss 1meg"}
+    lappend lines ".ends bias"
+    lappend lines ".subckt comparator inp inm thp thm clk out vdd vss"
+    lappend lines "Bout out vss V = (v(inp) - v(inm) > v(thp) - v(thm)) ? v(vdd) : 0"
+    lappend lines "Rclk clk vss 1meg"
+    lappend lines ".ends comparator"
+    lappend lines ".subckt phase_generator clk sample_next amplify_next swap_next hi lo rst_n"
+    lappend lines "+ ps ps_b pse pa pa_b pd2 pd2_b pd3 pd3_b pd2e pd3e pl2 pl2_b pl3 pl3_b pl2e pl3e"
+    lappend lines "+ dp dp_b dn dn_b dz dz_b cm1 cm1_b cm2 cm2_b wk wk_b cmp_clk vdd vss"
+    foreach node {clk sample_next amplify_next swap_next rst_n ps_b pse pa_b pd2 pd2_b pd3 pd3_b
+                  pd2e pd3e pl2 pl2_b pl3 pl3_b pl2e pl3e dp dp_b dn dn_b dz dz_b cm1 cm1_b cm2 cm2_b
+                  wk_b cmp_clk} {
+        lappend lines "R$node $node vss 1meg"
+    }
+    lappend lines ".ends phase_generator"
+    join $lines "\n"
+}
+
+proc run_bench {args} {
+    set channel [open [file join $::root benches stage_settling.sp] r]
+    set deck [read $channel]
+    close $channel
+    regsub -all -line {^\.include.*$} $deck "" deck
+    set deck [string map [list "\n.end\n" "\n[stub {*}$args]\n.param vdd=1.2\n.end\n"] $deck]
+    set path [file join $::work deck.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $deck
+    close $channel
+    catch {exec ngspice -b $path 2>@1} output
+    set channel [open [file join $::work deck.log] w]
+    puts -nonewline $channel $output
+    close $channel
+    set figures [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc figure {name args} {
+    set figures [run_bench {*}$args]
+    if {![dict exists $figures $name]} {return missing}
+    return [dict get $figures $name]
+}
+
+# Within 1 uV, or 0.5% of a larger figure.
+proc near {value target} {
+    if {![string is double -strict $value]} {return "not a number: $value"}
+    expr {abs($value - $target) <= max(0.001, 0.005 * abs($target))}
+}
+
+# The settling error of a 0.4 V step with a 5 ns time constant, in mV.
+proc settle_mv {final} {
+    expr {1000 * abs($final) * (exp(-30.0 / 5) - exp(-295.0 / 5))}
+}
+
+# KNOWN ANSWERS
+# The deck's input is 0.4 V and Vref 0.4 V, so d = +1 wants 0.4 V and
+# d = -1 wants 1.2 V.
+test exact-plus {a residue of 2 vin - Vref reads no static error} -body {
+    near [figure static_error_mv 0.4 0.4] 0
+} -result 1
+
+test off-plus {0.5 mV above 2 vin - Vref reads 0.5 mV} -body {
+    near [figure static_error_mv 0.4005 0.4] 0.5
+} -result 1
+
+test off-minus {0.3 mV below 2 vin + Vref, d = -1, reads 0.3 mV} -body {
+    near [figure static_error_mv 1.1997 -0.4] 0.3
+} -result 1
+
+test settle {the settling error of the same run} -body {
+    near [figure settle_error_mv 0.4005 0.4] [settle_mv 0.4005]
+} -result 1
+
+# FACTOR AND SIGN
+test gain-one {a residue of vin - Vref is 400 mV off} -body {
+    near [figure static_error_mv 0.0 0.4] 400
+} -result 1
+
+test digit-sign {the d = +1 residue under d = -1 is 800 mV off} -body {
+    near [figure static_error_mv 0.4 -0.4] 800
+} -result 1
+
+test residue-sign {a residue of the wrong sign is 800 mV off} -body {
+    near [figure static_error_mv -0.4 0.4] 800
+} -result 1
+
+# MISSING INPUTS
+test zero-digit {with d = 0 no static figure is printed} -body {
+    list [figure static_error_mv 0.8 0.0] [expr {[figure settle_error_mv 0.8 0.0] ne "missing"}]
+} -result {missing 1}
+
+test one-output {a stage without outm prints no figure} -body {
+    set figures [run_bench 0.4 0.4 {outp outb}]
+    list [dict exists $figures static_error_mv] [dict exists $figures settle_error_mv]
+} -result {0 0}
+
+cleanupTests
