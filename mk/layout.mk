@@ -18,15 +18,15 @@ $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds) &: $(LAYOUT_SCRIPT)
 # Benches of signoff/adc.toml simulate the extracted array.
 build: layout
 
-# PICTURE OF THE ARRAY
+# PICTURES OF THE ARRAY AND THE STAGE
 # KLayout renders the GDS with the kit's layer colours; the PNG carries a
 # text chunk naming this rule, since it is committed as a generated file.
 LAYOUT_LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 .PHONY: layout-picture
-layout-picture: doc/array.png
+layout-picture: doc/array.png doc/residue_stage.png
 
-doc/array.png: $(LAYOUT_BUILD)/array.gds
+doc/%.png: $(LAYOUT_BUILD)/%.gds
 	$(PYTHON_EXE) -c 'import sys, struct, zlib, klayout.lay as lay; \
 	view = lay.LayoutView(); view.load_layout(sys.argv[1], True); \
 	view.load_layer_props(sys.argv[2]); view.set_config("background-color", "#ffffff"); \
