@@ -9,6 +9,7 @@ all: build
 
 include mk/sequencer.mk
 include mk/sweeps.mk
+include mk/layout.mk
 
 # VIEWS
 build: sequencer-cosim sequencer-cells
