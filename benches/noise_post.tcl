@@ -149,8 +149,10 @@ proc device_powers {spectra} {
         regsub {^onoise_[a-z]*\.} $name {} device
         regsub {\.[^.]*$} $device {} device
         set power [integrate $frequencies [dict get $spectra $name]]
-        dict incr powers $device 0
-        dict set powers $device [expr {[dict get $powers $device] + $power}]
+        if {[dict exists $powers $device]} {
+            set power [expr {[dict get $powers $device] + $power}]
+        }
+        dict set powers $device $power
     }
     return $powers
 }
