@@ -36,40 +36,36 @@ goose-residue is a 10-bit, 2 MS/s fully differential algorithmic ADC IP in IHP S
 
 ## Results
 
-The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit 0261340 on 2026-12-23, which ran `signoff run signoff/adc.toml` at tt, ss_cold and ff_hot on 8 cores and ended SIGNOFF OPEN. Every figure is from the schematic, because nothing is drawn yet. The worst value over the corners is shown. The whole CI run took 1,319 s of wall time.
+The figures come from the last whole run: `bash .ci/run` on a fresh clone on 2026-12-23, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml at tt, ss_cold and ff_hot on 8 cores. The ota, cmfb and array are simulated from their extracted layouts (capacitance only) in every bench of signoff/adc.toml; bias, comparators and phase generator are schematics. That run ended SIGNOFF FAIL, because the rows below marked missed or not measured were not yet in signoff/pending; they have been listed there since, and the noise post script was mended after it. The worst value over the corners is shown.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
-| settling (full-scale residue step, 30 ns) | at most 0.4 mV | 0.169 mV | ss_cold | met |
-| phase_margin | at least 60 deg | 74.5 deg | ff_hot | met |
-| cm_phase_margin | at least 45 deg | 89.7 deg | ff_hot | met |
-| noise at 85 C (estimate from .noise and kT/C) | at most 250 uV | 241 uV | ff_hot | met |
-| startup (bias within 5%, ramps of 1 us and 100 us) | at most 5 us | 1.27 us | ff_hot, 1 us ramp | met |
-| codes_typical (eight codes, offset removed) | at most 2 LSB | 0.57 LSB | tt | met |
-| codes_corners | at most 4 LSB | 0.57 LSB | every corner | met |
-| supply_current at 2 MS/s | at most 1.0 mA | 0.704 mA | tt | met |
+| settling (full-scale residue step, 30 ns) | at most 0.4 mV | 0.666 mV | ff_hot | missed (extracted ota, cmfb, array) |
+| settling_slow_hot (ss, 85 C, 1.08 V) | at most 0.4 mV | 0.172 mV | ss_cold at 85 C | met |
+| phase_margin, cm_phase_margin, dc_gain, dc_gain_full, booster_phase_margin | | no figure | | not measured: the stability bench withholds its figures on the extracted cells |
+| noise, noise_margin, noise_low_supply | 250, 225, 225 uV | no figure | | not measured in that run (post script fault); 202 uV at tt and 211.5 uV at ff, 85 C, 1.08 V from its saved runs after the fix |
+| startup | at most 5 us | 1.13 us | ff_hot, 1 us ramp | met |
+| codes_typical, codes_corners | 2 LSB, 4 LSB | 0.57 LSB | every corner | met |
+| supply_current at 2 MS/s | at most 1.0 mA | 0.662 mA | tt | met |
 | fast_clock, 36 MHz (stretch) | at most 2 LSB | 0.60 LSB | tt | met |
-| inl, dnl, missing_codes, sndr, agreement | | | | not built (model) |
-| sequencer_bench, sequencer_reset | | | | not built |
-| flow_routing, flow_setup, flow_hold | | | | not built |
+| inl, dnl, missing_codes, sndr, agreement, sequencer_bench, sequencer_reset, flow rows | | | | not built |
 
-The project's own rows, for the faults found in the design review:
+The project's own rows:
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
-| switch_resistance (every array switch over its level range) | at most 2 kohm | 1.76 kohm | ss_cold | met |
-| threshold_hi, threshold_lo | 50 to 150 mV, -150 to -50 mV | +/-108.0 mV | tt | met |
-| decisions at 0 and +/-150 mV | 0 errors | 0 | | met |
-| non_overlap | at least 1 ns | 1.12 ns | ff_hot | met |
-| early_lead | at least 0.3 ns | 0.45 ns | ff_hot | met |
-| close_delay | at least 1 ns | 1.94 ns | ff_hot | met |
-| phase_errors | 0 errors | 0 | | met |
-| comparator_reset_lag, cmfb_toggle_lag | at least 0.1 ns | 0.17 ns, 0.39 ns | ss_cold, ff_hot | met |
-| dc_gain (within +/-Vref/2), dc_gain_full | at least 66 dB, 60 dB | 68.1 dB, 63.7 dB | ff_hot | met |
-| bias_current after start-up | 30 to 120 uA | 38.7 to 95.8 uA | ss_cold, ff_hot | met |
-| overrange (+/-110% inputs, reset in mid-conversion) | 0 wrong codes | 0 | every corner | met |
+| switch_resistance (extracted array) | at most 2 kohm | 1.76 kohm | ss_cold | met |
+| threshold_hi, threshold_lo (10 mismatch samples) | 50 to 150 mV, -150 to -50 mV | 127.9 mV, -138.5 mV | tt | met |
+| decisions (10 samples) | 0 errors | 0 | | met |
+| non_overlap, early_lead, close_delay | 1, 0.3, 1 ns | 1.22, 0.44, 2.04 ns | ff_hot | met |
+| non_overlap_cold, early_lead_cold (ff, -40 C) | 1, 0.3 ns | 1.10, 0.354 ns | ff_hot at -40 C | met |
+| phase_errors, comparator_reset_lag, cmfb_toggle_lag | 0, 0.1, 0.1 ns | 0, 0.121, 0.39 ns | | met |
+| bias_current | 30 to 120 uA | 42.3 to 103.8 uA | | met |
+| overrange (reset in mid-conversion) | 0 wrong codes | 0 | every corner | met |
+| stage_settling_error, stage_static_error (extracted stage) | 0.4 mV, 0.8 mV | 0.685 mV, 1.663 mV | ff_hot | missed |
+| residue_stage drc, lvs | 0 errors, match | 0, match | | met |
 
-The rows that are not built yet stand in signoff/pending with their reasons, together with the model, the residue-stage layout and the planted faults still to come.
+The drawn stage is about 55,200 um2 (bounding box). Its figures and the rows still open are listed in signoff/pending with their reasons.
 
 ## Use
 
@@ -82,7 +78,7 @@ Two commands cover normal use:
 
 `make sim BENCH=settling CORNER=ss_cold` runs one bench at one corner while designing.
 
-After the supply comes up, rst_n must be held low for the 2.5 us wake-up, in which the bias starts and the switched-capacitor common-mode loop settles. The first conversion starts on the third rising clock edge after rst_n is released, and its code is valid (with `valid` high for one clock) at the start of the next conversion.
+After the supply comes up, rst_n must be held low for the 1 us wake-up (24 clocks at 24 MHz, 36 at 36 MHz), in which the bias starts and the CMFB's sense capacitors are held between vcm and vbcm. The first conversion starts on the third rising clock edge after rst_n is released, and its code is valid (with `valid` high for one clock) at the start of the next conversion.
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Icarus Verilog, Yosys with read_slang, Tcl 8.6 and make. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
 
