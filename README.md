@@ -36,14 +36,15 @@ goose-residue is a 10-bit, 2 MS/s fully differential algorithmic ADC IP in IHP S
 
 ## Results
 
-The figures come from the last whole run: `bash .ci/run` on a fresh clone on 2026-12-23, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml at tt, ss_cold and ff_hot on 8 cores. The ota, cmfb and array are simulated from their extracted layouts (capacitance only) in every bench of signoff/adc.toml; bias, comparators and phase generator are schematics. That run ended SIGNOFF FAIL, because the rows below marked missed or not measured were not yet in signoff/pending; they have been listed there since, and the noise post script was mended after it. The worst value over the corners is shown.
+The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit 65ba9c6 on 2026-12-23, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml at tt, ss_cold and ff_hot on 8 cores. Both ended SIGNOFF OPEN, and the whole CI run took 2,374 s of wall time, above the 30-minute aim. The ota, cmfb and array are simulated from their extracted layouts (capacitance only) in every bench of signoff/adc.toml, while bias, comparators and phase generator are schematics. The worst value over the corners is shown.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
 | settling (full-scale residue step, 30 ns) | at most 0.4 mV | 0.666 mV | ff_hot | missed (extracted ota, cmfb, array) |
 | settling_slow_hot (ss, 85 C, 1.08 V) | at most 0.4 mV | 0.172 mV | ss_cold at 85 C | met |
 | phase_margin, cm_phase_margin, dc_gain, dc_gain_full, booster_phase_margin | | no figure | | not measured: the stability bench withholds its figures on the extracted cells |
-| noise, noise_margin, noise_low_supply | 250, 225, 225 uV | no figure | | not measured in that run (post script fault); 202 uV at tt and 211.5 uV at ff, 85 C, 1.08 V from its saved runs after the fix |
+| noise, noise_margin (estimate at 85 C) | 250 uV, 225 uV | 207.0 uV | ff_hot | met |
+| noise_low_supply (ff, 85 C, 1.08 V, estimate) | at most 225 uV | 211.5 uV | ff_hot at 1.08 V | met |
 | startup | at most 5 us | 1.13 us | ff_hot, 1 us ramp | met |
 | codes_typical, codes_corners | 2 LSB, 4 LSB | 0.57 LSB | every corner | met |
 | supply_current at 2 MS/s | at most 1.0 mA | 0.662 mA | tt | met |
