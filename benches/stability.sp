@@ -59,16 +59,23 @@ Igcp 0 xota.gcp dc 0 ac 0
 * sample's offset moves the output by no more than itself, and 0.001 for the
 * DC gain. Gate leakage moves vcmc by tenths of a volt through 1 Gohm, so its
 * level comes from a gain of 1000 on the output common-mode error, the steady
-* state of the switched-capacitor loop.
+* state of the switched-capacitor loop. That level is held between the rails,
+* as the switched-capacitor loop holds it: unclamped, the extracted cells'
+* operating point with 1 Mohm DC paths found a false solution with vcmc at
+* 2.07 V and both outputs at 1.33 V, where the gain read 0.96.
 Rsump sump sump_dc 1g
 Esump sump_dc sump_ref outp outm 0.001
 Vsump sump_ref vcmi 0
 Rsumm summ vcmi 1g
 Rvcmc vcmc_ota vcmc_dc 1g
-Evcmc vcmc_dc 0 vol='v(vbcm) + 1000*((v(outp) + v(outm))/2 - v(vcm))'
+Evcmc vcmc_dc 0 vol='max(0, min(v(vdd), v(vbcm) + 1000*((v(outp) + v(outm))/2 - v(vcm))))'
 
 .control
 set noaskquit
+* The DC gain is read from operating points 20 uV apart at the input, which
+* the default tolerances (0.1% of 0.4 V at the summing node) do not resolve:
+* one sample read 595 against 4,072 at the same level with them.
+option reltol=1e-6 vntol=1e-9
 op
 let supply = v(vdd)
 set vsup = "$&supply"
