@@ -71,6 +71,11 @@ test largest_reversed {the same five when the raw file lists the devices the oth
     list $status [contributors $output]
 } -result [list 0 $largest]
 
+test largest_repeated {a device whose noise comes in two entries, as from an extracted netlist, counts once with their sum} -body {
+    lassign [post repeated/run.log 85] status output
+    list $status [contributors $output] [expr {abs([figure $output] - 140.77) < 0.05}]
+} -result [list 0 $largest 1]
+
 test largest_louder {shares do not change when every density doubles} -body {
     lassign [post louder/run.log 85] status output
     list $status [contributors $output]
