@@ -22,7 +22,7 @@ Xcmfb outp outm vcmc vcm vbcm 0 vdd vdd 0 0 vdd vdd 0 cmfb
 * RAMP END AND DESIGN CURRENT
 * the bias block current from the operating point at each corner, in uA
 Vramp nramp 0 {tramp}
-Vdesign ndesign 0 {vdd < 1.1 ? 39 : (vdd > 1.3 ? 96 : 64)}
+Vdesign ndesign 0 {vdd < 1.1 ? 49 : (vdd > 1.3 ? 117 : 80)}
 
 .tran 10n {tramp + 20u}
 

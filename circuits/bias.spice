@@ -1,13 +1,18 @@
 .subckt bias refp refn vcm thp thm vcmi vbp vbpc vbn vbnc vbcm vdd vss
 
 * CONSTANT-GM CORE
-* 11 uA per branch at tt, 4:1 ratio, weak inversion for a small spread
-Xcn1 ng ng vss vss sg13_lv_nmos w=40u l=1u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u
-Xcn2 vbp ng rs vss sg13_lv_nmos w=160u l=1u ng=16 ad=23.2p as=26.1p pd=164.64u ps=185.22u
-Xrs rs vss vss rppd w=2u l=48u
+* 22 uA per branch at tt, 4:1 ratio, weak inversion for a small spread.
+* The core's loop settles vbp, which carries about 25 pF of OTA gates. At
+* 11 uA per branch vbn was still 14 mV off at the end of the 1 us wake-up
+* at ff and 85 C, and the OTA's output common mode followed it through the
+* first conversion. Every core device is now twice as wide at the same
+* current density, so the bias voltages stay where they were.
+Xcn1 ng ng vss vss sg13_lv_nmos w=80u l=1u ng=8 ad=11.6p as=17.4p pd=82.32u ps=123.48u
+Xcn2 vbp ng rs vss sg13_lv_nmos w=320u l=1u ng=32 ad=46.4p as=52.2p pd=329.28u ps=370.44u
+Xrs rs vss vss rppd w=4u l=48u
 * the PMOS diode is vbp itself, at the current density of the OTA sources
-Xcp1 ng vbp vdd vdd sg13_lv_pmos w=30u l=2u ng=3 ad=5.8p as=5.8p pd=41.16u ps=41.16u
-Xcp2 vbp vbp vdd vdd sg13_lv_pmos w=30u l=2u ng=3 ad=5.8p as=5.8p pd=41.16u ps=41.16u
+Xcp1 ng vbp vdd vdd sg13_lv_pmos w=60u l=2u ng=6 ad=11.6p as=11.6p pd=82.32u ps=82.32u
+Xcp2 vbp vbp vdd vdd sg13_lv_pmos w=60u l=2u ng=6 ad=11.6p as=11.6p pd=82.32u ps=82.32u
 
 * START-UP
 * the weak pull-up holds kick high while the core is off, kick then pulls vbp down
@@ -48,10 +53,12 @@ Xcnc0 vbnc vss cap_cmim w=9.1u l=9.1u
 Xcnc1 vbnc vss cap_cmim w=9.1u l=9.1u
 
 * VCMI REPLICA
-* one finger of the input pair, its source a resistor drop below vdd like the tail
-Xrcmi vdd cmis vss rppd w=1u l=115u
-Xdcmi vcmi vcmi cmis cmis sg13_lv_pmos w=5u l=0.25u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
-Xscmi vcmi ng vss vss sg13_lv_nmos w=40u l=1u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u
+* A quarter finger of the input pair, its source a resistor drop below vdd
+* like the tail. A quarter of the earlier current pays for the wider core
+* and keeps the bias block within 120 uA at ff and 85 C; vcmi rises 7 mV.
+Xrcmi vdd cmis vss rppd w=1u l=460u
+Xdcmi vcmi vcmi cmis cmis sg13_lv_pmos w=1.25u l=0.25u ng=1 ad=0.3625p as=0.3625p pd=3.08u ps=3.08u
+Xscmi vcmi ng vss vss sg13_lv_nmos w=10u l=1u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
 Xccmi0 vcmi vss cap_cmim w=9.1u l=9.1u
 Xccmi1 vcmi vss cap_cmim w=9.1u l=9.1u
 Xccmi2 vcmi vss cap_cmim w=9.1u l=9.1u

@@ -13,7 +13,7 @@ proc stubs {current} {
     set lines {}
     lappend lines ".subckt bias refp refn vcm thp thm vcmi vbp vbpc vbn vbnc vbcm vdd vss"
     if {$current eq "supply"} {
-        lappend lines "Bdraw vdd vss I = 64u * v(vdd) / 1.2"
+        lappend lines "Bdraw vdd vss I = 80u * v(vdd) / 1.2"
     } else {
         set points {0 0}
         foreach {time level} $current {
@@ -74,42 +74,42 @@ proc figures {current args} {
 }
 
 # KNOWN ANSWERS
-test ramp {64 uA reached 2 us after the ramp, within 5% at 1.95 us} -body {
-    figures {1 0 2 64 30 64}
-} -result {1.950 64.000}
+test ramp {80 uA reached 2 us after the ramp, within 5% at 1.95 us} -body {
+    figures {1 0 2 80 30 80}
+} -result {1.950 80.000}
 
-test overshoot {80 uA at 2 us falling to 64 uA at 4 us is within 5% at 3.6 us} -body {
-    figures {1 0 2 80 4 64 30 64}
-} -result {3.600 64.000}
+test overshoot {100 uA at 2 us falling to 80 uA at 4 us is within 5% at 3.6 us} -body {
+    figures {1 0 2 100 4 80 30 80}
+} -result {3.600 80.000}
 
-test undershoot {48 uA at 2 us rising to 64 uA at 4 us is within 5% at 3.6 us} -body {
-    figures {1 0 2 48 4 64 30 64}
-} -result {3.600 64.000}
+test undershoot {60 uA at 2 us rising to 80 uA at 4 us is within 5% at 3.6 us} -body {
+    figures {1 0 2 60 4 80 30 80}
+} -result {3.600 80.000}
 
 test late {a bias that starts 6 us after the ramp reads past the 5 us limit} -body {
-    figures {6 0 7 64 30 64}
-} -result {6.950 64.000}
+    figures {6 0 7 80 30 80}
+} -result {6.950 80.000}
 
 test supply {a current that follows the supply is settled when the ramp ends} -body {
     figures supply
-} -result {0.000 64.000}
+} -result {0.000 80.000}
 
 test slow-ramp {the same start-up after a 100 us ramp} -body {
-    figures {1 0 2 64 30 64} 1.2 1e-4
-} -result {1.950 64.000}
+    figures {1 0 2 80 30 80} 1.2 1e-4
+} -result {1.950 80.000}
 
 # DESIGN CURRENT BY SUPPLY
-test low-supply {39 uA is in band at 1.08 V} -body {
-    figures {1 0 2 39 30 39} 1.08
-} -result {1.950 39.000}
+test low-supply {49 uA is in band at 1.08 V} -body {
+    figures {1 0 2 49 30 49} 1.08
+} -result {1.950 49.000}
 
-test high-at-low-supply {64 uA is out of band at 1.08 V} -body {
-    figures {1 0 2 64 30 64} 1.08
-} -result {missing 64.000}
+test high-at-low-supply {80 uA is out of band at 1.08 V} -body {
+    figures {1 0 2 80 30 80} 1.08
+} -result {missing 80.000}
 
-test high-supply {96 uA is in band at 1.32 V} -body {
-    figures {1 0 2 96 30 96} 1.32
-} -result {1.950 96.000}
+test high-supply {117 uA is in band at 1.32 V} -body {
+    figures {1 0 2 117 30 117} 1.32
+} -result {1.950 117.000}
 
 # DEAD OR WRONG BIAS
 test dead {a bias that never starts gives no settling time} -body {
@@ -117,11 +117,11 @@ test dead {a bias that never starts gives no settling time} -body {
 } -result {missing 0.000}
 
 test doubled {twice the design current gives no settling time} -body {
-    figures {1 0 2 128 30 128}
-} -result {missing 128.000}
+    figures {1 0 2 160 30 160}
+} -result {missing 160.000}
 
 test halved {half the design current gives no settling time} -body {
-    figures {1 0 2 32 30 32}
-} -result {missing 32.000}
+    figures {1 0 2 40 30 40}
+} -result {missing 40.000}
 
 cleanupTests
