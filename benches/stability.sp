@@ -72,10 +72,6 @@ Evcmc vcmc_dc 0 vol='max(0, min(v(vdd), v(vbcm) + 1000*((v(outp) + v(outm))/2 - 
 
 .control
 set noaskquit
-* The DC gain is read from operating points 20 uV apart at the input, which
-* the default tolerances (0.1% of 0.4 V at the summing node) do not resolve:
-* one sample read 595 against 4,072 at the same level with them.
-option reltol=1e-6 vntol=1e-9
 op
 let supply = v(vdd)
 set vsup = "$&supply"
@@ -223,114 +219,91 @@ foreach state 0 1
   end
 
   * open-loop DC gain over the output range
-  * The servo on sump (gain k = 0.001) parks the output at each level. Two
-  * operating points 20 uV either side give the closed slope S, and the OTA
-  * gain is S/(1 - k S). Open-loop operating points with the servo removed
-  * converge to scattered solutions at ss_cold and ff_hot, so they are not used.
-  * The solver's current tolerance of 1 pA is 1 mV through 1 Gohm, so the DC
-  * paths are 1 Mohm for these operating points, which carry no AC.
+  * The servo on sump (gain k = 0.001) parks the output, and a DC sweep of
+  * its level in 5 uV steps gives the closed slope S at every point. The
+  * OTA gain is S/(1 - k S). Each sweep is solved by continuation from its
+  * first point: separate operating points at each level failed to converge
+  * in one mismatch sample at ss_cold. The solver's current tolerance of
+  * 1 pA is 1 mV through 1 Gohm, so the DC paths are 1 Mohm here, which
+  * carry no AC.
+  * The sweeps resolve 5 uV at the input, which the configured tolerance
+  * (0.1% of 0.4 V at the summing node) does not: separate operating points
+  * read 595 against 4,072 at one level of one sample with it. The tight
+  * tolerance is kept to these sweeps, because with 1 Gohm DC paths the
+  * loop's operating points then failed to converge.
+  option reltol=1e-6 vntol=1e-9
   alter rsump = 1meg
   alter rsumm = 1meg
   alter rvcmc = 1meg
-  set g2first = 1e12
-  set g4first = 1e12
-  set reached = 0
 
   * Input offset: the input, inp (summ) minus inm (sump), that nulls the
   * differential output. Through the weak servo a millivolt of offset moves
-  * the output by most of a volt, so the null is found first with the unity
-  * servo, which keeps the output near zero, by four secant steps on the
+  * the output by most of a volt, so the null is found first with the
+  * unity servo, which keeps the output within millivolts, over +/-20 mV of
   * servo level. The same level nulls the output with the weak servo, and
   * the output range is swept about it.
-  set nullshift = 0
-  set offsetv = 0
-  repeat 4
-    let shiftp = $nullshift + 20u
-    let shiftm = $nullshift - 20u
-    set shiftps = "$&shiftp"
-    set shiftms = "$&shiftm"
-    alter vsump dc = $shiftps
-    op
-    let vodp = v(outp) - v(outm)
-    let vidp = v(summ) - v(sump)
-    set vodps = "$&vodp"
-    set vidps = "$&vidp"
-    alter vsump dc = $shiftms
-    op
-    let vodm = v(outp) - v(outm)
-    let vidm = v(summ) - v(sump)
-    let nulled = $shiftps - $vodps*($shiftms - $shiftps)/(vodm - $vodps)
-    let offset = $vidps - $vodps*(vidm - $vidps)/(vodm - $vodps)
-    set nullshift = "$&nulled"
-    set offsetv = "$&offset"
+  dc vsump -20m 20m 20u
+  let vod = v(outp) - v(outm)
+  let vid = v(summ) - v(sump)
+  let nulled = -1
+  let offset = -1
+  let points = length(vod)
+  if points = 2001
+    meas dc nulled when vod=0
+    meas dc offset find vid when vod=0
+  else
+    echo CMFB state $state: the null sweep stopped after $&points points
   end
-  alter esump gain = 0.001
-  let offset_state = 1000*$offsetv
+  if nulled = -1
+    echo CMFB state $state: no null of the output within +/-20 mV
+    set valid = 0
+    let nulled = 0
+    let offset = 0
+  end
+  set nullshift = "$&nulled"
+  let offset_state = 1000*offset
   echo CMFB state $state: input offset $&offset_state mV
   let offsets = $offsets + offset_state/2
   set offsets = "$&offsets"
 
-  foreach level -0.46 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.46
-    let shift = $nullshift - 0.00133*$level
-    let shiftp = shift + 20u
-    let shiftm = shift - 20u
-    set shiftps = "$&shiftp"
-    set shiftms = "$&shiftm"
-    alter vsump dc = $shiftps
-    op
-    let vodp = v(outp) - v(outm)
-    set vodps = "$&vodp"
-    alter vsump dc = $shiftms
-    op
-    let vodm = v(outp) - v(outm)
-    let slope = (vodm - $vodps)/40u
-    * An operating point that fails to converge keeps the last solution and
-    * gives a negative slope, so such a pair is solved once more from the
-    * other side, and a second failure withholds the figures.
-    if slope <= 0
-      echo CMFB state $state: operating points at output level $level did not converge, solved again
-      alter vsump dc = $shiftms
-      op
-      let vodm = v(outp) - v(outm)
-      set vodms = "$&vodm"
-      alter vsump dc = $shiftps
-      op
-      let vodp = v(outp) - v(outm)
-      set vodps = "$&vodp"
-      let vodm = $vodms
-      let slope = (vodm - $vodps)/40u
-    end
-    if slope <= 0
-      echo CMFB state $state: no DC gain at output level $level
-      set valid = 0
-      let slope = 1
-    end
+  alter esump gain = 0.001
+  let first = $nullshift - 0.00065
+  let last = $nullshift + 0.00065
+  set firsts = "$&first"
+  set lasts = "$&last"
+  dc vsump $firsts $lasts 5u
+  let vod = v(outp) - v(outm)
+  let points = length(vod)
+  let gmin2 = 1e12
+  let gmin4 = 1e12
+  if points = 261
+    let slope = (vod[0,points-3] - vod[2,points-1])/10u
+    let vodmid = vod[1,points-2]
     let g = slope/(1 - 0.001*slope)
-    let vodmid = (vodm + $vodps)/2
-    echo CMFB state $state: output $&vodmid V, gain $&g
-    if abs(vodmid) > 0.39
-      set reached = 1
+    let reach = vecmax(abs(vodmid))
+    let glow = vecmin(g)
+    let ghigh = vecmax(g)
+    echo CMFB state $state: output swept to $&reach V, gain from $&glow to $&ghigh
+    if vecmin(slope) <= 0
+      echo CMFB state $state: a falling output in the gain sweep, no DC gain figure
+      set valid = 0
     end
-    if abs(vodmid) < 0.41
-      if g < $g4first
-        set g4first = "$&g"
-      end
+    if reach < 0.39
+      set valid = 0
     end
-    if abs(vodmid) < 0.21
-      if g < $g2first
-        set g2first = "$&g"
-      end
-    end
+    let within2 = abs(vodmid) lt 0.21
+    let within4 = abs(vodmid) lt 0.41
+    let gmin2 = vecmin(g + 1e12*(1 - within2))
+    let gmin4 = vecmin(g + 1e12*(1 - within4))
+  else
+    echo CMFB state $state: the gain sweep stopped after $&points points
+    set valid = 0
   end
   alter vsump dc = 0
   alter rsump = 1g
   alter rsumm = 1g
   alter rvcmc = 1g
-  let gmin2 = $g2first
-  let gmin4 = $g4first
-  if $reached = 0
-    set valid = 0
-  end
+  option reltol=1e-3 vntol=1e-6
   echo CMFB state $state: least gain $&gmin2 within 0.2 V, $&gmin4 within 0.4 V
   if gmin4 <= 0
     echo CMFB state $state: a gain above the servo's limit, no DC gain figure
