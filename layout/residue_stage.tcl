@@ -587,7 +587,7 @@ proc array_cell {} {
 
     # SUMMING-SIDE SWITCHES
     # Centre gap of 3 um keeps the C1 bottom-plate lines off the devices.
-    set a_bottom [channel A [expr {$ys - 1.2}] {t3p t3m t2p t2m sump summ vcmi vss}]
+    set a_bottom [channel A [expr {$ys - 1.2}] {t3p t3m t2m sump vss summ t2p vcmi}]
     set row1 {}
     set xs1 {}
     set p_side {
@@ -1280,7 +1280,7 @@ proc stage_cell {} {
         rect m4 [expr {$x - 2.0}] $shield_top [expr {$x + 2.0}] $shield_bottom
         foreach chan {A B} {
             lassign [leaf_track array $chan vss] a b yv
-            if {$x > $a && $x < $b} {via3_at $x $yv}
+            if {$x > $a && $x < $b && $yv < $shield_top} {via3_at $x $yv}
         }
     }
 
