@@ -1194,17 +1194,21 @@ proc cmfb_cell {} {
 }
 
 # RESIDUE STAGE
-# The OTA sits under the array, mirrored so that its outputs face the
-# array's, with its input pair on top; the CMFB sits under the OTA. The
-# summing nodes run straight down on Metal5 at equal distances from the
-# centre, over a Metal4 strip at vss that shields them from the switch
-# rows and the DAC and digit tracks of the array's lower channels.
+# The OTA sits at the bottom, mirrored so that its outputs face the
+# array's, with its input pair on top. The array sits above its right part
+# and the CMFB above its left part. The summing nodes leave the array on
+# Metal5 at equal distances from its centre, over a Metal4 strip at vss
+# that shields them from the switch rows and the DAC and digit tracks of
+# the array's lower channels. Both then step left by the same length over
+# a Metal4 plate at vss and drop onto the input pair's gate tracks.
 
 set stage_centre 38.5
 
 proc remember {cell} {
     global info channels vias spines ports
-    dict set info $cell [dict create channels $channels vias $vias spines $spines ports $ports]
+    select top cell
+    dict set info $cell [dict create channels $channels vias $vias spines $spines ports $ports \
+                             bbox [box values]]
 }
 
 proc xf {cell x y} {
@@ -1233,6 +1237,15 @@ proc leaf_spine {cell net} {
     return [list $sx $stop $sbottom]
 }
 
+# Outline of a leaf in stage coordinates: left, bottom, right, top.
+proc leaf_box {cell} {
+    global info
+    lassign [dict get $info $cell bbox] a b c d
+    lassign [xf $cell $a $b] x1 y1
+    lassign [xf $cell $c $d] x2 y2
+    return [list [expr {min($x1, $x2)}] $y1 [expr {max($x1, $x2)}] $y2]
+}
+
 proc on_track {cell chan net x} {
     lassign [leaf_track $cell $chan $net] a b y
     if {$x < $a - 0.3 || $x > $b + 0.3} {error "$net of $cell does not reach x = $x"}
@@ -1251,121 +1264,161 @@ proc via5_at {x y} {
     square m6 $x $y 1.0
 }
 
+# A leaf's track carried on Metal3 to a vertical edge of the stage.
+proc edge_pin {cell chan net edge} {
+    lassign [leaf_track $cell $chan $net] a b y
+    if {$edge < $a} {
+        hwire m3 $edge $a $y 0.3
+        pin $net m3 [expr {$edge + 0.15}] $y
+    } else {
+        hwire m3 $b $edge $y 0.3
+        pin $net m3 [expr {$edge - 0.15}] $y
+    }
+}
+
 proc stage_cell {} {
     global origin info stage_centre
     set centre $stage_centre
-    set array_bottom -77.15
-    set ota_y [expr {$array_bottom - 5.0}]
-    set ota_bottom [expr {$ota_y - 132.75}]
-    set cmfb_y [expr {$ota_bottom - 5.0 - 4.7}]
-    set origin [dict create array {0 0} ota [list [expr {$centre}] $ota_y] cmfb [list $centre $cmfb_y]]
+    set array_bottom [lindex [dict get $info array bbox] 1]
+    set ota_y [expr {$array_bottom - 6.0}]
+
+    # PLACEMENT
+    # The array's outm spine stands over the OTA's and the CMFB's outp
+    # spine over the OTA's, and the CMFB's outm spine ends level with the
+    # array's outp spine, so that each output has one straight join and one
+    # drop of the same length onto the OTA's output track.
+    set origin [dict create ota [list $centre $ota_y] array {0 0} cmfb {0 0}]
+    set shift [expr {[lindex [leaf_spine ota outm] 0] - [lindex [leaf_spine array outm] 0]}]
+    set cmfb_x [expr {[lindex [leaf_spine ota outp] 0] - [lindex [leaf_spine cmfb outp] 0]}]
+    set cmfb_y [expr {[lindex [leaf_spine array outp] 2] - [lindex [leaf_spine cmfb outm] 2]}]
+    dict set origin array [list $shift 0]
+    dict set origin cmfb [list $cmfb_x $cmfb_y]
+    if {[lindex [leaf_box array] 0] - [lindex [leaf_box cmfb] 2] < 3.0} {
+        error "the CMFB and the array overlap"
+    }
 
     cellname create residue_stage
     load residue_stage
-    place array 0 0
+    place array $shift 0
     place ota $centre $ota_y h
-    place cmfb $centre $cmfb_y
+    place cmfb $cmfb_x $cmfb_y
 
     # SUMMING NODES
+    # sump steps left above summ, so neither crosses the other.
     set offset 5.5
+    set array_centre [expr {$centre + $shift}]
     set shield_top -15.65
     set shield_bottom [expr {$array_bottom - 0.45}]
-    foreach net {sump summ} input {inm inp} x [list [expr {$centre - $offset}] [expr {$centre + $offset}]] {
-        set ya [on_track array A $net $x]
-        set yo [on_track ota C1 $input [expr {$centre - ($x - $centre)}]]
-        set yo [lindex [leaf_track ota C1 $input] 2]
-        via35_at $x $ya
-        vwire m5 $x $ya $yo 0.3
-        via35_at $x $yo
-        rect m4 [expr {$x - 2.0}] $shield_top [expr {$x + 2.0}] $shield_bottom
-        foreach chan {A B} {
-            lassign [leaf_track array $chan vss] a b yv
-            if {$x > $a && $x < $b && $yv < $shield_top} {via3_at $x $yv}
-        }
+    set jog_top [expr {$array_bottom - 1.2}]
+    set jog_pitch 2.4
+    lassign [leaf_track array B vss] a b yv
+    foreach net {sump summ} input {inm inp} side {-1 1} k {0 1} {
+        set xa [expr {$array_centre + $side * $offset}]
+        set xo [expr {$centre + $side * $offset}]
+        set ya [on_track array A $net $xa]
+        set yo [on_track ota C1 $input $xo]
+        set yj [expr {$jog_top - $k * $jog_pitch}]
+        via35_at $xa $ya
+        vwire m5 $xa $ya $yj 0.3
+        hwire m5 $xo $xa $yj 0.3
+        vwire m5 $xo $yj $yo 0.3
+        via35_at $xo $yo
+        rect m4 [expr {$xa - 2.0}] $shield_top [expr {$xa + 2.0}] $shield_bottom
+        if {$xa > $a && $xa < $b} {via3_at $xa $yv}
     }
+    rect m4 [expr {$centre - $offset - 2.0}] $shield_bottom \
+        [expr {$array_centre + $offset + 2.0}] [expr {$jog_top - $jog_pitch - 1.0}]
 
     # OUTPUTS
-    set gap_top [expr {$array_bottom - 2.45}]
-    set gap_bottom [expr {$ota_bottom - 1.5}]
-    foreach net {outp outm} {
-        lassign [leaf_spine array $net] ax atop abottom
+    foreach {cell net} {array outm cmfb outp} {
+        lassign [leaf_spine $cell $net] x top bottom
         lassign [leaf_spine ota $net] ox otop obottom
-        lassign [leaf_spine cmfb $net] cx ctop cbottom
-        vwire m4 $ax [expr {$abottom + 0.3}] [expr {$gap_top - 0.15}] 0.3
-        hwire m4 $ax $ox $gap_top 0.3
-        vwire m4 $ox [expr {$gap_top + 0.15}] [expr {$otop - 0.3}] 0.3
-        vwire m4 $ox [expr {$obottom + 0.3}] [expr {$gap_bottom - 0.15}] 0.3
-        hwire m4 $ox $cx $gap_bottom 0.3
-        vwire m4 $cx [expr {$gap_bottom + 0.15}] [expr {$ctop - 0.3}] 0.3
+        vwire m4 $x [expr {$bottom + 0.3}] [expr {$otop - 0.3}] 0.3
     }
-
-    # COMMON-MODE CONTROL
-    set vias_vcmc [lsort -real [lmap v [dict get $info ota vias C4] {
-        if {[lindex $v 0] ne "vcmc"} continue
-        lindex [xf ota [lindex $v 1] 0] 0
-    }]]
-    set xv [lindex $vias_vcmc end]
-    set yv [lindex [leaf_track ota C4 vcmc] 2]
-    set ygap [expr {$ota_bottom - 3.0}]
-    lassign [leaf_spine cmfb vcmc] cx ctop cbottom
-    via35_at $xv $yv
-    vwire m5 $xv $yv $ygap 0.3
-    hwire m5 $xv $cx $ygap 0.3
-    via4_at $cx $ygap
-    vwire m4 $cx $ygap [expr {$ctop - 0.3}] 0.3
+    # The array's outp drop steps left in the gap on Metal4, under the
+    # CMFB's vcmc drop, so that it passes the input pair's gate tracks and
+    # the summing nodes as far off as the CMFB's outm drop does.
+    lassign [leaf_spine cmfb outm] xm top bottom
+    lassign [leaf_spine cmfb vcmc] xc top bottom
+    set xp [expr {($xm + $xc) / 2.0}]
+    set ystep [expr {$array_bottom - 2.5}]
+    foreach {cell net} {array outp cmfb outm cmfb vcmc} {
+        lassign [leaf_spine $cell $net] x top bottom
+        set y [expr {$bottom + 0.15}]
+        via4_at $x $y
+        if {$net eq "outp"} {
+            vwire m5 $x $y $ystep 0.3
+            via4_at $x $ystep
+            hwire m4 $xp $x $ystep 0.3
+            via4_at $xp $ystep
+            set x $xp
+            set y $ystep
+        }
+        set yo [on_track ota C4 $net $x]
+        vwire m5 $x $y $yo 0.3
+        via35_at $x $yo
+    }
 
     # SUPPLIES
-    # vss on a Metal5 trunk, vdd on TopMetal1 beside it
-    set xvdd 121.0
-    set xvss 124.0
-    set taps {}
-    lassign [leaf_track array B vss] a b y
-    via35_at $b $y
-    lappend taps [list vss $b $y]
-    lassign [leaf_spine array vdd] x top bottom
-    set y [lindex [leaf_track array C vdd] 2]
-    via4_at $x $y
-    lappend taps [list vdd $x $y]
-    lassign [leaf_spine ota vss] x top bottom
-    set y [lindex [leaf_track ota C8 vss] 2]
-    via4_at $x $y
-    lappend taps [list vss $x $y]
-    lassign [leaf_spine ota vdd] x top bottom
-    set y [lindex [leaf_track ota C2 vdd] 2]
-    via4_at $x $y
-    lappend taps [list vdd $x $y]
+    # The CMFB takes vss from the array's vss spine beside it and vdd from
+    # the OTA's top vdd track below it. The array's vss leaves the end of
+    # its channel B track on Metal5 and its vdd spine steps over in the gap,
+    # and both go down on Metal4 over the OTA's own vss and vdd spines.
     lassign [leaf_track cmfb K0 vss] a b y
+    set xs [lindex [leaf_spine array vss] 0]
     via35_at $b $y
-    lappend taps [list vss $b $y]
+    hwire m5 $b $xs $y 0.4
+    via4_at $xs $y
     lassign [leaf_track cmfb K1 vdd] a b y
+    set yo [on_track ota C1 vdd $b]
     via35_at $b $y
-    lappend taps [list vdd $b $y]
-    set span {vss {} vdd {}}
-    foreach tap $taps {
-        lassign $tap net x y
-        set trunk [expr {$net eq "vss" ? $xvss : $xvdd}]
-        hwire m5 $x $trunk $y 0.4
-        if {$net eq "vdd"} {via5_at $trunk $y}
-        dict lappend span $net $y
-    }
-    set ys [dict get $span vss]
-    vwire m5 $xvss [tcl::mathfunc::max {*}$ys] [tcl::mathfunc::min {*}$ys] 1.0
-    set ys [dict get $span vdd]
-    vwire m6 $xvdd [expr {[tcl::mathfunc::max {*}$ys] + 1.0}] [expr {[tcl::mathfunc::min {*}$ys] - 1.0}] 2.0
+    vwire m5 $b $y $yo 0.3
+    via35_at $b $yo
 
-    # PORTS
-    foreach {cell nets} {
-        array {vinp vinm outp outm cinp cinm refp refn vcmi ps ps_b pse pa pa_b pd2 pd2_b pd3 pd3_b
-               pd2e pd3e pl2 pl2_b pl3 pl3_b pl2e pl3e dp dp_b dn dn_b dz dz_b vdd vss}
-        ota {vbp vbpc vbn vbnc}
-        cmfb {vcm vbcm cm1 cm1_b cm2 cm2_b wk wk_b}
+    set step_vss [expr {$array_bottom - 1.5}]
+    set step_vdd [expr {$array_bottom - 3.5}]
+    lassign [leaf_track array B vss] a b y
+    lassign [leaf_spine ota vss] x top bottom
+    via35_at $b $y
+    vwire m5 $x $y $step_vss 0.3
+    via4_at $x $step_vss
+    vwire m4 $x $step_vss [expr {$top - 0.3}] 0.3
+    lassign [leaf_spine array vdd] xa top abottom
+    lassign [leaf_spine ota vdd] x top bottom
+    set y [expr {$abottom + 0.15}]
+    via4_at $xa $y
+    vwire m5 $xa $y $step_vdd 0.3
+    hwire m5 $x $xa $step_vdd 0.3
+    via4_at $x $step_vdd
+    vwire m4 $x $step_vdd [expr {$top - 0.3}] 0.3
+
+    # PINS
+    # Array nets leave on the right, OTA and CMFB nets on the left, the
+    # outputs at the bottom down the OTA's output spines.
+    set left [expr {min([lindex [leaf_box cmfb] 0], [lindex [leaf_box ota] 0])}]
+    set right [expr {max([lindex [leaf_box array] 2], [lindex [leaf_box ota] 2])}]
+    set bottom [lindex [leaf_box ota] 1]
+    foreach {chan nets} {
+        A {vcmi}
+        B {pse pd2e pd3e pl2e pl3e vss}
+        C {vdd vinp vinm cinp cinm refp refn ps ps_b pa pa_b pl2 pl2_b pl3 pl3_b pd2 pd2_b pd3 pd3_b}
+        D {dp dp_b dn dn_b dz dz_b}
     } {
-        foreach net $nets {
-            lassign [xf $cell {*}[dict get $info $cell ports $net]] x y
-            square m3 $x $y 0.15
-            pin $net m3 $x $y
-        }
+        foreach net $nets {edge_pin array $chan $net $right}
     }
+    foreach {cell chan net} {
+        ota C2 vbp ota C5 vbpc ota C7 vbnc ota C9 vbn
+        cmfb K0 vcm cmfb K0 vbcm cmfb K1 cm1 cmfb K1 cm2 cmfb K1 wk cmfb K1 wk_b
+        cmfb K2 cm1_b cmfb K2 cm2_b
+    } {
+        edge_pin $cell $chan $net $left
+    }
+    foreach net {outp outm} {
+        lassign [leaf_spine ota $net] x top obottom
+        vwire m4 $x [expr {$obottom + 0.3}] $bottom 0.3
+        pin $net m4 $x [expr {$bottom + 0.15}]
+    }
+
     select top cell
     save residue_stage
     gds write residue_stage

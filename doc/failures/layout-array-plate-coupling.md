@@ -35,6 +35,6 @@ Couplings to sump and summ in the extracted array, in fF:
 | pl2e | 0.002 | 0.002 | 0.002 | 0.002 |
 | summ to sump | 12.21 | | 11.23 | |
 
-No DAC line (dacp, dacm), digit control (dp, dp_b, dn, dn_b, dz, dz_b), switch control (ps, pa, pd2, pd3, pl2, pl3 and their complements, pl3e) or input, output or reference has any coupling to either summing node in the array. In the assembled stage each of them stays under 0.08 fF, alike on both sides within 0.05 fF.
+No DAC line (dacp, dacm), digit control (dp, dp_b, dn, dn_b, dz, dz_b), switch control (ps, pa, pd2, pd3, pl2, pl3 and their complements, pl3e) or input, output or reference has any coupling to either summing node in the array. In the assembled stage each of them stays under 0.09 fF, and its couplings to sump and summ differ by less than 0.05 fF.
 
 DRC gave no error and the extraction matched after the change.
