@@ -7,3 +7,15 @@ The first assembled stage (array, mirrored OTA and CMFB in one top cell) failed 
 - M4.d at every Metal3 to Metal5 stack (summing lines at the OTA, vcmc, supply taps of the CMFB): the two via pads alone are under the 0.144 um2 Metal4 area. Each stack now has a 0.4 um Metal4 square, and the shields under the summing lines start 0.25 um below the summ stack to keep the Metal4 space.
 
 After these, the stage had no DRC error and matched its schematic.
+
+## Floorplan
+
+The first assembly stacked the array, the OTA and the CMFB one under the other, which made the stage 164 by 336 um (55,213 um2) against the stage_area bound of 32,000 um2. The leaves alone take 37,460 um2, so the bound cannot be met by placement, and we packed them as closely as the wiring allows instead. The OTA stays at the bottom with its input pair on top. The array now sits above its right part and the CMFB above its left part, and the stage is 161.3 by 279.0 um (44,998 um2).
+
+- The array is placed so that its outm spine stands on the OTA's outm spine, and the CMFB so that its outp spine stands on the OTA's outp spine. The CMFB's outm spine ends level with the array's outp spine. Each output therefore has one straight join and one Metal5 drop of the same length onto the OTA's channel C4 output track. The outp drop steps left in the gap on Metal4 so that it passes the input pair's gate tracks no closer than the outm drop.
+- The summing wires run in the array exactly as before, over their Metal4 strips at vss. In the 6 um gap between the array and the OTA both step 32.4 um left on Metal5 over a Metal4 plate at vss (sump above summ, so they never cross) and drop onto the input pair's gate tracks at the old places.
+- vcmc drops straight from the CMFB's spine onto the OTA's vcmc track.
+- The supply trunks at the right are gone. The CMFB takes vss from the array's vss spine beside it and vdd from the OTA's top vdd track. The array's vss and vdd go down on Metal4 over the OTA's own vss and vdd spine columns.
+- Every port is now at the stage's edge on Metal3: the array's nets (inputs, references, vcmi, cinp, cinm, controls, vdd and vss) at the right, the OTA's bias lines and the CMFB's vcm, vbcm and controls at the left. outp and outm leave at the bottom down the OTA's output spines, which are extended by the same length.
+
+DRC gave no error and the stage matched its schematic. The extracted summing nodes gained about 5.5 fF each (67.9 and 63.8 fF in all), and every output, DAC and control line still couples less than 0.09 fF to either of them. At ff_hot the stage settling deck gave settle_error_mv = 0.635 and static_error_mv = 1.627, against 0.685 and 1.663 with the stacked floorplan. Both rows still miss, mostly because of the common-mode problem in the circuit.
