@@ -23,7 +23,7 @@ Xskick vbp kick vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u p
 * VBCM
 * replica of the common-mode device, sized for the least output common-mode error over the corners
 Xsbcm vbcm vbn vss vss sg13_lv_nmos w=4.67u l=1.5u ng=1 ad=1.3543p as=1.3543p pd=9.92u ps=9.92u
-Xdbcm vbcm vbcm vdd vdd sg13_lv_pmos w=12u l=1u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u
+Xdbcm vbcm vbcm vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u
 
 * VBPC
 * Low-voltage cascode bias, so that vbpc follows the saturation voltages over

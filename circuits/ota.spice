@@ -29,13 +29,17 @@ Xpcasm outm vbpc sm vdd sg13_lv_pmos w=240u l=1u ng=24 ad=34.8p as=37.7p pd=246.
 Xpcasp outp vbpc sp vdd sg13_lv_pmos w=240u l=1u ng=24 ad=34.8p as=37.7p pd=246.96u ps=267.54u
 
 * PMOS SOURCES
-* fixed part on vbp, two thirds of the branch current
-Xsrcm sm vbp vdd vdd sg13_lv_pmos w=200u l=2u ng=20 ad=29p as=31.9p pd=205.8u ps=226.38u
-Xsrcp sp vbp vdd vdd sg13_lv_pmos w=200u l=2u ng=20 ad=29p as=31.9p pd=205.8u ps=226.38u
-* Keep the common-mode devices small: their gate area sits on vcmc and
-* slowed the switched-capacitor refresh to tens of cycles after power-up.
-Xcmm sm vcmc vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u
-Xcmp sp vcmc vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u
+* fixed part on vbp, a little over half the branch current
+Xsrcm sm vbp vdd vdd sg13_lv_pmos w=160u l=2u ng=20 ad=23.2p as=25.52p pd=165.8u ps=182.38u
+Xsrcp sp vbp vdd vdd sg13_lv_pmos w=160u l=2u ng=20 ad=23.2p as=25.52p pd=165.8u ps=182.38u
+* The common-mode devices carry the rest. Their gate area sits on vcmc
+* against 200 fF of sense capacitors: at 40u/1u for a third of the branch
+* the common-mode loop was too slow to hold the output common mode while
+* the residue slewed at ss_cold, and outp ran out of headroom at 1.08 V.
+* Short channels give more gm on half the gate area, at a current density
+* low enough to keep them in saturation at full swing when slow and hot.
+Xcmm sm vcmc vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u
+Xcmp sp vcmc vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u
 
 * BOOSTER MINUS SIDE
 * holds the folding node at vbnc, the tail at twice the first width: the

@@ -767,10 +767,10 @@ proc ota_sizes {} {
         inp   p 5  0.25 16 2 fm   inp  tail
         inm   p 5  0.25 16 2 fp   inm  tail
         tail  p 10 2    80 4 tail vbp  vdd
-        srcm  p 10 2    20 5 sm   vbp  vdd
-        srcp  p 10 2    20 5 sp   vbp  vdd
-        cmm   p 10 1    4  2 sm   vcmc vdd
-        cmp   p 10 1    4  2 sp   vcmc vdd
+        srcm  p 8  2    20 5 sm   vbp  vdd
+        srcp  p 8  2    20 5 sp   vbp  vdd
+        cmm   p 10 0.5  4  2 sm   vcmc vdd
+        cmp   p 10 0.5  4  2 sp   vcmc vdd
         pcasm p 10 1    24 4 outm vbpc sm
         pcasp p 10 1    24 4 outp vbpc sp
         btm   p 10 2    16 4 bsm  vbp  vdd
@@ -884,6 +884,8 @@ proc ota_cell {} {
         dict set sizes $name [list $type $w $l $fingers $unit $d $g $s]
     }
     ota_cells $sizes
+    # the vdd rows' dummy, no longer one of the devices
+    if {![dict exists $geometry ota_p_10_1_2]} {mos_cell ota_p_10_1_2 sg13_lv_pmos 10 1 2}
 
     set gate_ends [rppd_cell ota_rgate 1 2]
 
@@ -1354,7 +1356,12 @@ proc stage_cell {} {
             set x $xp
             set y $ystep
         }
-        set yo [on_track ota C4 $net $x]
+        # The vcmc track ends at the OTA's common-mode devices, short of the
+        # CMFB's drop, and is carried on to it along its own track.
+        lassign [leaf_track ota C4 $net] a b yt
+        if {$x > $b + 0.3} {hwire m3 [expr {$b - 0.3}] [expr {$x + 0.3}] $yt 0.3}
+        if {$x < $a - 0.3} {hwire m3 [expr {$x - 0.3}] [expr {$a + 0.3}] $yt 0.3}
+        set yo [on_track ota C4 $net [expr {min(max($x, $a), $b)}]]
         vwire m5 $x $y $yo 0.3
         via35_at $x $yo
     }
