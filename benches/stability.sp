@@ -55,35 +55,23 @@ Igcp 0 xota.gcp dc 0 ac 0
 * DC PATHS
 * 1 Gohm sets the DC of the capacitive nodes. A servo on sump takes out the
 * differential output offset that leakage through 1 Gohm and the OTA's own
-* offset leave, at a gain of 1, so that a mismatch sample's offset moves the
-* output by no more than itself. Gate leakage moves vcmc by tenths of a volt
-* through 1 Gohm, so its level comes from a gain of 1000 on the output
-* common-mode error, the steady state of the switched-capacitor loop. That
-* level is held between the rails, as the switched-capacitor loop holds it:
-* unclamped, the extracted cells' operating point found a false solution
-* with vcmc at 2.07 V and both outputs at 1.33 V.
+* offset leave: its gain is 1 for the loop measurements, so that a mismatch
+* sample's offset moves the output by no more than itself, and 0.001 for the
+* DC gain. Gate leakage moves vcmc by tenths of a volt through 1 Gohm, so its
+* level comes from a gain of 1000 on the output common-mode error, the steady
+* state of the switched-capacitor loop. That level is held between the rails,
+* as the switched-capacitor loop holds it: unclamped, the extracted cells'
+* operating point with 1 Mohm DC paths found a false solution with vcmc at
+* 2.07 V and both outputs at 1.33 V, where the gain read 0.96.
 Rsump sump sump_dc 1g
-Esump sump_dc sump_ref outp outm 1
+Esump sump_dc sump_ref outp outm 0.001
 Vsump sump_ref vcmi 0
 Rsumm summ vcmi 1g
 Rvcmc vcmc_ota vcmc_dc 1g
 Evcmc vcmc_dc 0 vol='max(0, min(v(vdd), v(vbcm) + 1000*((v(outp) + v(outm))/2 - v(vcm))))'
+* Every operating point starts from the outputs at vcm, away from that
+* false solution.
 .nodeset v(outp)=0.55 v(outm)=0.55 v(oap)=0.55 v(oam)=0.55
-
-* FORCED OUTPUTS
-* For the DC gain the outputs are held at vcm +/- lev/2 through 1 mohm, and
-* two servos, joined through 1 Mohm in place of the paths above, null the
-* OTA's differential output current at sump and its common-mode current at
-* vcmc. Open (1e12 ohm) otherwise.
-Vlev lev 0 dc 0 ac 0
-Bfp outp_f 0 V = v(vcm) + v(lev)/2
-Bfm outm_f 0 V = v(vcm) - v(lev)/2
-Rfp outp outp_f 1e12
-Rfm outm outm_f 1e12
-Bnull sump_n 0 V = v(vcmi) + 1e6*(i(vprp) - i(vprm))
-Rnull sump sump_n 1e12
-Bcmnull vcmc_n 0 V = max(0, min(v(vdd), v(vbcm) + 1e8*(i(vprp) + i(vprm))))
-Rcmnull vcmc_ota vcmc_n 1e12
 
 .control
 set noaskquit
@@ -111,6 +99,7 @@ foreach state 0 1
     alter vcm2b dc = 0
   end
 
+  alter esump gain = 1
   op
   let cm = (v(outp) + v(outm))/2 - v(vcm)
   let dm = v(outp) - v(outm)
@@ -233,77 +222,114 @@ foreach state 0 1
   end
 
   * open-loop DC gain over the output range
-  * At each forced output level, two AC runs at 1 Hz (the input driven, then
-  * the outputs) give the OTA's differential output current against its
-  * input and output voltages, i = Gm vid + Go vod, and the gain is Gm/Go.
-  * The small-signal solution carries none of the solver's tolerance, which
-  * at 0.1% of the summing node's 0.4 V had made gains from pairs of
-  * operating points 20 uV apart scatter by up to a factor of 7. At level 0
-  * the null servo holds the input offset.
-  alter rsump = 1e12
-  alter rvcmc = 1e12
-  alter rfp = 1m
-  alter rfm = 1m
-  alter rnull = 1meg
-  alter rcmnull = 1meg
+  * The servo on sump (gain k = 0.001) parks the output at each level. Two
+  * operating points 20 uV either side give the closed slope S, and the OTA
+  * gain is S/(1 - k S). Open-loop operating points with the servo removed
+  * converge to scattered solutions at ss_cold and ff_hot, so they are not used.
+  * The solver's current tolerance of 1 pA is 1 mV through 1 Gohm, so the DC
+  * paths are 1 Mohm for these operating points, which carry no AC.
+  alter rsump = 1meg
+  alter rsumm = 1meg
+  alter rvcmc = 1meg
   set g2first = 1e12
   set g4first = 1e12
-  foreach level 0 -0.4 -0.3 -0.2 -0.1 0.1 0.2 0.3 0.4
-    alter vlev dc = $level
+  set reached = 0
+
+  * Input offset: the input, inp (summ) minus inm (sump), that nulls the
+  * differential output. Through the weak servo a millivolt of offset moves
+  * the output by most of a volt, so the null is found first with the unity
+  * servo, which keeps the output near zero, by four secant steps on the
+  * servo level. The same level nulls the output with the weak servo, and
+  * the output range is swept about it.
+  set nullshift = 0
+  set offsetv = 0
+  repeat 4
+    let shiftp = $nullshift + 20u
+    let shiftm = $nullshift - 20u
+    set shiftps = "$&shiftp"
+    set shiftms = "$&shiftm"
+    alter vsump dc = $shiftps
     op
-    let idc = i(vprp) - i(vprm)
-    let icm = i(vprp) + i(vprm)
-    let vidc = v(summ) - v(sump)
-    if $level = 0
-      let offset_state = 1000*vidc
-      echo CMFB state $state: input offset $&offset_state mV
-      let offsets = $offsets + offset_state/2
-      set offsets = "$&offsets"
+    let vodp = v(outp) - v(outm)
+    let vidp = v(summ) - v(sump)
+    set vodps = "$&vodp"
+    set vidps = "$&vidp"
+    alter vsump dc = $shiftms
+    op
+    let vodm = v(outp) - v(outm)
+    let vidm = v(summ) - v(sump)
+    let nulled = $shiftps - $vodps*($shiftms - $shiftps)/(vodm - $vodps)
+    let offset = $vidps - $vodps*(vidm - $vidps)/(vodm - $vodps)
+    set nullshift = "$&nulled"
+    set offsetv = "$&offset"
+  end
+  alter esump gain = 0.001
+  let offset_state = 1000*$offsetv
+  echo CMFB state $state: input offset $&offset_state mV
+  let offsets = $offsets + offset_state/2
+  set offsets = "$&offsets"
+
+  foreach level -0.46 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.46
+    let shift = $nullshift - 0.00133*$level
+    let shiftp = shift + 20u
+    let shiftm = shift - 20u
+    set shiftps = "$&shiftp"
+    set shiftms = "$&shiftm"
+    alter vsump dc = $shiftps
+    op
+    let vodp = v(outp) - v(outm)
+    set vodps = "$&vodp"
+    alter vsump dc = $shiftms
+    op
+    let vodm = v(outp) - v(outm)
+    let slope = (vodm - $vodps)/40u
+    * An operating point that fails to converge keeps the last solution and
+    * gives a negative slope, so such a pair is solved once more from the
+    * other side, and a second failure withholds the figures.
+    if slope <= 0
+      echo CMFB state $state: operating points at output level $level did not converge, solved again
+      alter vsump dc = $shiftms
+      op
+      let vodm = v(outp) - v(outm)
+      set vodms = "$&vodm"
+      alter vsump dc = $shiftps
+      op
+      let vodp = v(outp) - v(outm)
+      set vodps = "$&vodp"
+      let vodm = $vodms
+      let slope = (vodm - $vodps)/40u
     end
-    * A null servo out of its range (0.1 V at sump, 1 V at vcmc) leaves
-    * the current that it could not null.
-    if abs(idc) > 1e-7 or abs(icm) > 1e-8
-      echo CMFB state $state: output currents not nulled at level $level: $&idc A, $&icm A
+    if slope <= 0
+      echo CMFB state $state: no DC gain at output level $level
       set valid = 0
+      let slope = 1
     end
-    alter vsump acmag = 1
-    ac lin 1 1 1
-    let ia = i(vprp) - i(vprm)
-    let via = v(summ) - v(sump)
-    let voa = v(outp) - v(outm)
-    set aplot = $curplot
-    alter vsump acmag = 0
-    alter vlev acmag = 1
-    ac lin 1 1 1
-    alter vlev acmag = 0
-    let ib = i(vprp) - i(vprm)
-    let vib = v(summ) - v(sump)
-    let vob = v(outp) - v(outm)
-    let det = {$aplot}.via*vob - vib*{$aplot}.voa
-    let gm = ({$aplot}.ia*vob - ib*{$aplot}.voa)/det
-    let go = ({$aplot}.via*ib - vib*{$aplot}.ia)/det
-    let g = mag(gm/go)
-    echo CMFB state $state: output $level V, gain $&g
-    if abs($level) < 0.45
+    let g = slope/(1 - 0.001*slope)
+    let vodmid = (vodm + $vodps)/2
+    echo CMFB state $state: output $&vodmid V, gain $&g
+    if abs(vodmid) > 0.39
+      set reached = 1
+    end
+    if abs(vodmid) < 0.41
       if g < $g4first
         set g4first = "$&g"
       end
     end
-    if abs($level) < 0.25
+    if abs(vodmid) < 0.21
       if g < $g2first
         set g2first = "$&g"
       end
     end
   end
-  alter vlev dc = 0
-  alter rfp = 1e12
-  alter rfm = 1e12
-  alter rnull = 1e12
-  alter rcmnull = 1e12
+  alter vsump dc = 0
   alter rsump = 1g
+  alter rsumm = 1g
   alter rvcmc = 1g
   let gmin2 = $g2first
   let gmin4 = $g4first
+  if $reached = 0
+    set valid = 0
+  end
   echo CMFB state $state: least gain $&gmin2 within 0.2 V, $&gmin4 within 0.4 V
   if gmin4 <= 0
     echo CMFB state $state: a gain above the servo's limit, no DC gain figure
@@ -331,7 +357,7 @@ if $valid = 1
     echo "no booster_margin_deg: a booster loop gave no crossing"
   end
 else
-  echo "no figures: the output common mode missed vcm, or a null servo ran out of range"
+  echo "no figures: the output common mode missed vcm or the output range was not reached"
 end
 .endc
 .end

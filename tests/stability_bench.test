@@ -202,11 +202,9 @@ test common-mode-offset {0.2 V of offset over a common-mode gain of 10 leaves 18
     dict keys [run_bench cm_gain 10 cm_offset 0.2]
 } -result {}
 
-test short-swing {an output whose gain falls to 500 beyond 0.25 V reads 54 dB up to full swing} -body {
-    set figures [run_bench outer 500]
-    list [near [figure $figures dc_gain_db] [expr {20 * log10(3000)}] 0.05] \
-        [near [figure $figures dc_gain_full_db] [expr {20 * log10(500)}] 0.05]
-} -result {1 1}
+test short-swing {an output that flattens at 0.34 V never reaches the range: no figure} -body {
+    dict keys [run_bench outer 500]
+} -result {}
 
 test no-amplifier {an OTA with no output gives no margin} -body {
     set figures [run_bench ota no]
