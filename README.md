@@ -36,19 +36,23 @@ goose-residue is a 10-bit, 2 MS/s fully differential algorithmic ADC IP in IHP S
 
 ## Results
 
-The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit 65ba9c6 on 2026-12-23, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml at tt, ss_cold and ff_hot on 8 cores. Both ended SIGNOFF OPEN, and the whole CI run took 2,374 s of wall time, above the 30-minute aim. The ota, cmfb and array are simulated from their extracted layouts (capacitance only) in every bench of signoff/adc.toml, while bias, comparators and phase generator are schematics. The worst value over the corners is shown.
+The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit f0a874e on 2026-12-23, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml at tt, ss_cold and ff_hot on 8 cores. Both ended SIGNOFF OPEN, 192 unit tests passed, and the whole CI run took 3,318 s of wall time (2,736 s of it the spec check of signoff/adc.toml), well above the 30-minute aim. The ota, cmfb and array are simulated from their extracted layouts (capacitance only) in every bench of signoff/adc.toml, while bias, comparators and phase generator are schematics. The worst value over the corners is shown.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
-| settling (full-scale residue step, 30 ns) | at most 0.4 mV | 0.666 mV | ff_hot | missed (extracted ota, cmfb, array) |
-| settling_slow_hot (ss, 85 C, 1.08 V) | at most 0.4 mV | 0.172 mV | ss_cold at 85 C | met |
-| phase_margin, cm_phase_margin, dc_gain, dc_gain_full, booster_phase_margin | | no figure | | not measured: the stability bench withholds its figures on the extracted cells |
+| settling (full-scale residue step, 30 ns) | at most 0.4 mV | 0.461 mV | ss_cold | missed (extracted ota, cmfb, array); 0.075 mV at ff_hot |
+| settling_slow_hot (ss, 85 C, 1.08 V) | at most 0.4 mV | 0.026 mV | ss_cold at 85 C | met |
+| phase_margin | at least 60 deg | 80.5 deg | ff_hot | met |
+| cm_phase_margin | at least 45 deg | 72.6 deg | ss_cold | met |
+| dc_gain (5 mismatch samples), dc_gain_full | 66 dB, 60 dB | 71.0 dB, 65.7 dB | tt sample 4, ff_hot | met |
+| dc_gain_slow_hot, dc_gain_full_slow_hot (ss, 85 C, 1.08 V) | 66 dB, 60 dB | 67.9 dB, 62.4 dB | ss_cold at 85 C | met |
+| booster_phase_margin | at least 45 deg | 63.1 deg | ss_cold | met |
 | noise, noise_margin (estimate at 85 C) | 250 uV, 225 uV | 207.0 uV | ff_hot | met |
-| noise_low_supply (ff, 85 C, 1.08 V, estimate) | at most 225 uV | 211.5 uV | ff_hot at 1.08 V | met |
-| startup | at most 5 us | 1.13 us | ff_hot, 1 us ramp | met |
+| noise_low_supply (ff, 85 C, 1.08 V, estimate) | at most 225 uV | 211.4 uV | ff_hot at 1.08 V | met |
+| startup | at most 5 us | 0.35 us | tt, 1 us ramp | met |
 | codes_typical, codes_corners | 2 LSB, 4 LSB | 0.57 LSB | every corner | met |
-| supply_current at 2 MS/s | at most 1.0 mA | 0.662 mA | tt | met |
-| fast_clock, 36 MHz (stretch) | at most 2 LSB | 0.60 LSB | tt | met |
+| supply_current at 2 MS/s | at most 1.0 mA | 0.671 mA | tt | met |
+| fast_clock, 36 MHz (stretch) | at most 2 LSB | 1.57 LSB | tt | met |
 | inl, dnl, missing_codes, sndr, agreement, sequencer_bench, sequencer_reset, flow rows | | | | not built |
 
 The project's own rows:
@@ -58,15 +62,19 @@ The project's own rows:
 | switch_resistance (extracted array) | at most 2 kohm | 1.76 kohm | ss_cold | met |
 | threshold_hi, threshold_lo (10 mismatch samples) | 50 to 150 mV, -150 to -50 mV | 127.9 mV, -138.5 mV | tt | met |
 | decisions (10 samples) | 0 errors | 0 | | met |
-| non_overlap, early_lead, close_delay | 1, 0.3, 1 ns | 1.22, 0.44, 2.04 ns | ff_hot | met |
-| non_overlap_cold, early_lead_cold (ff, -40 C) | 1, 0.3 ns | 1.10, 0.354 ns | ff_hot at -40 C | met |
-| phase_errors, comparator_reset_lag, cmfb_toggle_lag | 0, 0.1, 0.1 ns | 0, 0.121, 0.39 ns | | met |
-| bias_current | 30 to 120 uA | 42.3 to 103.8 uA | | met |
+| non_overlap, early_lead, close_delay | 1, 0.3, 1 ns | 1.23, 0.44, 2.04 ns | ff_hot | met |
+| non_overlap_cold, early_lead_cold (ff, -40 C) | 1, 0.3 ns | 1.09, 0.355 ns | ff_hot at -40 C | met |
+| phase_errors, comparator_reset_lag, cmfb_toggle_lag | 0, 0.1, 0.1 ns | 0, 0.120, 0.387 ns | | met |
+| bias_current | 30 to 120 uA | 49.3 to 117.6 uA | | met |
 | overrange (reset in mid-conversion) | 0 wrong codes | 0 | every corner | met |
-| stage_settling_error, stage_static_error (extracted stage) | 0.4 mV, 0.8 mV | 0.685 mV, 1.663 mV | ff_hot | missed |
+| stage_settling_error (extracted stage) | at most 0.4 mV | 0.444 mV | ss_cold | missed; 0.067 mV at best |
+| stage_static_error (extracted stage) | at most 0.8 mV | 0.664 mV | ff_hot | met |
+| stage_area | at most 32,000 um2 | 44,998 um2 | | missed |
 | residue_stage drc, lvs | 0 errors, match | 0, match | | met |
 
-The drawn stage is about 55,200 um2 (bounding box). Its figures and the rows still open are listed in signoff/pending with their reasons.
+Both planted faults were caught in that run: the minimum-length array switches (switch_resistance) and a DAC control routed beside one summing node (stage_static_error).
+
+The drawn stage is 161.3 by 279.0 um (44,998 um2 bounding box), with the array and the CMFB side by side above the OTA. The extracted wiring puts 67.9 fF on sump and 63.8 fF on summ, against the plan's 0.15 pF of summing-node parasitic (the sum of the wire capacitances on each node in the netlist of `signoff extract signoff/residue_stage.toml residue_stage` at the same commit, run separately from CI; device capacitances come on top). The rows still open are listed in signoff/pending with their reasons, and doc/failures holds a note for each design failure met on the way.
 
 ## Use
 
@@ -78,6 +86,8 @@ Two commands cover normal use:
 | `make test` | runs what CI runs: the measurement scripts' tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
 `make sim BENCH=settling CORNER=ss_cold` runs one bench at one corner while designing.
+
+Two longer sweeps run outside CI and write generated pages to doc/. `make crossings` runs each block's shortest bench and the eight codes at five points of the supply, temperature and passive ranges that the corners miss, into doc/crossings.md. The page now in doc/ was made before the bias and OTA changes of commit f0a874e and has not been rerun since, so its settling and noise rows describe the earlier circuit. `make mismatch` runs the eight codes with three seeds at tt and the phase timing with five seeds at every corner, into doc/mismatch.md.
 
 After the supply comes up, rst_n must be held low for the 1 us wake-up (24 clocks at 24 MHz, 36 at 36 MHz), in which the bias starts and the CMFB's sense capacitors are held between vcm and vbcm. The first conversion starts on the third rising clock edge after rst_n is released, and its code is valid (with `valid` high for one clock) at the start of the next conversion.
 

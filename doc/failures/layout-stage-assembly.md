@@ -19,3 +19,5 @@ The first assembly stacked the array, the OTA and the CMFB one under the other, 
 - Every port is now at the stage's edge on Metal3: the array's nets (inputs, references, vcmi, cinp, cinm, controls, vdd and vss) at the right, the OTA's bias lines and the CMFB's vcm, vbcm and controls at the left. outp and outm leave at the bottom down the OTA's output spines, which are extended by the same length.
 
 DRC gave no error and the stage matched its schematic. The extracted summing nodes gained about 5.5 fF each (67.9 and 63.8 fF in all), and every output, DAC and control line still couples less than 0.09 fF to either of them. At ff_hot the stage settling deck gave settle_error_mv = 0.635 and static_error_mv = 1.627, against 0.685 and 1.663 with the stacked floorplan. Both rows still miss, mostly because of the common-mode problem in the circuit.
+
+After the bias core was widened (bias-start-up-tail.md) and the OTA's common-mode devices resized (ota-settling-headroom-cold.md, which also changed the OTA's source and common-mode rows in the size table), the whole run on commit f0a874e read a stage settling error of 0.067 to 0.444 mV (worst at ss_cold) and a static error of 0.501 to 0.664 mV (worst at ff_hot). The planted DAC-beside-summing fault was caught by the static row in that run.
