@@ -87,7 +87,7 @@ Two commands cover normal use:
 
 `make sim BENCH=settling CORNER=ss_cold` runs one bench at one corner while designing.
 
-Two longer sweeps run outside CI and write generated pages to doc/. `make crossings` runs each block's shortest bench and the eight codes at five points of the supply, temperature and passive ranges that the corners miss, into doc/crossings.md. The page now in doc/ was made before the bias and OTA changes of commit f0a874e and has not been rerun since, so its settling and noise rows describe the earlier circuit. `make mismatch` runs the eight codes with three seeds at tt and the phase timing with five seeds at every corner, into doc/mismatch.md.
+Two longer sweeps run outside CI and write generated pages to doc/. `make crossings` runs each block's shortest bench and the eight codes at five points of the supply, temperature and passive ranges that the corners miss, into doc/crossings.md. The page now in doc/ was made before the bias and OTA changes of commit f0a874e and has not been rerun since, so its settling and noise rows describe the earlier circuit. `make mismatch` runs the eight codes with three seeds at tt and the phase timing with five seeds at every corner, and is meant to write doc/mismatch.md. Its runs completed on the final circuit, but the report step failed because scripts/sweep_report.tcl looks for the corners in sweeps/mismatch.toml itself rather than in the configuration that it includes, so that page does not exist yet.
 
 After the supply comes up, rst_n must be held low for the 1 us wake-up (24 clocks at 24 MHz, 36 at 36 MHz), in which the bias starts and the CMFB's sense capacitors are held between vcm and vbcm. The first conversion starts on the third rising clock edge after rst_n is released, and its code is valid (with `valid` high for one clock) at the start of the next conversion.
 
