@@ -7,13 +7,27 @@ proc read_file {path} {
 
 # CORNERS OF THE CONFIGURATION
 # Only the [[corner]] tables are read, key by key, so that the page can say
-# what each corner is.
+# what each corner is. A configuration's corners may stand in the files that
+# it includes (a path or a list of paths, from the project's root, as signoff
+# reads them), so those are read first; one that is missing stops the page.
 proc corners {config} {
     set table {}
     set current ""
+    set top 1
     foreach line [split [read_file $config] "\n"] {
         set line [string trim $line]
+        if {$top && [regexp {^include\s*=\s*(.*)$} $line -> paths]} {
+            foreach path [regexp -all -inline {"[^"]*"} $paths] {
+                set path [string trim $path {"}]
+                if {![file exists $path]} {
+                    error "included file $path of $config is missing"
+                }
+                set table [dict merge $table [corners $path]]
+            }
+            continue
+        }
         if {[string match {\[*} $line]} {
+            set top 0
             set current [expr {$line eq {[[corner]]} ? "new" : ""}]
             continue
         }

@@ -6,12 +6,20 @@ set cases [file join $root tests cases sweep_report]
 set work [file join $root build tests sweep_report]
 file mkdir $work
 
-# The exit status and the page written.
+# The exit status and the page written, from the project's root, where
+# included configurations are found.
 proc report {runs args} {
+    report_with sweep.toml $runs {*}$args
+}
+
+proc report_with {config runs args} {
     set page [file join $::work page.md]
     file delete $page
+    set here [pwd]
+    cd $::root
     set status [catch {exec tclsh [file join $::root scripts sweep_report.tcl] Sweep \
-        [file join $::cases sweep.toml] [file join $::cases $runs] $page {*}$args 2>@1} output]
+        [file join tests cases sweep_report $config] [file join $::cases $runs] $page {*}$args 2>@1} output]
+    cd $here
     set text ""
     if {[file exists $page]} {
         set channel [open $page r]
@@ -62,6 +70,16 @@ test garbled-table {a table row with missing cells stops the page} -body {
 
 test unknown-corner {a corner that the configuration lacks stops the page} -body {
     lassign [report runs nocorner/settling] status text
+    list $status $text
+} -result {1 {}}
+
+test included-corners {corners that stand in an included configuration are described} -body {
+    lassign [report_with included.toml runs fast/settling] status text
+    list $status [has $text {^## fast: ff, 1.08 V, 85 C, bcs passives$}]
+} -result {0 1}
+
+test missing-include {an included configuration that is missing stops the page} -body {
+    lassign [report_with broken_include.toml runs fast/settling] status text
     list $status $text
 } -result {1 {}}
 

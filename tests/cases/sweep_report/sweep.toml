@@ -1,5 +1,3 @@
-include = "signoff/adc.toml"
-
 [[corner]]
 name = "fast"
 process = "ff"
