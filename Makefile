@@ -28,13 +28,30 @@ unit:
 	tclsh tests/all.tcl
 
 # EVERY CONFIGURATION, WHOLE
-# A configuration that fails stops the target only after the pending list
-# has been printed, so that the log always shows what is open.
+# The configurations run side by side, the residue stage's on two cores
+# beside the converter's long whole-converter runs, each into its own log,
+# and the logs are printed in turn when both have ended. A configuration
+# that fails stops the target only after the pending list has been printed,
+# so that the log always shows what is open.
+SIGNOFF_CORES_residue_stage := 2
+
 signoff: build
-	@status=0; \
+	@mkdir -p build/logs; \
+	configs=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  name=$$(basename $$config .toml); configs="$$configs $$name"; \
+	  rm -f build/logs/signoff-$$name.rc; \
+	  cores=$$(case $$name in residue_stage) echo "-j $(SIGNOFF_CORES_residue_stage)" ;; esac); \
+	  ( $(SIGNOFF) run $$config $$cores > build/logs/signoff-$$name.log 2>&1; \
+	    echo $$? > build/logs/signoff-$$name.rc ) & \
+	done; \
+	wait; \
+	status=0; \
+	for name in $$configs; do \
+	  cat build/logs/signoff-$$name.log; \
+	  rc=$$(cat build/logs/signoff-$$name.rc 2>/dev/null || echo missing); \
+	  [ "$$rc" = 0 ] || { echo "signoff run signoff/$$name.toml ended with status $$rc"; status=1; }; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

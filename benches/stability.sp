@@ -72,6 +72,10 @@ Evcmc vcmc_dc 0 vol='max(0, min(v(vdd), v(vbcm) + 1000*((v(outp) + v(outm))/2 - 
 * Every operating point starts from the outputs at vcm, away from that
 * false solution.
 .nodeset v(outp)=0.55 v(outm)=0.55 v(oap)=0.55 v(oam)=0.55
+* Mismatch samples failed true gmin stepping at nearly every operating point
+* before source stepping solved them, at 13 minutes a sample. Source
+* stepping alone gives the same figures in 5 minutes.
+.option gminsteps=0
 
 .control
 set noaskquit

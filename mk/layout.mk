@@ -15,8 +15,27 @@ $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds) &: $(LAYOUT_SCRIPT)
 	  > $(LAYOUT_BUILD)/magic.log 2>&1 || { tail -20 $(LAYOUT_BUILD)/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
 
-# Benches of signoff/adc.toml simulate the extracted array.
-build: layout
+# EXTRACTED NETLISTS WITH MERGED FINGERS
+# Benches of signoff/adc.toml simulate the extracted ota, cmfb and array.
+# signoff extract (with layout/extract.toml) writes Magic's extraction of
+# each, finger by finger, and scripts/merge_parallel.tcl joins parallel
+# fingers and leaves out dummies, so the converter's decks evaluate about
+# 600 transistors instead of 1,000. signoff matches these netlists against
+# the schematics (the extracted key of each cell in signoff/adc.toml).
+EXTRACTED_CELLS := ota cmfb array
+EXTRACTED_MERGED := build/extracted/merged
+
+.PHONY: extracted
+extracted: $(EXTRACTED_CELLS:%=$(EXTRACTED_MERGED)/%.spice)
+
+$(EXTRACTED_CELLS:%=$(EXTRACTED_MERGED)/%.spice) &: $(EXTRACTED_CELLS:%=$(LAYOUT_BUILD)/%.gds) scripts/merge_parallel.tcl
+	@mkdir -p $(EXTRACTED_MERGED)
+	$(SIGNOFF) extract layout/extract.toml $(EXTRACTED_CELLS)
+	for cell in $(EXTRACTED_CELLS); do \
+	  tclsh scripts/merge_parallel.tcl build/extracted/$$cell.spice $(EXTRACTED_MERGED)/$$cell.spice || exit 1; \
+	done
+
+build: layout extracted
 
 # PICTURES OF THE ARRAY AND THE STAGE
 # KLayout renders the GDS with the kit's layer colours; the PNG carries a

@@ -9,33 +9,50 @@ CROSSING_BENCHES := settling stability noise startup thresholds phases switches 
 crossing_runs := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
 MISMATCH_RUNS := build/mismatch/tt/codes.log build/mismatch/tt/phases.log build/mismatch/ss_cold/phases.log build/mismatch/ff_hot/phases.log
 
+# Each crossing is run at its own temperature and supply, as in
+# sweeps/crossings.toml: rows whose own point is another temperature or
+# supply (the 85 C noise, the slow-hot settling) are judged at the crossing,
+# so each bench runs once there. Rows with mismatch samples run one sample.
+crossing_at_ff_hot_low := --at temp=85 --at vdd=1.08
+crossing_at_ss_hot := --at temp=85 --at vdd=1.08
+crossing_at_ff_cold := --at temp=-40 --at vdd=1.32
+crossing_at_ss_cold_bcs := --at temp=-40 --at vdd=1.08
+crossing_at_ff_hot_wcs := --at temp=85 --at vdd=1.32
+
+CROSSING_NOTE := Each bench ran once at each crossing, at the crossing's own temperature and supply (--at temp and vdd), so rows whose own point is another temperature or supply are judged at the crossing. Rows with mismatch samples ran one sample (--samples 1). The eight codes ran at 24 MHz.
+MISMATCH_NOTE := Rows with samples ran their seeds at the corner named; the nominal rows of the same benches ran beside them. The eight codes ran at 24 MHz.
+
 .PHONY: crossings crossing-runs mismatch mismatch-runs
 
 # The eight codes run at 24 MHz only, since the 36 MHz row is CI's.
 sweep_at = $(if $(filter codes,$(1)),--at fclk=24e6)
 
+# sweep_run CONFIG, CORES, MORE OPTIONS: one bench at one corner, for a
+# target build/SWEEP/CORNER/BENCH.log.
+define sweep_run
+	@mkdir -p $(dir $@)
+	-$(SIGNOFF) sim $(1) $(notdir $*) -j $(2) --corner $(patsubst %/,%,$(dir $*)) \
+	  $(call sweep_at,$(notdir $*)) $(3) --out $(basename $@) > $@ 2>&1
+endef
+
 crossings: build
 	rm -rf build/crossings
 	-$(MAKE) -j$(SWEEP_JOBS) crossing-runs
-	tclsh scripts/sweep_report.tcl "Crossings" sweeps/crossings.toml build/crossings doc/crossings.md \
+	tclsh scripts/sweep_report.tcl -note "$(CROSSING_NOTE)" "Crossings" sweeps/crossings.toml build/crossings doc/crossings.md \
 	  $(patsubst build/crossings/%.log,%,$(crossing_runs))
 
 crossing-runs: $(crossing_runs)
 
 build/crossings/%.log:
-	@mkdir -p $(dir $@)
-	-$(SIGNOFF) sim sweeps/crossings.toml $(notdir $*) -j 1 --corner $(patsubst %/,%,$(dir $*)) \
-	  $(call sweep_at,$(notdir $*)) --out build/crossings/$* > $@ 2>&1
+	$(call sweep_run,sweeps/crossings.toml,1,$(crossing_at_$(patsubst %/,%,$(dir $*))) --samples 1)
 
 mismatch: build
 	rm -rf build/mismatch
 	-$(MAKE) -j4 mismatch-runs
-	tclsh scripts/sweep_report.tcl "Mismatch" sweeps/mismatch.toml build/mismatch doc/mismatch.md \
+	tclsh scripts/sweep_report.tcl -note "$(MISMATCH_NOTE)" "Mismatch" sweeps/mismatch.toml build/mismatch doc/mismatch.md \
 	  $(patsubst build/mismatch/%.log,%,$(MISMATCH_RUNS))
 
 mismatch-runs: $(MISMATCH_RUNS)
 
 build/mismatch/%.log:
-	@mkdir -p $(dir $@)
-	-$(SIGNOFF) sim sweeps/mismatch.toml $(notdir $*) -j 2 --corner $(patsubst %/,%,$(dir $*)) \
-	  $(call sweep_at,$(notdir $*)) --out build/mismatch/$* > $@ 2>&1
+	$(call sweep_run,sweeps/mismatch.toml,2,)

@@ -83,6 +83,16 @@ test missing-include {an included configuration that is missing stops the page} 
     list $status $text
 } -result {1 {}}
 
+test note {a note is its own paragraph after the first} -body {
+    set page [file join $::work page.md]
+    exec tclsh [file join $::root scripts sweep_report.tcl] -note "Runs at the crossing's own supply." Sweep \
+        [file join $::cases sweep.toml] [file join $::cases runs] $page fast/settling
+    set channel [open $page r]
+    set text [read $channel]
+    close $channel
+    lrange [split $text "\n"] 3 5
+} -result {{} {Runs at the crossing's own supply.} {}}
+
 test bad-pair {an item that is not CORNER/BENCH is refused} -body {
     lindex [report runs fast] 0
 } -result 1

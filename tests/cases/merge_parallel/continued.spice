@@ -1,0 +1,5 @@
+* A device continued on a second line.
+.subckt cell d g s vss
+X0 d g s vss sg13_lv_nmos w=1u
++ l=1u
+.ends cell
