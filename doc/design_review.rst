@@ -57,8 +57,10 @@ run that covers it.
        thresholds at ss_cold) with 10 um fingers, single devices on the
        reference lines; all stay below 2 kohm, so no bootstrapped switch
        was needed.
-     - Row switch_resistance at every corner (switches bench, 0.3 to 0.8 V);
-       the planted fault minimum_length_switches.
+     - Row switch_resistance at every corner (switches bench, 0.3 to 0.8 V).
+       The planted fault minimum_length_switches, the same slip in the
+       drawn array, is refused by make extracted, whose match against the
+       schematic fails before any bench runs.
    * - R5
      - A 40 kohm ladder draws 10 uA through the 50 ohm reference lines and
        moves Vref by -0.25% (1.2 LSB at 95% of full scale).
