@@ -19,8 +19,8 @@ $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds) &: $(LAYOUT_SCRIPT)
 # Benches of signoff/adc.toml simulate the extracted ota, cmfb and array.
 # signoff extract (with layout/extract.toml) writes Magic's extraction of
 # each, finger by finger, and scripts/merge_parallel.tcl joins parallel
-# fingers and leaves out dummies, so the converter's decks evaluate about
-# 600 transistors instead of 1,000. signoff matches these netlists against
+# fingers and leaves out dummies, so the converter's decks evaluate 521
+# transistors instead of 922. signoff matches these netlists against
 # the schematics (the extracted key of each cell in signoff/adc.toml).
 EXTRACTED_CELLS := ota cmfb array
 EXTRACTED_MERGED := build/extracted/merged

@@ -12,14 +12,15 @@ MISMATCH_RUNS := build/mismatch/tt/codes.log build/mismatch/tt/phases.log build/
 # Each crossing is run at its own temperature and supply, as in
 # sweeps/crossings.toml: rows whose own point is another temperature or
 # supply (the 85 C noise, the slow-hot settling) are judged at the crossing,
-# so each bench runs once there. Rows with mismatch samples run one sample.
+# so each bench runs once there. Rows with mismatch samples run two, the
+# fewest that signoff sim takes.
 crossing_at_ff_hot_low := --at temp=85 --at vdd=1.08
 crossing_at_ss_hot := --at temp=85 --at vdd=1.08
 crossing_at_ff_cold := --at temp=-40 --at vdd=1.32
 crossing_at_ss_cold_bcs := --at temp=-40 --at vdd=1.08
 crossing_at_ff_hot_wcs := --at temp=85 --at vdd=1.32
 
-CROSSING_NOTE := Each bench ran once at each crossing, at the crossing's own temperature and supply (--at temp and vdd), so rows whose own point is another temperature or supply are judged at the crossing. Rows with mismatch samples ran one sample (--samples 1). The eight codes ran at 24 MHz.
+CROSSING_NOTE := Each bench ran at each crossing, at the crossing's own temperature and supply (--at temp and vdd), so rows whose own point is another temperature or supply are judged at the crossing. Rows with mismatch samples ran two samples (--samples 2, the fewest that signoff takes). The eight codes ran at 24 MHz.
 MISMATCH_NOTE := Rows with samples ran their seeds at the corner named; the nominal rows of the same benches ran beside them. The eight codes ran at 24 MHz.
 
 .PHONY: crossings crossing-runs mismatch mismatch-runs
@@ -44,7 +45,7 @@ crossings: build
 crossing-runs: $(crossing_runs)
 
 build/crossings/%.log:
-	$(call sweep_run,sweeps/crossings.toml,1,$(crossing_at_$(patsubst %/,%,$(dir $*))) --samples 1)
+	$(call sweep_run,sweeps/crossings.toml,1,$(crossing_at_$(patsubst %/,%,$(dir $*))) --samples 2)
 
 mismatch: build
 	rm -rf build/mismatch

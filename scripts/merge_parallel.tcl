@@ -1,8 +1,8 @@
 # MERGE PARALLEL FINGERS OF AN EXTRACTED NETLIST
 # Magic extracts every gate finger of a drawn transistor as its own device,
-# so the extracted OTA holds 390 devices where the schematic has 24, and the
-# transient runs spend most of their time evaluating them. This writes the
-# same circuit with each set of parallel fingers as one device:
+# so the extracted OTA holds 388 transistors where the schematic has 23,
+# and the transient runs spend most of their time evaluating them. This
+# writes the same circuit with each set of parallel fingers as one device:
 #
 # - Fingers of one model, with the same gate, bulk, width, length and other
 #   parameters, between the same two nets (in either direction) become one
