@@ -7,13 +7,7 @@ residue stage settling and static error, extracted stage
 
 .param tper=41.6667n
 
-* WAKE-UP
-* rst_n is released 1.5 clocks before the 1 us wake-up ends, and the first
-* conversion starts at the edge after it.
-.param twake=1.0u
-.param nwake={ceil(twake/tper)}
-.param trelease={(nwake-1.5)*tper}
-.param tstart={(nwake+1)*tper}
+.include wakeup.inc
 
 .param tedge={tstart+2*tper}
 .param tlong=300n

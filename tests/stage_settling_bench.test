@@ -51,6 +51,10 @@ proc run_bench {args} {
     set channel [open [file join $::root benches stage_settling.sp] r]
     set deck [read $channel]
     close $channel
+    set channel [open [file join $::root benches wakeup.inc] r]
+    set wakeup [read $channel]
+    close $channel
+    set deck [string map [list ".include wakeup.inc\n" $wakeup] $deck]
     regsub -all -line {^\.include.*$} $deck "" deck
     set deck [string map [list "\n.end\n" "\n[stub {*}$args]\n.param vdd=1.2\n.end\n"] $deck]
     set path [file join $::work deck.sp]
