@@ -88,6 +88,7 @@ set gainw = 1e12
 set gainfw = 1e12
 set bmw = 1000
 set boostvalid = 1
+set fullvalid = 1
 set offsets = 0
 set valid = 1
 foreach state 0 1
@@ -238,6 +239,7 @@ foreach state 0 1
   set g2first = 1e12
   set g4first = 1e12
   set reached = 0
+  set widest = 0
 
   * Input offset: the input, inp (summ) minus inm (sump), that nulls the
   * differential output. Through the weak servo a millivolt of offset moves
@@ -314,6 +316,10 @@ foreach state 0 1
     if abs(vodmid) > 0.39
       set reached = 1
     end
+    if abs(vodmid) > $widest
+      let widest = abs(vodmid)
+      set widest = "$&widest"
+    end
     if abs(vodmid) < 0.41
       if g < $g4first
         set g4first = "$&g"
@@ -331,8 +337,11 @@ foreach state 0 1
   alter rvcmc = 1g
   let gmin2 = $g2first
   let gmin4 = $g4first
+  * An output that stops short of 0.4 V differential has no full-swing
+  * gain; the other figures stand.
   if $reached = 0
-    set valid = 0
+    echo CMFB state $state: the output reached only $widest V differential
+    set fullvalid = 0
   end
   echo CMFB state $state: least gain $&gmin2 within 0.2 V, $&gmin4 within 0.4 V
   if gmin4 <= 0
@@ -353,7 +362,11 @@ if $valid = 1
   echo "phase_margin_deg = $pmw"
   echo "cm_phase_margin_deg = $cmpmw"
   echo "dc_gain_db = $&gdb"
-  echo "dc_gain_full_db = $&gfdb"
+  if $fullvalid = 1
+    echo "dc_gain_full_db = $&gfdb"
+  else
+    echo "no dc_gain_full_db: the output did not reach 0.4 V differential"
+  end
   echo "offset_mv = $offsets"
   if $boostvalid = 1
     echo "booster_margin_deg = $bmw"
@@ -361,7 +374,7 @@ if $valid = 1
     echo "no booster_margin_deg: a booster loop gave no crossing"
   end
 else
-  echo "no figures: the output common mode missed vcm or the output range was not reached"
+  echo "no figures: the output common mode missed vcm, a loop gave no crossing or an operating point gave no gain"
 end
 .endc
 .end

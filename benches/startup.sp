@@ -19,20 +19,30 @@ Xbias refp refn vcm thp thm vcmi vbp vbpc vbn vbnc vbcm vddb 0 bias
 Xota vcmi vcmi outp outm vcmc vbp vbpc vbn vbnc vdd 0 ota
 Xcmfb outp outm vcmc vcm vbcm 0 vdd vdd 0 0 vdd vdd 0 cmfb
 
-* RAMP END AND DESIGN CURRENT
-* the bias block current from the operating point at each corner, in uA
+* DESIGN CURRENT
+* The same bias block on a steady supply, solved in the transient's initial
+* operating point at the same corner and temperature, draws the current of
+* a started bias there. A current keyed to the supply alone was wrong where
+* process and supply cross (ff at 1.08 V draws 106 uA, not ss_cold's 49).
+Vddd vddd 0 {vdd}
+Vrefpd refpd_src 0 0.75
+Rrefpd refpd_src refpd 50
+Vrefnd refnd_src 0 0.35
+Rrefnd refnd_src refnd 50
+Xdesign refpd refnd vcmd thpd thmd vcmid vbpd vbpcd vbnd vbncd vbcmd vddd 0 bias
+
+* RAMP END
 Vramp nramp 0 {tramp}
-Vdesign ndesign 0 {vdd < 1.1 ? 49 : (vdd > 1.3 ? 117 : 80)}
 
 .tran 10n {tramp + 20u}
 
 .control
 set noaskquit
-save vddb#branch nramp ndesign
+save vddb#branch vddd#branch nramp
 run
 let ib = -1e6*i(vddb)
 let ramp = v(nramp)[0]
-let design = v(ndesign)[0]
+let design = -1e6*i(vddd)[0]
 let final = ib[length(ib) - 1]
 let dev = abs(ib - final)/final
 meas tran tlast when dev=0.05 cross=last

@@ -202,9 +202,9 @@ test common-mode-offset {0.2 V of offset over a common-mode gain of 10 leaves 18
     dict keys [run_bench cm_gain 10 cm_offset 0.2]
 } -result {}
 
-test short-swing {an output that flattens at 0.34 V never reaches the range: no figure} -body {
-    dict keys [run_bench outer 500]
-} -result {}
+test short-swing {an output that flattens at 0.34 V never reaches the range: every figure but the full-swing gain} -body {
+    lsort [dict keys [run_bench outer 500]]
+} -result {booster_margin_deg cm_phase_margin_deg dc_gain_db offset_mv phase_margin_deg}
 
 test no-amplifier {an OTA with no output gives no margin} -body {
     set figures [run_bench ota no]
@@ -242,8 +242,11 @@ test booster-no-crossing {a booster below unity gain gives no booster margin but
 } -result {missing 1}
 
 test booster-no-resistor {an OTA without the gate node cannot be broken there: no figures} -body {
-    dict keys [run_bench gate_resistor none]
-} -result {}
+    set figures [run_bench gate_resistor none]
+    lmap name {phase_margin_deg cm_phase_margin_deg dc_gain_db dc_gain_full_db offset_mv booster_margin_deg} {
+        dict exists $figures $name
+    }
+} -result {0 0 0 0 0 0}
 
 # OFFSET
 test offset-positive {an OTA nulled by +2 mV at its input} -body {

@@ -7,9 +7,11 @@ file mkdir $work
 
 # The bias draws a known current from its supply: a PWL of {us uA} points
 # counted from the end of the supply ramp {tramp}, or a current that
-# follows the supply. Its outputs are ideal levels, and the OTA and CMFB
-# loads draw nothing.
-proc stubs {current} {
+# follows the supply. On a steady supply, in the operating point at time 0,
+# it draws its design current, by default the PWL's last level: the deck's
+# second bias on a steady supply reads it there. Its outputs are ideal
+# levels, and the OTA and CMFB loads draw nothing.
+proc stubs {current {design ""}} {
     set lines {}
     lappend lines ".subckt bias refp refn vcm thp thm vcmi vbp vbpc vbn vbnc vbcm vdd vss"
     if {$current eq "supply"} {
@@ -20,6 +22,10 @@ proc stubs {current} {
             lappend points "{tramp+${time}u}" ${level}u
         }
         lappend lines "Idraw vdd vss PWL([join $points])"
+        if {$design eq ""} {
+            set design [lindex $current end]
+        }
+        lappend lines "Bdesign vdd vss I = time <= 0 ? v(vdd) / {vdd} * ${design}u : 0"
     }
     foreach {node level} {vcm 0.55 thp 0.6 thm 0.5 vcmi 0.3 vbp 0.5 vbpc 0.4 vbn 0.5 vbnc 0.6 vbcm 0.5} {
         lappend lines "V$node $node vss $level"
@@ -32,7 +38,7 @@ proc stubs {current} {
     join $lines "\n"
 }
 
-proc run_bench {current {vdd 1.2} {tramp ""}} {
+proc run_bench {current {vdd 1.2} {tramp ""} {design ""}} {
     set channel [open [file join $::root benches startup.sp] r]
     set deck [read $channel]
     close $channel
@@ -40,7 +46,7 @@ proc run_bench {current {vdd 1.2} {tramp ""}} {
     if {$tramp ne ""} {
         regsub -line {^\.param tramp\s*=.*$} $deck ".param tramp=$tramp" deck
     }
-    set deck [string map [list "\n.end\n" "\n[stubs $current]\n.param vdd=$vdd\n.end\n"] $deck]
+    set deck [string map [list "\n.end\n" "\n[stubs $current $design]\n.param vdd=$vdd\n.end\n"] $deck]
     set path [file join $::work deck.sp]
     set channel [open $path w]
     puts -nonewline $channel $deck
@@ -98,18 +104,26 @@ test slow-ramp {the same start-up after a 100 us ramp} -body {
     figures {1 0 2 80 30 80} 1.2 1e-4
 } -result {1.950 80.000}
 
-# DESIGN CURRENT BY SUPPLY
-test low-supply {49 uA is in band at 1.08 V} -body {
-    figures {1 0 2 49 30 49} 1.08
-} -result {1.950 49.000}
+# DESIGN CURRENT FROM THE STEADY BIAS
+test low-supply-high-current {106 uA at 1.08 V is in band when the steady bias draws 106 uA} -body {
+    figures {1 0 2 106 30 106} 1.08
+} -result {1.950 106.000}
 
-test high-at-low-supply {80 uA is out of band at 1.08 V} -body {
-    figures {1 0 2 80 30 80} 1.08
+test above-band {80 uA is out of band against a steady 49 uA} -body {
+    figures {1 0 2 80 30 80} 1.08 "" 49
 } -result {missing 80.000}
 
-test high-supply {117 uA is in band at 1.32 V} -body {
-    figures {1 0 2 117 30 117} 1.32
-} -result {1.950 117.000}
+test below-band {80 uA is out of band against a steady 117 uA} -body {
+    figures {1 0 2 80 30 80} 1.32 "" 117
+} -result {missing 80.000}
+
+test band-edges {within 0.8 to 1.25 of a steady 80 uA, 65 and 99 uA are in band} -body {
+    list [lindex [figures {1 0 2 65 30 65} 1.2 "" 80] 0] [lindex [figures {1 0 2 99 30 99} 1.2 "" 80] 0]
+} -result {1.950 1.950}
+
+test dead-steady {a steady bias that draws nothing leaves no design current: no settling time} -body {
+    figures {1 0 2 80 30 80} 1.2 "" 0
+} -result {missing 80.000}
 
 # DEAD OR WRONG BIAS
 test dead {a bias that never starts gives no settling time} -body {
@@ -117,11 +131,11 @@ test dead {a bias that never starts gives no settling time} -body {
 } -result {missing 0.000}
 
 test doubled {twice the design current gives no settling time} -body {
-    figures {1 0 2 160 30 160}
+    figures {1 0 2 160 30 160} 1.2 "" 80
 } -result {missing 160.000}
 
 test halved {half the design current gives no settling time} -body {
-    figures {1 0 2 40 30 40}
+    figures {1 0 2 40 30 40} 1.2 "" 80
 } -result {missing 40.000}
 
 cleanupTests
