@@ -212,7 +212,10 @@ run that covers it.
      - The sampled trip-point rows use a short deck that finds each trip
        point by one bisection (about 15 s a run). The eight codes with
        seeds and the phase timing with seeds run in ``make mismatch``. The
-       wake-up is shorter.
+       wake-up is shorter (1 us). The extracted cells are simulated with
+       their parallel fingers merged, the stability deck skips gmin
+       stepping, and the long runs start first
+       (doc/failures/ci-wall-time.md).
      - The wall time of the whole CI run, recorded in the README.
    * - T4
      - The crossings missed fast and cold, where the phase generator's

@@ -23,6 +23,11 @@ crossing_at_ff_hot_wcs := --at temp=85 --at vdd=1.32
 CROSSING_NOTE := Each bench ran at each crossing, at the crossing's own temperature and supply (--at temp and vdd), so rows whose own point is another temperature or supply are judged at the crossing. Rows with mismatch samples ran two samples (--samples 2, the fewest that signoff takes). The eight codes ran at 24 MHz.
 MISMATCH_NOTE := Rows with samples ran their seeds at the corner named; the nominal rows of the same benches ran beside them. The eight codes ran at 24 MHz.
 
+# signoff sim runs the samples for every bench it is given, so only the
+# benches with sampled rows get them.
+SAMPLED_BENCHES := thresholds stability
+crossing_samples = --samples $(if $(filter $(SAMPLED_BENCHES),$(1)),2,0)
+
 .PHONY: crossings crossing-runs mismatch mismatch-runs
 
 # The eight codes run at 24 MHz only, since the 36 MHz row is CI's.
@@ -45,7 +50,7 @@ crossings: build
 crossing-runs: $(crossing_runs)
 
 build/crossings/%.log:
-	$(call sweep_run,sweeps/crossings.toml,1,$(crossing_at_$(patsubst %/,%,$(dir $*))) --samples 2)
+	$(call sweep_run,sweeps/crossings.toml,1,$(crossing_at_$(patsubst %/,%,$(dir $*))) $(call crossing_samples,$(notdir $*)))
 
 mismatch: build
 	rm -rf build/mismatch

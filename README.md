@@ -101,6 +101,8 @@ The project needs these tools on the path: `signoff` (the sign-off command), ngs
 | rtl/ | the sequencer |
 | benches/ | ngspice decks, one per row family, and their Tcl post scripts |
 | signoff/ | the locked limits, the project's configuration and the pending list |
-| scripts/, mk/ | synthesis and netlist conversion for the sequencer |
-| tests/ | tests of our own measurement scripts, and the planted faults |
-| doc/ | the design review and the notes on design failures |
+| layout/ | the Magic script that draws the residue stage (`make layout`), and the extraction configuration for `make extracted` |
+| scripts/, mk/ | synthesis and netlist conversion for the sequencer, the merging of extracted fingers, and the sweep pages |
+| sweeps/ | the configurations of `make crossings` and `make mismatch`, outside CI |
+| tests/ | tests of our own scripts, and the planted faults |
+| doc/ | the design review, the sweep pages, the notes on design failures and the pictures of the layout |
