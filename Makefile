@@ -28,12 +28,12 @@ unit:
 	tclsh tests/all.tcl
 
 # EVERY CONFIGURATION, WHOLE
-# The configurations run side by side, the residue stage's on two cores
+# The configurations run side by side, the residue stage's on three cores
 # beside the converter's long whole-converter runs, each into its own log,
 # and the logs are printed in turn when both have ended. A configuration
 # that fails stops the target only after the pending list has been printed,
 # so that the log always shows what is open.
-SIGNOFF_CORES_residue_stage := 2
+SIGNOFF_CORES_residue_stage := 3
 
 signoff: build
 	@mkdir -p build/logs; \

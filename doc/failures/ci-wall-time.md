@@ -7,13 +7,13 @@ The whole CI run on a fresh clone of commit f0a874e took 3,318 s of wall time on
 - The extracted cells. Magic extracts every gate finger as its own device, so the extracted OTA held 388 transistors (80 of them the tail's fingers, 44 dummies) where the schematic has 23, and the array 90 where the merged netlist below has 54. A hand run of the eight-code deck at tt (the deck of that CI run, alone on a core) spent 1,262 of its 1,465 s evaluating devices: 226,000 Newton iterations at 5.6 ms each.
 - The stability deck's mismatch samples failed true gmin stepping at nearly every one of their 79 operating points before source stepping solved them. A hand run of sample 2 took 795 s; the same deck with `.option gminsteps=0` took 300 s and gave the same figures (phase margin 83.16 against 83.27 deg, DC gain 71.26 against 71.25 dB).
 - The phase deck's largest step of 0.05 ns. At 0.2 ns a hand run at tt took 279 s against 423 s, and its figures moved by 2 ps at most (non-overlap 1.3267 against 1.3272 ns).
-- The order of the runs: signoff started them in the benches' order, so the three overrange runs, the last bench in the file, started 27 minutes into the run.
+- The order of the runs: signoff starts them in the order of the rows that read them, the locked rows first, and the overrange row stood near the end of the project's own rows, so its three runs started 27 minutes into the run.
 
 ## Fix
 
 - signoff/adc.toml simulates the extracted ota, cmfb and array from netlists in which scripts/merge_parallel.tcl has joined parallel fingers into one device with m = N (mean junction areas, so that the total is as drawn) and left out transistors whose four terminals are one net. The kit's mismatch spreads scale with 1/sqrt(m w l), so a merged device has the spread of its fingers together. signoff matches each netlist against its schematic. With them, `signoff sim signoff/adc.toml codes --corner tt --at fclk=24e6` took 14.2 minutes against 24.5 and gave the same nine codes (worst error 0.5709 LSB); the settling deck read 0.4622 mV at ss_cold against 0.4611, and the stability deck took 29 s at tt against 217 s.
 - The stability deck skips gmin stepping, and the phase deck takes steps of 0.2 ns at most.
-- The whole-converter benches come first in signoff/adc.toml, and `make signoff` runs both configurations side by side, the residue stage's on two cores.
+- The overrange row leads the project's own rows in signoff/adc.toml, and `make signoff` runs both configurations side by side, the residue stage's on three cores. Putting the whole-converter benches first among the benches did not move the overrange runs: in the whole CI run on commit 5e7ae4a they still started 17 minutes in, after the stability samples, which is how the row order showed itself.
 
 ## Tried and dropped
 
