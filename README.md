@@ -36,16 +36,18 @@ goose-residue is a 10-bit, 2 MS/s fully differential algorithmic ADC IP in IHP S
 
 ## Results
 
-The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit f0a874e on 2026-12-23, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml at tt, ss_cold and ff_hot on 8 cores. Both ended SIGNOFF OPEN, 192 unit tests passed, and the whole CI run took 3,318 s of wall time (2,736 s of it the spec check of signoff/adc.toml), well above the 30-minute aim. The ota, cmfb and array are simulated from their extracted layouts (capacitance only) in every bench of signoff/adc.toml, while bias, comparators and phase generator are schematics. The worst value over the corners is shown.
+The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit be45f1e on 2026-12-24, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml side by side at tt, ss_cold and ff_hot on 8 cores. Both ended SIGNOFF OPEN, 206 unit tests passed, and the whole CI run took 1,601 s of wall time (26.7 minutes; 1,546 s of it the spec check of signoff/adc.toml, beside which the residue stage's configuration ran on three cores), within the 30-minute aim; the run before it, on commit 5e7ae4a with the same figures, took 1,639 s. The ota, cmfb and array are simulated from their extracted layouts (capacitance only) in every bench of signoff/adc.toml, with parallel fingers merged into one device and dummy transistors left out (`make extracted`; signoff matches these netlists against the schematics), while bias, comparators and phase generator are schematics. The worst value over the corners is shown.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
-| settling (full-scale residue step, 30 ns) | at most 0.4 mV | 0.461 mV | ss_cold | missed (extracted ota, cmfb, array); 0.075 mV at ff_hot |
-| settling_slow_hot (ss, 85 C, 1.08 V) | at most 0.4 mV | 0.026 mV | ss_cold at 85 C | met |
+| settling (full-scale residue step, 30 ns) | at most 0.4 mV | 0.462 mV | ss_cold | missed (extracted ota, cmfb, array); 0.089 mV at ff_hot |
+| settling_slow_hot (ss, 85 C, 1.08 V) | at most 0.4 mV | 0.027 mV | ss_cold at 85 C | met |
 | phase_margin | at least 60 deg | 80.5 deg | ff_hot | met |
 | cm_phase_margin | at least 45 deg | 72.6 deg | ss_cold | met |
-| dc_gain (5 mismatch samples), dc_gain_full | 66 dB, 60 dB | 71.0 dB, 65.7 dB | tt sample 4, ff_hot | met |
+| dc_gain (5 mismatch samples at every corner), dc_gain_full | 66 dB, 60 dB | 69.6 dB, 65.7 dB | ff_hot sample 4, ff_hot | met |
 | dc_gain_slow_hot, dc_gain_full_slow_hot (ss, 85 C, 1.08 V) | 66 dB, 60 dB | 67.9 dB, 62.4 dB | ss_cold at 85 C | met |
+| dc_gain_fast_hot_low (ff, 85 C, 1.08 V) | at least 66 dB | 66.03 dB | ff_hot at 85 C, 1.08 V | met |
+| dc_gain_full_fast_hot_low (ff, 85 C, 1.08 V) | at least 60 dB | none: the output reaches only +/-0.373 V | ff_hot at 85 C, 1.08 V | missed |
 | booster_phase_margin | at least 45 deg | 63.1 deg | ss_cold | met |
 | noise, noise_margin (estimate at 85 C) | 250 uV, 225 uV | 207.0 uV | ff_hot | met |
 | noise_low_supply (ff, 85 C, 1.08 V, estimate) | at most 225 uV | 211.4 uV | ff_hot at 1.08 V | met |
@@ -60,11 +62,11 @@ The project's own rows:
 | row | limit | worst | at | status |
 |---|---|---|---|---|
 | switch_resistance (extracted array) | at most 2 kohm | 1.76 kohm | ss_cold | met |
-| threshold_hi, threshold_lo (10 mismatch samples) | 50 to 150 mV, -150 to -50 mV | 127.9 mV, -138.5 mV | tt | met |
-| decisions (10 samples) | 0 errors | 0 | | met |
-| non_overlap, early_lead, close_delay | 1, 0.3, 1 ns | 1.23, 0.44, 2.04 ns | ff_hot | met |
-| non_overlap_cold, early_lead_cold (ff, -40 C) | 1, 0.3 ns | 1.09, 0.355 ns | ff_hot at -40 C | met |
-| phase_errors, comparator_reset_lag, cmfb_toggle_lag | 0, 0.1, 0.1 ns | 0, 0.120, 0.387 ns | | met |
+| threshold_hi, threshold_lo (10 mismatch samples at every corner) | 50 to 150 mV, -150 to -50 mV | 134.2 mV, -140.0 mV | ff_hot samples 3 and 1 | met |
+| decisions (10 samples at every corner) | 0 errors | 0 | | met |
+| non_overlap, early_lead, close_delay | 1, 0.3, 1 ns | 1.225, 0.438, 2.04 ns | ff_hot | met |
+| non_overlap_cold, early_lead_cold (ff, -40 C) | 1, 0.3 ns | 1.092, 0.355 ns | ff_hot at -40 C | met |
+| phase_errors, comparator_reset_lag, cmfb_toggle_lag | 0, 0.1, 0.1 ns | 0, 0.121, 0.387 ns | | met |
 | bias_current | 30 to 120 uA | 49.3 to 117.6 uA | | met |
 | overrange (reset in mid-conversion) | 0 wrong codes | 0 | every corner | met |
 | stage_settling_error (extracted stage) | at most 0.4 mV | 0.444 mV | ss_cold | missed; 0.067 mV at best |
@@ -72,9 +74,9 @@ The project's own rows:
 | stage_area | at most 32,000 um2 | 44,998 um2 | | missed |
 | residue_stage drc, lvs | 0 errors, match | 0, match | | met |
 
-Both planted faults were caught in that run: the minimum-length array switches (switch_resistance) and a DAC control routed beside one summing node (stage_static_error).
+Both planted faults were caught in that run: the minimum-length array switches, which `make extracted` refuses because the drawn array no longer matches its schematic, and a DAC control routed beside one summing node (stage_static_error).
 
-The drawn stage is 161.3 by 279.0 um (44,998 um2 bounding box), with the array and the CMFB side by side above the OTA. The extracted wiring puts 67.9 fF on sump and 63.8 fF on summ, against the plan's 0.15 pF of summing-node parasitic (the sum of the wire capacitances on each node in the netlist of `signoff extract signoff/residue_stage.toml residue_stage` at the same commit, run separately from CI; device capacitances come on top). The rows still open are listed in signoff/pending with their reasons, and doc/failures holds a note for each design failure met on the way.
+The drawn stage is 161.3 by 279.0 um (44,998 um2 bounding box), with the array and the CMFB side by side above the OTA. The extracted wiring puts 67.9 fF on sump and 63.8 fF on summ, against the plan's 0.15 pF of summing-node parasitic (the sum of the wire capacitances on each node in the netlist of `signoff extract signoff/residue_stage.toml residue_stage` at commit f0a874e, run separately from CI; the layout has not changed since; device capacitances come on top). The rows still open are listed in signoff/pending with their reasons, and doc/failures holds a note for each design failure met on the way, among them the whole CI run's wall time (ci-wall-time.md) and the OTA's output range at ff, 85 C and 1.08 V (ota-range-fast-hot-low.md).
 
 ## Use
 
@@ -87,7 +89,9 @@ Two commands cover normal use:
 
 `make sim BENCH=settling CORNER=ss_cold` runs one bench at one corner while designing.
 
-Two longer sweeps run outside CI and write generated pages to doc/. `make crossings` runs each block's shortest bench and the eight codes at five points of the supply, temperature and passive ranges that the corners miss, into doc/crossings.md. The page now in doc/ was made before the bias and OTA changes of commit f0a874e and has not been rerun since, so its settling and noise rows describe the earlier circuit. `make mismatch` runs the eight codes with three seeds at tt and the phase timing with five seeds at every corner, and is meant to write doc/mismatch.md. Its runs completed on the final circuit, but the report step failed because scripts/sweep_report.tcl looks for the corners in sweeps/mismatch.toml itself rather than in the configuration that it includes, so that page does not exist yet.
+`make layout` draws the residue stage into build/layout, and `make extracted` writes the netlists of the extracted ota, cmfb and array with merged fingers, which signoff/adc.toml simulates; `make build` makes both.
+
+Two longer sweeps run outside CI and write generated pages to doc/, failures too. `make crossings` runs each block's shortest bench and the eight codes at five points of the supply, temperature and passive ranges that the corners miss, each at the crossing's own temperature and supply, into doc/crossings.md. The page now in doc/ was made at commit 2aec862, whose circuits, benches and rows are those of be45f1e. Every row held at every crossing but the OTA's DC gain at ff, 85 C and 1.08 V: the output reached only +/-0.373 V there, so the full-swing gain was not measured, and one of two mismatch samples read 65.6 dB within +/-0.2 V (row: 66 dB). `make mismatch` runs the eight codes with three seeds at tt and the phase timing with five seeds at every corner into doc/mismatch.md. The page was made at commit b7e8827, whose circuits and eight-code and phase benches are those of be45f1e, and every row held (with mismatch: worst code error 0.60 LSB at tt, least non-overlap 1.18 ns at ff_hot).
 
 After the supply comes up, rst_n must be held low for the 1 us wake-up (24 clocks at 24 MHz, 36 at 36 MHz), in which the bias starts and the CMFB's sense capacitors are held between vcm and vbcm. The first conversion starts on the third rising clock edge after rst_n is released, and its code is valid (with `valid` high for one clock) at the start of the next conversion.
 

@@ -20,3 +20,7 @@ The whole CI run on a fresh clone of commit f0a874e took 3,318 s of wall time on
 - A shorter wake-up of 0.6 us (15 clocks at 24 MHz) in every whole-converter deck. The settling deck at ss_cold and 85 C then read 0.4325 mV against 0.0255 mV with 1 us (`signoff sim signoff/adc.toml settling --corner ss_cold` in a scratch copy): the first amplification after the wake-up starts before the converter has settled. The wake-up stays 1 us.
 - `set xtrtol=7` in the eight-code deck: ngspice lowers the truncation tolerance to 1 for decks with XSPICE devices, and raising it back made the run about a third faster, but at ss_cold it stopped with "Timestep too small" at 2.59 us.
 - A largest step of 2 ns in the eight-code deck instead of 0.5 ns: the run advanced at the same rate, since the steps there are set by the truncation error.
+
+## Result
+
+The whole CI run on a fresh clone of commit 5e7ae4a took 1,639 s of wall time, and on be45f1e, with the overrange row first among the own rows and the residue stage's configuration on three cores, 1,601 s (1,546 s the spec check of signoff/adc.toml), with the same figures. Both were run with an empty HOME on 8 cores. The eight-code runs, which start first, take about 16 minutes each when all eight cores are busy, so the whole run cannot fall much below 20 minutes without shorter whole-converter runs.
