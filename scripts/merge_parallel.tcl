@@ -70,9 +70,6 @@ foreach line [split $text "\n"] {
         lappend slots [list line $line]
         continue
     }
-    if {[llength $words] < 6} {
-        fail "a transistor with fewer than four terminals: $line"
-    }
     lassign [lrange $words 1 5] drain gate source bulk model
     set params [dict create]
     foreach word [lrange $words 6 end] {
