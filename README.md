@@ -36,7 +36,7 @@ goose-residue is a 10-bit, 2 MS/s fully differential algorithmic ADC IP in IHP S
 
 ## Results
 
-The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit be45f1e on 2026-12-24, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml side by side at tt, ss_cold and ff_hot on 8 cores. Both ended SIGNOFF OPEN, 206 unit tests passed, and the whole CI run took 1,601 s of wall time (26.7 minutes; 1,546 s of it the spec check of signoff/adc.toml, beside which the residue stage's configuration ran on three cores), within the 30-minute aim; the run before it, on commit 5e7ae4a with the same figures, took 1,639 s. The ota, cmfb and array are simulated from their extracted layouts (capacitance only) in every bench of signoff/adc.toml, with parallel fingers merged into one device and dummy transistors left out (`make extracted`; signoff matches these netlists against the schematics), while bias, comparators and phase generator are schematics. The worst value over the corners is shown.
+The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit b579b96 on 2026-12-24, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml side by side at tt, ss_cold and ff_hot on 8 cores. Both ended SIGNOFF OPEN, 206 unit tests passed, and the whole CI run took 1,366 s of wall time (22.8 minutes; 1,305 s of it the spec check of signoff/adc.toml, beside which the residue stage's configuration ran on three cores), within the 30-minute aim. The two runs before it, on commits 5e7ae4a and be45f1e, gave the same figures in 1,639 s and 1,601 s. The ota, cmfb and array are simulated from their extracted layouts (capacitance only) in every bench of signoff/adc.toml, with parallel fingers merged into one device and dummy transistors left out (`make extracted`; signoff matches these netlists against the schematics), while bias, comparators and phase generator are schematics. The worst value over the corners is shown.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
@@ -91,7 +91,7 @@ Two commands cover normal use:
 
 `make layout` draws the residue stage into build/layout, and `make extracted` writes the netlists of the extracted ota, cmfb and array with merged fingers, which signoff/adc.toml simulates; `make build` makes both.
 
-Two longer sweeps run outside CI and write generated pages to doc/, failures too. `make crossings` runs each block's shortest bench and the eight codes at five points of the supply, temperature and passive ranges that the corners miss, each at the crossing's own temperature and supply, into doc/crossings.md. The page now in doc/ was made at commit 2aec862, whose circuits, benches and rows are those of be45f1e. Every row held at every crossing but the OTA's DC gain at ff, 85 C and 1.08 V: the output reached only +/-0.373 V there, so the full-swing gain was not measured, and one of two mismatch samples read 65.6 dB within +/-0.2 V (row: 66 dB). `make mismatch` runs the eight codes with three seeds at tt and the phase timing with five seeds at every corner into doc/mismatch.md. The page was made at commit b7e8827, whose circuits and eight-code and phase benches are those of be45f1e, and every row held (with mismatch: worst code error 0.60 LSB at tt, least non-overlap 1.18 ns at ff_hot).
+Two longer sweeps run outside CI and write generated pages to doc/, failures too. `make crossings` runs each block's shortest bench and the eight codes at five points of the supply, temperature and passive ranges that the corners miss, each at the crossing's own temperature and supply, into doc/crossings.md. The page now in doc/ was made at commit 2aec862, whose circuits, benches and rows are those of b579b96. Every row held at every crossing but the OTA's DC gain at ff, 85 C and 1.08 V: the output reached only +/-0.373 V there, so the full-swing gain was not measured, and one of two mismatch samples read 65.6 dB within +/-0.2 V (row: 66 dB). `make mismatch` runs the eight codes with three seeds at tt and the phase timing with five seeds at every corner into doc/mismatch.md. The page was made at commit b7e8827, whose circuits and eight-code and phase benches are those of b579b96, and every row held (with mismatch: worst code error 0.60 LSB at tt, least non-overlap 1.18 ns at ff_hot).
 
 After the supply comes up, rst_n must be held low for the 1 us wake-up (24 clocks at 24 MHz, 36 at 36 MHz), in which the bias starts and the CMFB's sense capacitors are held between vcm and vbcm. The first conversion starts on the third rising clock edge after rst_n is released, and its code is valid (with `valid` high for one clock) at the start of the next conversion.
 
