@@ -23,4 +23,4 @@ The whole CI run on a fresh clone of commit f0a874e took 3,318 s of wall time on
 
 ## Result
 
-The whole CI run on a fresh clone of commit 5e7ae4a took 1,639 s of wall time, and on be45f1e, with the overrange row first among the own rows and the residue stage's configuration on three cores, 1,601 s (1,546 s the spec check of signoff/adc.toml), with the same figures, and on b579b96 (no change that reaches a run) 1,366 s (1,305 s the spec check). All three were run with an empty HOME on 8 cores; the spread is the machine's. The eight-code runs, which start first, take about 16 minutes each when all eight cores are busy, so the whole run cannot fall much below 20 minutes without shorter whole-converter runs.
+The whole CI run on a fresh clone of commit 5e7ae4a took 1,639 s of wall time, and on be45f1e, with the overrange row first among the own rows and the residue stage's configuration on three cores, 1,601 s (1,546 s the spec check of signoff/adc.toml), with the same figures, and on b579b96 (no change that reaches a run) 1,366 s (1,305 s the spec check). All three were run with an empty HOME on 8 cores; why the last took 235 s less than the one before, with the same runs, was not traced. The eight-code runs, which start first, take about 16 minutes each when all eight cores are busy, so the whole run cannot fall much below 20 minutes without shorter whole-converter runs.
