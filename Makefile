@@ -3,21 +3,35 @@ CONFIG := signoff/adc.toml
 BENCH ?= codes
 CORNER ?= tt
 
-.PHONY: all build demo sim unit signoff test clean
+.PHONY: all build demo sim unit signoff test clean flow
 
 all: build
 
 include mk/sequencer.mk
 include mk/sweeps.mk
 include mk/layout.mk
+include mk/flow.mk
+include mk/model.mk
 
 # VIEWS
 build: sequencer-cosim sequencer-cells
 
 # EIGHT CODES AT TYPICAL
-demo: build
-	$(SIGNOFF) sim $(CONFIG) codes --corner tt --at fclk=24e6
-	@grep -h -E '^(vin|code)_[0-9]+ =' build/signoff/adc.sim.codes/spec/codes/tt*/run.log
+# The transistor-level converter takes 6 to 10 minutes on one core for
+# its nine conversions, depending on the machine's load. The views are
+# built first, quietly; their output and signoff's own report go to the
+# log only.
+demo:
+	@echo "Converting a zero input and eight inputs from -95% to +95% of full scale"
+	@echo "with the transistor-level converter at the typical corner and 24 MHz."
+	@echo "This takes 6 to 10 minutes, the layout and its extraction included;"
+	@echo "the log is build/demo.log."
+	@mkdir -p build
+	@$(MAKE) --no-print-directory -s build > build/demo.log 2>&1 || \
+	  { tail -5 build/demo.log; exit 1; }
+	@$(SIGNOFF) sim $(CONFIG) codes --corner tt --at fclk=24e6 --out build/demo >> build/demo.log 2>&1 || \
+	  { tail -5 build/demo.log; exit 1; }
+	@tclsh scripts/demo.tcl build/demo
 
 # ONE BENCH AT ONE CORNER
 sim: build

@@ -61,6 +61,7 @@ Xsequencer clk rst_n hi lo sample_next amplify_next swap_next
 
 .control
 let tstop = tstart + 9*tframe + tper
+.include cosim_tolerance.inc
 tran 0.1n $&tstop 0 0.5n uic
 let half = vsupply/2
 echo "vref_v = 0.4"

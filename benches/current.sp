@@ -1,7 +1,8 @@
 supply current of the whole converter
 * The sequencer is the Yosys netlist in kit cells, on the same supply as
-* the analog core. The current is averaged over the third conversion after
-* the wake-up.
+* the analog core. The current is averaged over the second conversion after
+* the wake-up: at tt it read 0.67141 mA there and 0.67090 mA over the third
+* in one run, so the deck stops a conversion earlier.
 
 .param tper=41.6667n
 .include wakeup.inc
@@ -56,10 +57,10 @@ Cv valid 0 10f
 .save i(vdd) v(valid)
 
 .control
-let tstop = tstart + 3*tframe
+let tstop = tstart + 2*tframe
 tran 0.1n $&tstop 0 0.5n uic
-let from = tstart + 2*tframe
-let to = tstart + 3*tframe
+let from = tstart + tframe
+let to = tstart + 2*tframe
 meas tran supply avg i(vdd) from=$&from to=$&to
 let supply_ma = -1000*supply
 echo "supply_ma = $&supply_ma"

@@ -47,8 +47,8 @@ run that covers it.
        phase generator registers state and decisions in its own flip-flops
        at the rising edge. The d_cosim model has an explicit 300 ps output
        delay and 100 ps bridge edges.
-     - phases bench through the real sequencer interface; codes rows. The
-       flow's output constraint comes with the flow (pending).
+     - phases bench through the real sequencer interface; codes rows; the
+       flow's 2 ns output delay on the state outputs at 36 MHz (flow_setup).
    * - R4
      - At ss_cold a minimum-length transmission gate near 0.55 V is off
        (20 to 60 kohm), so sampling and the refp switch fail.
@@ -67,8 +67,8 @@ run that covers it.
      - Serious
      - Ladder of at least 400 kohm of rhigh with decoupled taps; the DAC
        zero shorts the two DAC buses, so vcm carries no DAC charge.
-     - codes_typical and codes_corners with gain error kept; agreement
-       when the model exists (pending).
+     - codes_typical and codes_corners with gain error kept; agreement,
+       whose model takes Vref at the pins from its block deck.
    * - R6
      - The switched-capacitor loops have no DC operating point in an AC
        run, so .op sets the summing nodes and vcmc by leakage and the
@@ -90,15 +90,16 @@ run that covers it.
      - Moderate
      - Gain boosting on the NMOS cascodes; gain stated over +/-Vref/2 at
        the worst corner (66 dB) and at least 60 dB to full swing.
-     - Rows dc_gain and dc_gain_full on the stability bench; model rows
-       when the model exists (pending).
+     - Rows dc_gain and dc_gain_full on the stability bench; the model's
+       inl, dnl and missing_codes rows with the OTA's measured error curve.
    * - R9
      - 24 MIM units in a dummy ring need at least 84 by 63 um before
        routing, not 60 by 60.
      - Moderate
      - About 90 by 70 um for the array and 130 by 100 um for the core, with
        the array routing counted in Cp.
-     - The residue-stage layout (pending).
+     - The drawn residue stage (signoff/residue_stage.toml), whose array
+       every bench of signoff/adc.toml simulates from its extraction.
    * - S1
      - Only the three leaf cells of the residue stage get DRC, LVS and
        extraction. A swap of sump and summ between array and ota in the
@@ -109,7 +110,9 @@ run that covers it.
      - The drawn residue stage gets its own analog configuration with DRC,
        LVS and extraction, and the settling, stability and whole-converter
        decks simulate that extracted netlist.
-     - Not built yet: listed in signoff/pending with the layout.
+     - signoff/residue_stage.toml: DRC, LVS and the settling deck of the
+       extracted assembled stage (rows stage_settling_error and
+       stage_static_error).
    * - S2
      - A beta multiplier resting in its zero-current state reads as settled
        at once, so the start-up row passes a dead bias.
@@ -127,8 +130,9 @@ run that covers it.
      - The stability bench prints the worst DC gain up to full swing (row
        dc_gain_full). The model must take the OTA's input error against
        output voltage over +/-0.4 V at each corner, not one gain.
-     - Row dc_gain_full now; the model rule is listed with the model in
-       signoff/pending.
+     - Row dc_gain_full; the model bench reads the OTA's input error over
+       its whole output range from a DC sweep of the extracted OTA at each
+       corner and sample, and the inl, dnl and missing_codes rows judge it.
    * - S4
      - A settling bench that stretches the whole phase moves the comparator
        evaluation, and its kickback, out of the 30 ns window.
@@ -202,8 +206,8 @@ run that covers it.
      - The summing nodes are kept apart from switching lines in the drawn
        stage, whose settling deck also prints the static residue error
        against 2 vin - d Vref. The planted layout fault is such a coupling.
-     - Not built yet: the drawn residue stage and the layout fault are
-       listed in signoff/pending.
+     - Row stage_static_error of signoff/residue_stage.toml and the planted
+       layout fault layout_dac_beside_summing, which it catches.
    * - T3
      - The runs that the plan adds (longer current run, seeds at tt,
        sampled trip-point and phase decks) sum to about 36 minutes on 8
@@ -230,5 +234,7 @@ run that covers it.
        DNL error of its own, and the worst of 1,022 codes reads about 0.5
        LSB.
      - Serious
-     - INL, DNL and missing codes are to come from the model without noise.
-     - Not built yet: the model is listed in signoff/pending.
+     - INL, DNL and missing codes come from the model without noise, by a
+       noiseless ramp of 17 hits per code; SNDR keeps the noise.
+     - Rows inl, dnl and missing_codes (model bench, 10 samples at every
+       corner); the measurement's own tests in tests/measure.test.

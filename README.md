@@ -2,6 +2,8 @@
 
 goose-residue is a 10-bit, 2 MS/s fully differential algorithmic ADC IP in IHP SG13G2, built on the 1.2 V sg13_lv devices for 1.08 to 1.32 V and -40 to 85 C. One residue stage is used twelve times per conversion with the three-capacitor swapping scheme: C1 samples the input with C2 and then stays in feedback, while C2 and C3 take turns as the DAC capacitor and the load that holds the residue. Two StrongARM comparators at plus and minus Vref/4 give one redundant signed digit per phase, and a SystemVerilog sequencer adds the eleven digits into a 10-bit offset-binary code. The clock is 24 MHz, the reference 0.4 V differential, and full scale 0.8 V peak-to-peak differential.
 
+A real-number SystemVerilog model of the converter (model/adc_model.sv) runs the sequencer's RTL around the residue equation, with the capacitor values, the OTA's input error over its output range, the trip points, the settling error, the reference at the pins and the noise taken from short block decks at each corner and mismatch sample. It judges INL, DNL, missing codes and SNDR, and it is compared with the transistor-level eight codes at each corner. The sequencer has a self-checking bench and a reset test around the model, and goes through the kit's OpenROAD flow at 36 MHz. The datasheet is doc/datasheet.md.
+
 ```
                refp refn                                   clk
                  |   |                                      |
@@ -36,11 +38,11 @@ goose-residue is a 10-bit, 2 MS/s fully differential algorithmic ADC IP in IHP S
 
 ## Results
 
-The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit b579b96 on 2026-12-24, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml side by side at tt, ss_cold and ff_hot on 8 cores. Both ended SIGNOFF OPEN, 206 unit tests passed, and the whole CI run took 1,366 s of wall time (22.8 minutes; 1,305 s of it the spec check of signoff/adc.toml, beside which the residue stage's configuration ran on three cores), within the 30-minute aim. The two runs before it, on commits 5e7ae4a and be45f1e, gave the same figures in 1,639 s and 1,601 s. The ota, cmfb and array are simulated from their extracted layouts (capacitance only) in every bench of signoff/adc.toml, with parallel fingers merged into one device and dummy transistors left out (`make extracted`; signoff matches these netlists against the schematics), while bias, comparators and phase generator are schematics. The worst value over the corners is shown.
+The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit 69a6a92 on 2026-12-24, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml side by side at tt, ss_cold and ff_hot on 8 cores. Both ended SIGNOFF OPEN, 332 unit tests passed, and the whole run took 1,626 s of wall time (27.1 minutes) and 11,553 s of CPU time (193 CPU minutes), both printed by .ci/run; the run on 35ba3a2, whose decks differ only in where the trtol setting is written, took 1,572 s and 185 CPU minutes with the same figures. That is within the 30-minute aim on 8 cores and under the 200 CPU minutes that a two-core machine allows (not tried on two cores). The run before, on 3f7b6a3, took 2,333 s and 283 CPU minutes with the same figures, but for the supply current, now averaged over the second conversion instead of the third (0.6714 against 0.6709 mA); doc/failures/ci-wall-time.md gives the time of each bench family in both runs and what changed. The ota, cmfb and array are simulated from their extracted layouts (capacitance only) with parallel fingers merged and dummies left out (`make extracted`), and bias, comparators and phase generator from their schematics. The model's figures come from the real-number model with its parameters from block decks at the same corner and sample. The worst value over the corners is shown; doc/datasheet.md has every row at every corner.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
-| settling (full-scale residue step, 30 ns) | at most 0.4 mV | 0.462 mV | ss_cold | missed (extracted ota, cmfb, array); 0.089 mV at ff_hot |
+| settling (full-scale residue step, 30 ns) | at most 0.4 mV | 0.462 mV | ss_cold | missed (extracted); 0.089 mV at ff_hot |
 | settling_slow_hot (ss, 85 C, 1.08 V) | at most 0.4 mV | 0.027 mV | ss_cold at 85 C | met |
 | phase_margin | at least 60 deg | 80.5 deg | ff_hot | met |
 | cm_phase_margin | at least 45 deg | 72.6 deg | ss_cold | met |
@@ -55,7 +57,13 @@ The figures come from the last whole run: `bash .ci/run` on a fresh clone of com
 | codes_typical, codes_corners | 2 LSB, 4 LSB | 0.57 LSB | every corner | met |
 | supply_current at 2 MS/s | at most 1.0 mA | 0.671 mA | tt | met |
 | fast_clock, 36 MHz (stretch) | at most 2 LSB | 1.57 LSB | tt | met |
-| inl, dnl, missing_codes, sndr, agreement, sequencer_bench, sequencer_reset, flow rows | | | | not built |
+| inl (model, 10 samples at every corner) | at most 1.5 LSB | 0.633 LSB | ff_hot sample 3 | met |
+| dnl (model) | at most 0.75 LSB | 0.353 LSB | ff_hot sample 3 | met |
+| missing_codes (model) | 0 codes | 0 | every sample | met |
+| sndr near Nyquist (model, stretch) | at least 57 dB | 58.8 dB | ff_hot sample 3 | met |
+| agreement (model against the transistor eight codes) | at most 1.5 LSB | 1 LSB | every corner | met |
+| sequencer_bench, sequencer_reset | 0 failures, 0 outputs | 0, 0 | Icarus | met |
+| flow_routing, flow_setup, flow_hold (36 MHz, 5% derate, slow and fast) | 0, 0 ns, 0 ns | 0, 8.63 ns, 0.114 ns | routed sequencer | met |
 
 The project's own rows:
 
@@ -69,14 +77,17 @@ The project's own rows:
 | phase_errors, comparator_reset_lag, cmfb_toggle_lag | 0, 0.1, 0.1 ns | 0, 0.121, 0.387 ns | | met |
 | bias_current | 30 to 120 uA | 49.3 to 117.6 uA | | met |
 | overrange (reset in mid-conversion) | 0 wrong codes | 0 | every corner | met |
-| stage_settling_error (extracted stage) | at most 0.4 mV | 0.444 mV | ss_cold | missed; 0.067 mV at best |
+| inl_nominal (model without mismatch, tt) | at most 1.5 LSB | 0.245 LSB | tt | met |
+| stage_settling_error (extracted stage) | at most 0.4 mV | 0.444 mV | ss_cold | missed; 0.067 mV at tt |
 | stage_static_error (extracted stage) | at most 0.8 mV | 0.664 mV | ff_hot | met |
 | stage_area | at most 32,000 um2 | 44,998 um2 | | missed |
 | residue_stage drc, lvs | 0 errors, match | 0, match | | met |
 
-Both planted faults were caught in that run: the minimum-length array switches, which `make extracted` refuses because the drawn array no longer matches its schematic, and a DAC control routed beside one summing node (stage_static_error).
+All four planted faults were caught in that run, as in the run on 3f7b6a3: the bias core's resistor drawn ten times too long (inl_nominal, 21.1 LSB), hi and lo exchanged in the sequencer's digit decode (sequencer_bench, 4,123 failed checks), the minimum-length array switches, which `make extracted` refuses because the drawn array no longer matches its schematic, and a DAC control routed beside one summing node (stage_static_error, 3.17 mV). The specification asks for two circuit faults, and the second is not built yet (signoff/pending).
 
-The drawn stage is 161.3 by 279.0 um (44,998 um2 bounding box), with the array and the CMFB side by side above the OTA. The extracted wiring puts 67.9 fF on sump and 63.8 fF on summ, against the plan's 0.15 pF of summing-node parasitic (the sum of the wire capacitances on each node in the netlist of `signoff extract signoff/residue_stage.toml residue_stage` at commit f0a874e, run separately from CI; the layout has not changed since; device capacitances come on top). The rows still open are listed in signoff/pending with their reasons, and doc/failures holds a note for each design failure met on the way, among them the whole CI run's wall time (ci-wall-time.md) and the OTA's output range at ff, 85 C and 1.08 V (ota-range-fast-hot-low.md).
+The model's long records (`make records` on the model runs of the run on 3f7b6a3, whose model figures the last run repeats; doc/model-records.md) give INL 0.642 LSB and DNL 0.375 LSB at 64 hits per code and SNDR 59.07 dB over 16,384 conversions, with the parameters of its worst run (ff_hot sample 3). The sweep pages doc/crossings.md and doc/mismatch.md were made before the model, at commits 2aec862 and b7e8827, and hold no model rows; the model's rows at the crossings were not run.
+
+The drawn stage is 161.3 by 279.0 um (44,998 um2 bounding box), with the array and the CMFB side by side above the OTA; doc/residue_stage.png and doc/array.png were drawn by `make layout-picture` from the layout of commit 3f7b6a3, which is that of 39905a9. The extracted wiring puts 67.9 fF on sump and 63.8 fF on summ, against the plan's 0.15 pF of summing-node parasitic (the wire capacitances in the netlist of `signoff extract signoff/residue_stage.toml residue_stage` at commit f0a874e, run separately from CI; the layout has not changed since; device capacitances come on top). The model's block deck measures the whole of each summing node beyond C1 and the DAC capacitor at 0.11 to 0.13 pF at tt. The rows still open are listed in signoff/pending with their reasons, and doc/failures holds a note for each design failure met on the way.
 
 ## Use
 
@@ -84,18 +95,20 @@ Two commands cover normal use:
 
 | command | what it does |
 |---|---|
-| `make demo` | builds the sequencer views and runs the eight-code conversion at the typical corner, printing each code |
+| `make demo` | converts a zero input and eight inputs from -95% to +95% of full scale with the transistor-level converter at the typical corner (6 to 10 minutes: on 2026-12-24 make demo took 356 s with its views built, and 576 s on a fresh clone with another simulation beside it) and prints each code against the ideal one |
 | `make test` | runs what CI runs: the measurement scripts' tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
 `make sim BENCH=settling CORNER=ss_cold` runs one bench at one corner while designing.
 
-`make layout` draws the residue stage into build/layout, and `make extracted` writes the netlists of the extracted ota, cmfb and array with merged fingers, which signoff/adc.toml simulates; `make build` makes both.
+`make layout` draws the residue stage into build/layout, and `make extracted` writes the netlists of the extracted ota, cmfb and array with merged fingers, which signoff/adc.toml simulates; `make build` makes both. `make flow` takes the sequencer through the kit's OpenROAD flow into build/flow.
 
-Two longer sweeps run outside CI and write generated pages to doc/, failures too. `make crossings` runs each block's shortest bench and the eight codes at five points of the supply, temperature and passive ranges that the corners miss, each at the crossing's own temperature and supply, into doc/crossings.md. The page now in doc/ was made at commit 2aec862, whose circuits, benches and rows are those of b579b96. Every row held at every crossing but the OTA's DC gain at ff, 85 C and 1.08 V: the output reached only +/-0.373 V there, so the full-swing gain was not measured, and one of two mismatch samples read 65.6 dB within +/-0.2 V (row: 66 dB). `make mismatch` runs the eight codes with three seeds at tt and the phase timing with five seeds at every corner into doc/mismatch.md. The page was made at commit b7e8827, whose circuits and eight-code and phase benches are those of b579b96, and every row held (with mismatch: worst code error 0.60 LSB at tt, least non-overlap 1.18 ns at ff_hot).
+The datasheet, doc/datasheet.md, is kept with three more targets, all outside CI: `make records` runs the model's long records (INL and DNL at 64 hits per code, a 16,384-point spectrum) with the parameters of the worst model run of the last `make signoff` into doc/model-records.md, `make plots` draws the datasheet's plots from them with gnuplot, and `make datasheet RUN="..."` writes the results of the last `make signoff` into the datasheet's table.
+
+Two longer sweeps run outside CI and write generated pages to doc/, failures too. `make crossings` runs each block's shortest bench and the eight codes at five points of the supply, temperature and passive ranges that the corners miss, each at the crossing's own temperature and supply, into doc/crossings.md. The page now in doc/ was made at commit 2aec862, whose circuits and the benches it ran are those of 3f7b6a3. Every row held at every crossing but the OTA's DC gain at ff, 85 C and 1.08 V: the output reached only +/-0.373 V there, so the full-swing gain was not measured, and one of two mismatch samples read 65.6 dB within +/-0.2 V (row: 66 dB). `make mismatch` runs the eight codes with three seeds at tt and the phase timing with five seeds at every corner into doc/mismatch.md. The page was made at commit b7e8827, whose circuits and eight-code and phase benches are those of 3f7b6a3, and every row held (with mismatch: worst code error 0.60 LSB at tt, least non-overlap 1.18 ns at ff_hot).
 
 After the supply comes up, rst_n must be held low for the 1 us wake-up (24 clocks at 24 MHz, 36 at 36 MHz), in which the bias starts and the CMFB's sense capacitors are held between vcm and vbcm. The first conversion starts on the third rising clock edge after rst_n is released, and its code is valid (with `valid` high for one clock) at the start of the next conversion.
 
-The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Icarus Verilog, Yosys with read_slang, Tcl 8.6 and make. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
+The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Icarus Verilog, Yosys with read_slang, OpenROAD with the flow scripts in `$FLOW_HOME`, Tcl 8.6 and make, and gnuplot for `make plots` only. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
 
 ## Layout of the repository
 
@@ -103,10 +116,12 @@ The project needs these tools on the path: `signoff` (the sign-off command), ngs
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit per block, and the levels residue_stage and adc_core |
 | rtl/ | the sequencer |
+| model/ | the real-number model of the converter, its record bench, the sequencer's self-checking and reset benches, and the Tcl that runs the model's block decks and measures its records |
+| flow/ | the configuration, constraints and hooks of the kit's OpenROAD flow for the sequencer |
 | benches/ | ngspice decks, one per row family, and their Tcl post scripts |
 | signoff/ | the locked limits, the project's configuration and the pending list |
 | layout/ | the Magic script that draws the residue stage (`make layout`), and the extraction configuration for `make extracted` |
-| scripts/, mk/ | synthesis and netlist conversion for the sequencer, the merging of extracted fingers, and the sweep pages |
+| scripts/, mk/ | synthesis and netlist conversion for the sequencer, the merging of extracted fingers, the sweep pages, the model's long records, the datasheet's plots and results table |
 | sweeps/ | the configurations of `make crossings` and `make mismatch`, outside CI |
 | tests/ | tests of our own scripts, and the planted faults |
-| doc/ | the design review, the sweep pages, the notes on design failures and the pictures of the layout |
+| doc/ | the datasheet, the design review, the sweep pages, the model's long records, the notes on design failures, the plots and the pictures of the layout |

@@ -24,3 +24,78 @@ The whole CI run on a fresh clone of commit f0a874e took 3,318 s of wall time on
 ## Result
 
 The whole CI run on a fresh clone of commit 5e7ae4a took 1,639 s of wall time, and on be45f1e, with the overrange row first among the own rows and the residue stage's configuration on three cores, 1,601 s (1,546 s the spec check of signoff/adc.toml), with the same figures, and on b579b96 (no change that reaches a run) 1,366 s (1,305 s the spec check). All three were run with an empty HOME on 8 cores; why the last took 235 s less than the one before, with the same runs, was not traced. The eight-code runs, which start first, take about 16 minutes each when all eight cores are busy, so the whole run cannot fall much below 20 minutes without shorter whole-converter runs.
+
+## With the model, the sequencer's benches and the flow
+
+The whole CI run on a fresh clone of commit 3f7b6a3, with the model, agreement, sequencer and flow benches and two more planted faults, took 2,333 s of wall time (38.9 minutes) on 8 cores and 16,953 s of CPU time (283 CPU minutes), both printed by .ci/run. That misses the 30-minute aim, and on a machine with two cores the same work would take about 140 minutes against CI's limit of 120.
+
+The runs of that CI run, each bench family's runs added up from the times of their run folders (wall time of each run, with all cores busy, so the sum exceeds the CPU time a little):
+
+| bench | runs | minutes |
+|---|---|---|
+| codes (three corners and 36 MHz) | 4 | 70.0 |
+| model (30 samples and the nominal run at tt) | 31 | 45.3 |
+| agreement (the eight codes again and the model) | 3 | 43.1 |
+| overrange | 3 | 31.4 |
+| stability (with mismatch samples) | 20 | 27.7 |
+| current | 1 | 23.1 |
+| residue stage's settling deck | 3 | 22.7 |
+| settling | 4 | 16.1 |
+| phases | 4 | 9.9 |
+| thresholds (with mismatch samples) | 30 | 9.7 |
+| startup, flow, noise, sequencer, switches | 18 | 3.5 |
+
+The planted faults added 7.6 minutes for the residue stage's layout fault and about 1 minute for the three of signoff/adc.toml. The bias fault is aimed at the own row inl_nominal, one model run, rather than at the thirty runs of the sampled model rows, which would have added about 45 minutes.
+
+The new benches add about 90 CPU minutes: the model's block decks take about 45 s a run and its records about 20 s, and each agreement run repeats the 14-minute eight-code run. No run was shortened for them. The short decks that spend most of their time in the 1 us wake-up (settling, the residue stage's settling deck, phases, stability) are where the time must come from next.
+
+## Shorter runs with the same figures
+
+Hand runs with `signoff sim` on 2026-12-24, on the circuits of commit d352d91 (extracted ota, cmfb and array, the rest from schematics), each deck as it was beside the changed one on the same 8 cores, so that both saw the same load. Wall time of each run:
+
+| run | before | after | figures |
+|---|---|---|---|
+| codes at ss_cold | 603 s | 447 s | the same nine codes |
+| codes at tt, 36 MHz | 769 s | 503 s | the same nine codes |
+| overrange at tt | 583 s | 473 s | the same six codes, 0 failures |
+| overrange at ss_cold | 558 s | 392 s | the same six codes, 0 failures |
+| overrange at ff_hot | 544 s | 400 s | the same six codes, 0 failures |
+| current at tt | 1,068 s (three conversions) | not run alone | 0.67141 mA over the second conversion, 0.67090 mA over the third, in one run |
+
+- The eight-code and overrange decks set `xtrtol=4` (benches/cosim_tolerance.inc). ngspice lowers the truncation tolerance to 1 in a deck with XSPICE devices (the sequencer's d_cosim); 7, its value without them, stopped at ss_cold with a timestep too small at 3.71 us, as it had before. The codes at tt and ff_hot with trtol 4 (452 s and 450 s, run beside the ss_cold pair) are the same as with trtol 1 (735 s and 746 s, run in a later batch under more load). The agreement bench runs the eight-code deck and takes the change with it.
+- The current deck averages over the second conversion after the wake-up instead of the third, and stops a conversion earlier, 2.0 us instead of 2.5 us of simulated time.
+
+## Tried and dropped for the short decks
+
+- The phase deck with `xtrtol=4`: 17% faster at each corner, but its edge times moved by up to 35 ps (non-overlap at tt 1.2911 against 1.3265 ns, at ff_hot and -40 C 1.0632 against 1.0922 ns, where the row's margin is 92 ps), against 2 ps for its step limit. It keeps trtol 1.
+- Starting the settling decks from the operating point with rst_n low and four clocks of reset: vcmi came out at 0.277 V against 0.370 V after the 1 us wake-up at tt and 85 C, since the charge that the clocked switches pump into vcmi at each edge is not in an operating point. Settling read 0.234 mV against 0.006 mV there, the drawn stage 128.7 mV at ss_cold, and the settling deck's operating point failed at ss_cold.
+- The wake-up at reltol 1e-3 and the judged part at 1e-4 (the transient paused at the start of the first conversion and resumed at the tighter tolerance): 39% faster at tt, settling within 0.007 mV at every corner (0.4693 against 0.4622 mV at ss_cold), but the drawn stage read 0.059 against 0.082 mV at ff_hot and stopped with a timestep too small in the wake-up at ss_cold.
+- A largest step of 2 ns in the settling deck: 0.071 against 0.0555 mV at tt.
+- The KLU solver in the settling deck: no faster (141 s against 120 s at tt, under different load) with the same figure.
+- A shorter long phase: the residue still moves between 200 ns and the reference point at 295 ns, by 12 uV at ff_hot and 42 uV at ss_cold and 85 C (104 uV from 100 ns), so a shorter phase moves the reference value.
+
+The settling decks thus keep their 1 us wake-up and 300 ns phase: the state at the end of the wake-up is the converter's own (vcmi pumped by the switches), and every cheaper way to reach it moved the figures.
+
+## Result on commit 35ba3a2
+
+The whole CI run on a fresh clone of commit 35ba3a2 (empty HOME, 8 cores) took 1,572 s of wall time (26.2 minutes) and 11,099 s of CPU time (185 CPU minutes), against 2,333 s and 283 CPU minutes on 3f7b6a3, with the same figures but the supply current's (0.6714 mA over the second conversion against 0.6709 mA over the third). Each bench family's runs added up as above, from the times of their run folders:
+
+| bench | runs | minutes on 3f7b6a3 | minutes on 35ba3a2 | deck changed |
+|---|---|---|---|---|
+| codes (three corners and 36 MHz) | 4 | 70.0 | 38.2 | trtol 4 |
+| model (30 samples and the nominal run at tt) | 31 | 45.3 | 38.0 | no |
+| agreement (the eight codes again and the model) | 3 | 43.1 | 25.4 | trtol 4, through the eight-code deck |
+| overrange | 3 | 31.4 | 17.9 | trtol 4 |
+| stability (with mismatch samples) | 20 | 27.7 | 20.4 | no |
+| current | 1 | 23.1 | 16.0 | one conversion fewer |
+| residue stage's settling deck | 3 | 22.7 | 16.4 | no |
+| settling | 4 | 16.1 | 10.6 | no |
+| phases | 4 | 9.9 | 8.7 | no |
+| thresholds (with mismatch samples) | 30 | 9.7 | 7.3 | no |
+| startup, flow, noise, sequencer, switches | 18 | 3.5 | about 3 | no |
+
+The residue stage's layout fault took 6.7 minutes (3 runs) and the three faults of signoff/adc.toml 1 minute.
+
+The decks that did not change also ran 12 to 34% faster than in the run on 3f7b6a3, so that run was slowed by something outside its decks, which was not traced. Only part of the drop is the changes': in the side-by-side hand runs above, trtol 4 took 26 to 35% off each eight-code and overrange run. On a quieter or busier machine the whole run will move with the decks that did not change, which are about half of the run folders' time.
+
+The whole CI run on a fresh clone of commit 69a6a92, whose decks differ from 35ba3a2 only in that the trtol setting comes from one include, took 1,626 s of wall time (27.1 minutes) and 11,553 s of CPU time (193 CPU minutes) with the same figures. Its bench families took, in the same order as the table: codes 47.5, model 40.1, agreement 24.6, overrange 19.4, stability 16.7, current 18.1, residue stage's settling deck 21.2, settling 13.2, phases 5.9, thresholds 7.2 minutes. The eight-code runs took 24% longer than in the run on 35ba3a2 with the same deck, which shows how much the same run moves between two runs on this machine.

@@ -1,0 +1,148 @@
+# goose-residue: 10-bit, 2 MS/s algorithmic ADC
+
+goose-residue is a fully differential algorithmic (cyclic) analog-to-digital converter for sensor inputs, built in IHP SG13G2 on the 1.2 V sg13_lv devices. One residue stage is used twelve times per conversion with the three-capacitor swapping scheme: C1 samples the input with C2 and then stays in feedback, while C2 and C3 take turns as the DAC capacitor and as the load that holds the residue. Two StrongARM comparators at +/-Vref/4 give one redundant signed digit per clock, and a synthesised sequencer adds the eleven digits into a 10-bit offset-binary code. The trip points need no trim, because the redundancy absorbs comparator offsets of up to 100 mV.
+
+| | |
+|---|---|
+| resolution | 10 bits, offset binary |
+| conversion rate | 2 MS/s at a 24 MHz clock, 3 MS/s at 36 MHz |
+| full scale | 0.8 V peak-to-peak differential (+/-0.4 V), set by a 0.4 V differential reference |
+| supply | 1.08 to 1.32 V, one supply for the analog core and the sequencer |
+| temperature | -40 to 85 C |
+| supply current | at most 1.0 mA at 2 MS/s (figure under Results) |
+| stage | 0.5 pF per capacitor per side, folded-cascode OTA with gain boosting and switched-capacitor common-mode feedback |
+
+## Block diagram
+
+```
+  vinp, vinm --> array (C1 C2 C3 per side, switches, DAC bus) --> ota + cmfb --+
+                   ^            ^                                              |
+  refp, refn --> bias: ladder, vcm, th_p/th_m, vcmi, OTA biases               |
+                                ^                                              v
+  clk, rst_n --> phase generator <-- sample_next, amplify_next, swap_next   comparators hi, lo
+                        ^                         ^                            |
+                        +------ sequencer --------+<---------------------------+
+                                    |
+                                    +--> code[9:0], valid
+```
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vinp, vinm | analog input | Differential input about vcm, +/-0.4 V differential at full scale. Each side sees the 1 pF of C1 and C2 during sampling; the benches drive each side through 500 ohm. |
+| refp, refn | analog input | Reference, 0.75 V and 0.35 V. They feed the DAC switches and a 400 kohm ladder (about 1 uA); the benches drive each line through 50 ohm. |
+| vcm | analog output | Input common mode, 0.55 V, the midpoint of the reference ladder (100 kohm source resistance, decoupled on chip). It must not be loaded. |
+| clk | input | Conversion clock, 24 MHz, or 36 MHz for 3 MS/s. |
+| rst_n | input | Reset, active low. Assertion is asynchronous, release is taken at a rising edge of clk. |
+| code[9:0] | output | Result, offset binary: 0 at -0.4 V, 512 at 0 V, 1023 at +0.4 V. |
+| valid | output | High for one clock when code holds a new result. |
+| vdd, vss | supply | 1.08 to 1.32 V. |
+
+## Conversion and timing
+
+A conversion takes twelve clock periods. Phases 0 and 1 sample the input onto C1 and C2 while the OTA is held in reset, and the comparators decide the first digit on the input in phase 1. The input is held at the rising edge that ends phase 1, when the summing nodes are released. Phases 2 to 11 each amplify the last residue by two and subtract the digit decided in the phase before, and the comparators decide the next digit at the falling edge in the middle of the phase.
+
+| event | time |
+|---|---|
+| input held | rising edge that ends phase 1, 2 clocks after the conversion starts |
+| code and valid updated | rising edge that starts phase 0 of the next conversion (12 clocks after the conversion started) |
+| valid | high for that one clock |
+| conversion rate | fclk / 12 |
+
+After the supply comes up, rst_n must be held low for the 1 us wake-up (24 clocks at 24 MHz, 36 at 36 MHz), in which the bias starts and the CMFB's sense capacitors are charged between vcm and vbcm. The first conversion starts on the third rising edge of clk after rst_n is released, and its code is presented with valid high at the start of the next conversion. A reset asserted in the middle of a conversion abandons it: no code is presented for it, and the next full conversion is right.
+
+## Results
+
+Every figure below comes from the sign-off run named in the note above the table, at the three corners that the specification locks: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, worst-case passives) and ff_hot (ff, 1.32 V, 85 C, best-case passives). A row with `at` in signoff/adc.toml is judged at that point of its corner, for example the noise at 85 C, and rows with mismatch samples show their worst sample. The column "from" says what made the figure:
+
+- extracted: transistor-level simulation with the OTA, CMFB and capacitor array simulated from their extracted layouts (capacitance only) and the bias, comparators and phase generator from their schematics;
+- extracted stage: the drawn residue stage extracted as one cell;
+- estimate: the noise, which ngspice cannot simulate in a switched circuit, estimated from .noise of the amplification phase and kT/C of the capacitors;
+- model: the real-number model with its parameters from block decks at the same corner and sample;
+- logic: the sequencer's RTL in Icarus, or its layout from the kit's OpenROAD flow.
+
+The model's INL, DNL and missing codes come from a noiseless ramp with 17 hits per code, and INL is taken against the end-point line through the first and last code transitions. Its SNDR comes from a 1,024-point coherent sine of 994 kHz with the noise on. The margin is the distance from the worst value to the nearest limit, negative where the row is missed.
+
+<!-- results: generated by make datasheet -->
+Figures of the whole CI run, bash .ci/run on a fresh clone of commit 69a6a92 on 2026-12-24 with an empty HOME, which ran signoff run on signoff/adc.toml and signoff/residue_stage.toml.
+
+| row | limit | unit | tt | ss_cold | ff_hot | drawn | margin | from |
+|---|---|---|---|---|---|---|---|---|
+| settling | at most 0.4 | mV | 0.0555 | 0.4622 | 0.0886 |  | -0.0622 | extracted |
+| phase_margin | at least 60 | deg | 83.39 | 89.77 | 80.51 |  | 20.51 | extracted |
+| cm_phase_margin | at least 45 | deg | 80.65 | 72.59 | 81.22 |  | 27.59 | extracted |
+| noise | at most 250 | uV | 201.8 | 201.9 | 207 |  | 43.01 | estimate, extracted |
+| startup | at most 5 | us | 0.3488 | 0.03845 | 0.2154 |  | 4.651 | extracted |
+| codes_typical | at most 2 | LSB | 0.5709 |  |  |  | 1.429 | extracted |
+| codes_corners | at most 4 | LSB | 0.5709 | 0.5709 | 0.5709 |  | 3.429 | extracted |
+| supply_current | at most 1.0 | mA | 0.6714 |  |  |  | 0.3286 | extracted |
+| fast_clock (stretch) | at most 2 | LSB | 1.571 |  |  |  | 0.4291 | extracted |
+| inl | at most 1.5 | LSB | 0.4332 | 0.3444 | 0.6332 |  | 0.8668 | model |
+| dnl | at most 0.75 | LSB | 0.2944 | 0.2357 | 0.3533 |  | 0.3967 | model |
+| missing_codes | at most 0 | codes | 0 | 0 | 0 |  | 0 | model |
+| sndr (stretch) | at least 57 | dB | 59.86 | 60.21 | 58.77 |  | 1.769 | model |
+| agreement | at most 1.5 | LSB | 1 | 1 | 1 |  | 0.5 | model and extracted |
+| sequencer_bench | at most 0 | failures | 0 |  |  |  | 0 | logic |
+| sequencer_reset | at most 0 | outputs | 0 |  |  |  | 0 | logic |
+| flow_routing | at most 0 | violations | 0 |  |  |  | 0 | logic |
+| flow_setup | at least 0 | ns | 8.63 |  |  |  | 8.63 | logic |
+| flow_hold | at least 0 | ns | 0.1141 |  |  |  | 0.1141 | logic |
+| overrange | at most 0 | conversions | 0 | 0 | 0 |  | 0 | extracted |
+| switch_resistance | at most 2 | kohm | 0.7643 | 1.755 | 0.431 |  | 0.2448 | extracted |
+| threshold_hi | at least 50, at most 150 | mV | 127.9 | 123.2 | 134.2 |  | 15.82 | extracted |
+| threshold_lo | at least -150, at most -50 | mV | -138.5 | -133 | -140 |  | 9.961 | extracted |
+| decisions | at most 0 | errors | 0 | 0 | 0 |  | 0 | extracted |
+| non_overlap | at least 1 | ns | 1.327 | 1.699 | 1.225 |  | 0.225 | extracted |
+| early_lead | at least 0.3 | ns | 0.5218 | 0.6926 | 0.438 |  | 0.138 | extracted |
+| phase_errors | at most 0 | errors | 0 | 0 | 0 |  | 0 | extracted |
+| close_delay | at least 1 | ns | 2.374 | 3.208 | 2.039 |  | 1.039 | extracted |
+| comparator_reset_lag | at least 0.1 | ns | 0.1812 | 0.1549 | 0.1853 |  | 0.0549 | extracted |
+| cmfb_toggle_lag | at least 0.1 | ns | 0.4532 | 0.5905 | 0.3871 |  | 0.2871 | extracted |
+| dc_gain | at least 66 | dB | 70.96 | 70.27 | 69.65 |  | 3.647 | extracted |
+| dc_gain_full | at least 60 | dB | 71.5 | 71.46 | 65.7 |  | 5.703 | extracted |
+| bias_current | at least 30, at most 120 | uA | 80.23 | 49.28 | 117.6 |  | 2.404 | extracted |
+| settling_slow_hot | at most 0.4 | mV |  | 0.027 |  |  | 0.373 | extracted |
+| dc_gain_slow_hot | at least 66 | dB |  | 67.94 |  |  | 1.938 | extracted |
+| dc_gain_full_slow_hot | at least 60 | dB |  | 62.36 |  |  | 2.363 | extracted |
+| dc_gain_fast_hot_low | at least 66 | dB |  |  | 66.03 |  | 0.0327 | extracted |
+| dc_gain_full_fast_hot_low | at least 60 | dB |  |  |  |  | not measured | extracted |
+| booster_phase_margin | at least 45 | deg | 63.57 | 63.1 | 64.26 |  | 18.1 | extracted |
+| noise_margin | at most 225 | uV | 201.8 | 201.9 | 207 |  | 18.01 | estimate, extracted |
+| noise_low_supply | at most 225 | uV |  |  | 211.4 |  | 13.6 | estimate, extracted |
+| inl_nominal | at most 1.5 | LSB | 0.2446 |  |  |  | 1.255 | model |
+| non_overlap_cold | at least 1 | ns |  |  | 1.092 |  | 0.0922 | extracted |
+| early_lead_cold | at least 0.3 | ns |  |  | 0.3551 |  | 0.0551 | extracted |
+| phase_errors_cold | at most 0 | errors |  |  | 0 |  | 0 | extracted |
+| comparator_reset_lag_cold | at least 0.1 | ns |  |  | 0.1205 |  | 0.0205 | extracted |
+| stage_settling_error | at most 0.4 | mV | 0.0666 | 0.4441 | 0.0819 |  | -0.0441 | extracted stage |
+| stage_static_error | at most 0.8 | mV | 0.501 | 0.5107 | 0.6636 |  | 0.1364 | extracted stage |
+| stage_area | at most 32000 | um2 |  |  |  | 44998 | -12998 | extracted stage |
+
+<!-- end of results -->
+
+## Plots
+
+The transfer curve, the INL and DNL and the spectrum come from the long records of the model (`make records`, doc/model-records.md) with the parameters of its worst run in the whole CI run on commit 3f7b6a3, and the settling waveform from the residue-stage step of the same run (extracted OTA, CMFB and array). The run named above the table, on 69a6a92, gave the same model figures at every corner and sample. `make plots` draws them.
+
+![Transfer curve](transfer.png)
+
+![INL and DNL](inl_dnl.png)
+
+![Spectrum](spectrum.png)
+
+![Residue settling](settling.png)
+
+The drawn residue stage, with the capacitor array and the CMFB above the OTA:
+
+![Residue stage](residue_stage.png)
+
+## Not met or not measured
+
+In the run above every row was met except these, which signoff/pending lists with their reasons:
+
+- settling: 0.462 mV at ss_cold against 0.4 mV (0.056 mV at tt, 0.089 mV at ff_hot). During a full-scale step the output common mode rises and outp runs out of PMOS headroom at 1.08 V, and the residue recovers with the common-mode loop. The drawn stage shows the same (stage_settling_error, 0.444 mV).
+- dc_gain_full_fast_hot_low: not measured, because at ff, 85 C and 1.08 V the output reaches only +/-0.373 V differential. The gain within +/-0.2 V holds 66.03 dB there.
+- stage_area: the drawn stage is 44,998 um2 against the project's own bound of 32,000 um2.
+
+The specification also asks for two planted circuit faults, and one is built. The stretch rows are met: SNDR 58.8 dB at worst (model) and 1.57 LSB for the eight codes at 36 MHz (extracted).
