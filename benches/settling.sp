@@ -59,19 +59,35 @@ Xcore vinp vinm refp refn vcm clk rst_n sample_next amplify_next swap_next hi lo
 let tstop = tedge + tlong - 1n
 tran 0.1n $&tstop 0 0.5n uic
 let residue = v(xcore.outp) - v(xcore.outm)
+let common = (v(xcore.outp) + v(xcore.outm))/2
 let t30 = tedge + 30n
 let tfinal = tedge + tlong - 5n
-* A failed measure keeps its last value, so both start at a sentinel.
+* A failed measure keeps its last value, so each starts at a sentinel.
 let early = -100
 let final = -100
+let common_final = -100
+let common_worst = -100
 meas tran early find residue at=$&t30
 meas tran final find residue at=$&tfinal
+meas tran common_final find common at=$&tfinal
 if early > -10
   if final > -10
     let error_mv = 1000*abs(early - final)
     let final_mv = 1000*final
     echo "final_mv = $&final_mv"
     echo "error_mv = $&error_mv"
+* OUTPUT COMMON MODE
+* Its largest departure from the final level between the edge and 30 ns.
+    let departure = abs(common - common_final)
+    meas tran common_worst max departure from=$&tedge to=$&t30
+    if common_worst > -10
+      let common_final_mv = 1000*common_final
+      let cm_departure_mv = 1000*common_worst
+      echo "common_final_mv = $&common_final_mv"
+      echo "cm_departure_mv = $&cm_departure_mv"
+    else
+      echo "no output common mode within 30 ns of the edge"
+    end
   else
     echo "no final residue"
   end

@@ -2,37 +2,38 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests deck_helpers.tcl]
 set work [file join $root build tests settling_bench]
 file mkdir $work
 
 # The core's outputs follow an ideal exponential from start to final (the
 # differential residue in V) with time constant tau, beginning delay ns
-# after the deck's own phase-2 edge {tedge}.
-proc stub {start final tau {delay 0} {outputs {outp outm}}} {
+# after the deck's own phase-2 edge {tedge}. Their common mode sits at
+# 0.55 V plus a piecewise-linear departure through the given points
+# (ns after the edge, V).
+proc stub {start final tau {delay 0} {outputs {outp outm}} {common {}}} {
     set lines {}
     lappend lines ".subckt adc_core vinp vinm refp refn vcm clk rst_n sample_next amplify_next swap_next hi lo vdd vss"
     lappend lines "Vvcm vcm vss 0.55"
     foreach node {vinp vinm refp refn clk rst_n sample_next amplify_next swap_next hi lo} {
         lappend lines "R$node $node vss 1meg"
     }
+    set level "0 0.55"
+    foreach {time shift} $common {
+        append level " {tedge+${time}n} [expr {0.55 + $shift}]"
+    }
+    lappend lines "Vcommon common vss PWL($level)"
     foreach node $outputs sign {1 -1} {
-        set from [expr {0.55 + $sign * $start / 2.0}]
-        set to [expr {0.55 + $sign * $final / 2.0}]
-        lappend lines "V$node $node vss EXP($from $to {tedge+${delay}n} ${tau}n {tedge+10u} ${tau}n)"
+        set from [expr {$sign * $start / 2.0}]
+        set to [expr {$sign * $final / 2.0}]
+        lappend lines "V$node $node common EXP($from $to {tedge+${delay}n} ${tau}n {tedge+10u} ${tau}n)"
     }
     lappend lines ".ends adc_core"
     join $lines "\n"
 }
 
 proc run_bench {args} {
-    set channel [open [file join $::root benches settling.sp] r]
-    set deck [read $channel]
-    close $channel
-    set channel [open [file join $::root benches wakeup.inc] r]
-    set wakeup [read $channel]
-    close $channel
-    set deck [string map [list ".include wakeup.inc\n" $wakeup] $deck]
-    regsub -all -line {^\.include.*$} $deck "" deck
+    set deck [bench_deck $::root settling.sp]
     set deck [string map [list "\n.end\n" "\n[stub {*}$args]\n.param vdd=1.2\n.end\n"] $deck]
     set path [file join $::work deck.sp]
     set channel [open $path w]
@@ -109,6 +110,37 @@ test negative {a negative residue reads a negative final and a positive error} -
 test small-step {a 0.1 V step from 0.3 V leaves a quarter of the error} -body {
     near [figure error_mv 0.3 0.4 5] [expected 0.3 0.4 5]
 } -result 1
+
+# OUTPUT COMMON MODE
+test common-still {a still common mode departs by nothing and reads 550 mV} -body {
+    set figures [run_bench 0 0.4 5]
+    list [expr {[dict get $figures cm_departure_mv] < 0.01}] [near [dict get $figures common_final_mv] 550]
+} -result {1 1}
+
+test common-bump {a 40 mV bump at 10 ns reads 40 mV} -body {
+    near [figure cm_departure_mv 0 0.4 5 0 {outp outm} {0 0 4 0 10 0.04 16 0}] 40
+} -result 1
+
+test common-dip {a 25 mV dip reads 25 mV, not minus 25} -body {
+    near [figure cm_departure_mv 0 0.4 5 0 {outp outm} {0 0 4 0 10 -0.025 16 0}] 25
+} -result 1
+
+test common-larger-first {of two bumps, 40 mV then 20 mV, the larger counts} -body {
+    near [figure cm_departure_mv 0 0.4 5 0 {outp outm} {0 0 4 0 8 0.04 12 0 18 0.02 22 0}] 40
+} -result 1
+
+test common-larger-last {of two bumps, 20 mV then 40 mV, the larger counts} -body {
+    near [figure cm_departure_mv 0 0.4 5 0 {outp outm} {0 0 4 0 8 0.02 12 0 18 0.04 22 0}] 40
+} -result 1
+
+test common-after-window {a 40 mV bump 40 ns after the edge is outside the window} -body {
+    expr {[figure cm_departure_mv 0 0.4 5 0 {outp outm} {0 0 34 0 40 0.04 46 0}] < 0.01}
+} -result 1
+
+test common-new-level {a common mode that rises 30 mV at 5 ns and stays departs 30 mV before it} -body {
+    set figures [run_bench 0 0.4 5 0 {outp outm} {0 0 4 0 5 0.03}]
+    list [near [dict get $figures cm_departure_mv] 30] [near [dict get $figures common_final_mv] 580]
+} -result {1 1}
 
 # BROKEN CORE
 test no-outputs {a core without outp and outm prints no figure} -body {

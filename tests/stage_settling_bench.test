@@ -2,6 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests deck_helpers.tcl]
 set work [file join $root build tests stage_settling_bench]
 file mkdir $work
 
@@ -48,14 +49,7 @@ proc stub {final compare {outputs {outp outm}}} {
 }
 
 proc run_bench {args} {
-    set channel [open [file join $::root benches stage_settling.sp] r]
-    set deck [read $channel]
-    close $channel
-    set channel [open [file join $::root benches wakeup.inc] r]
-    set wakeup [read $channel]
-    close $channel
-    set deck [string map [list ".include wakeup.inc\n" $wakeup] $deck]
-    regsub -all -line {^\.include.*$} $deck "" deck
+    set deck [bench_deck $::root stage_settling.sp]
     set deck [string map [list "\n.end\n" "\n[stub {*}$args]\n.param vdd=1.2\n.end\n"] $deck]
     set path [file join $::work deck.sp]
     set channel [open $path w]
