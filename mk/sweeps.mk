@@ -4,21 +4,22 @@
 # fails after it.
 
 SWEEP_JOBS ?= 8
-CROSSING_CORNERS := ff_hot_low ss_hot ff_cold ss_cold_bcs ff_hot_wcs
+
+# Each crossing's name, temperature and supply come from sweeps/crossings.toml.
+CROSSING_POINTS := $(shell tclsh scripts/crossing_points.tcl sweeps/crossings.toml)
+ifeq ($(strip $(CROSSING_POINTS)),)
+$(error scripts/crossing_points.tcl read no crossing from sweeps/crossings.toml)
+endif
+CROSSING_CORNERS := $(foreach point,$(CROSSING_POINTS),$(firstword $(subst :, ,$(point))))
 CROSSING_BENCHES := settling stability noise startup thresholds phases switches codes
 crossing_runs := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
 MISMATCH_RUNS := build/mismatch/tt/codes.log build/mismatch/tt/phases.log build/mismatch/ss_cold/phases.log build/mismatch/ff_hot/phases.log
 
-# Each crossing is run at its own temperature and supply, as in
-# sweeps/crossings.toml: rows whose own point is another temperature or
-# supply (the 85 C noise, the slow-hot settling) are judged at the crossing,
-# so each bench runs once there. Rows with mismatch samples run two, the
-# fewest that signoff sim takes.
-crossing_at_ff_hot_low := --at temp=85 --at vdd=1.08
-crossing_at_ss_hot := --at temp=85 --at vdd=1.08
-crossing_at_ff_cold := --at temp=-40 --at vdd=1.32
-crossing_at_ss_cold_bcs := --at temp=-40 --at vdd=1.08
-crossing_at_ff_hot_wcs := --at temp=85 --at vdd=1.32
+# Each crossing is run at its own temperature and supply: rows whose own
+# point is another temperature or supply (the 85 C noise, the slow-hot
+# settling) are judged at the crossing, so each bench runs once there. Rows
+# with mismatch samples run two, the fewest that signoff sim takes.
+crossing_at = $(foreach setting,$(wordlist 2,3,$(subst :, ,$(filter $(1):%,$(CROSSING_POINTS)))),--at $(setting))
 
 CROSSING_NOTE := Each bench ran at each crossing, at the crossing's own temperature and supply (--at temp and vdd), so rows whose own point is another temperature or supply are judged at the crossing. Rows with mismatch samples ran two samples (--samples 2, the fewest that signoff takes). The eight codes ran at 24 MHz.
 MISMATCH_NOTE := Rows with samples ran their seeds at the corner named; the nominal rows of the same benches ran beside them. The eight codes ran at 24 MHz.
@@ -50,7 +51,7 @@ crossings: build
 crossing-runs: $(crossing_runs)
 
 build/crossings/%.log:
-	$(call sweep_run,sweeps/crossings.toml,1,$(crossing_at_$(patsubst %/,%,$(dir $*))) $(call crossing_samples,$(notdir $*)))
+	$(call sweep_run,sweeps/crossings.toml,1,$(call crossing_at,$(patsubst %/,%,$(dir $*))) $(call crossing_samples,$(notdir $*)))
 
 mismatch: build
 	rm -rf build/mismatch

@@ -37,7 +37,7 @@ proc has {text pattern} {
 test all-met {met rows only: exit 0 and the row under its corner} -body {
     lassign [report runs fast/settling] status text
     list $status [has $text {^## fast: ff, 1.08 V, 85 C, bcs passives$}] \
-        [has $text {^\| settling \| Residue settling \|.*\| 0.12 \|.*\| met on the schematic \|$}] \
+        [has $text {^\| settling \| Residue settling \|.*\| 0.12 \|.*\| met on the schematic \| extracted array, ota \|$}] \
         [has $text {^Rows not met or not measured: 0\.$}]
 } -result {0 1 1 1}
 
@@ -52,10 +52,21 @@ test corner-order {corners keep the order given, each with its own description} 
     list [string first "## slow: ss, 1.32 V, -40 C, wcs passives" $text] [expr {[string first "## slow" $text] < [string first "## fast" $text]}]
 } -match regexp -result {^[0-9]+ 1$}
 
+# WHAT WAS SIMULATED
+test schematic-run {a run whose cells are all schematics says so} -body {
+    lassign [report runs fast/noise] status text
+    has $text {^\| noise \| Noise margin \|.*\| schematic \|$}
+} -result 1
+
+test extracted-run {a run with extracted cells names them, sorted} -body {
+    lassign [report runs fast/settling] status text
+    list [has $text {\| extracted array, ota \|$}] [has $text {bias}]
+} -result {1 0}
+
 # FAILED RUNS
 test no-table {a run with no table is failed with its log's last line} -body {
     lassign [report runs slow/settling] status text
-    list $status [has $text {^\| settling \| no figures \|.*failed: settling slow: ngspice: Error: timestep too small \|$}]
+    list $status [has $text {^\| settling \| no figures \|.*failed: settling slow: ngspice: Error: timestep too small \| not recorded \|$}]
 } -result {1 1}
 
 test no-log {a run that never started is failed} -body {
