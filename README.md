@@ -38,7 +38,7 @@ A real-number SystemVerilog model of the converter (model/adc_model.sv) runs the
 
 ## Results
 
-The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit 69a6a92 on 2026-12-24, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml side by side at tt, ss_cold and ff_hot on 8 cores. Both ended SIGNOFF OPEN, 332 unit tests passed, and the whole run took 1,626 s of wall time (27.1 minutes) and 11,553 s of CPU time (193 CPU minutes), both printed by .ci/run; the run on 35ba3a2, whose decks differ only in where the trtol setting is written, took 1,572 s and 185 CPU minutes with the same figures. That is within the 30-minute aim on 8 cores and under the 200 CPU minutes that a two-core machine allows (not tried on two cores). The run before, on 3f7b6a3, took 2,333 s and 283 CPU minutes with the same figures, but for the supply current, now averaged over the second conversion instead of the third (0.6714 against 0.6709 mA); doc/failures/ci-wall-time.md gives the time of each bench family in both runs and what changed. The ota, cmfb and array are simulated from their extracted layouts (capacitance only) with parallel fingers merged and dummies left out (`make extracted`), and bias, comparators and phase generator from their schematics. The model's figures come from the real-number model with its parameters from block decks at the same corner and sample. The worst value over the corners is shown; doc/datasheet.md has every row at every corner.
+The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit 9d80eac on 2026-12-24, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml side by side at tt, ss_cold and ff_hot on 8 cores. Both ended SIGNOFF OPEN, 332 unit tests passed, and the whole run took 1,789 s of wall time (29.8 minutes) and 12,658 s of CPU time (210 CPU minutes), both printed by .ci/run. For its last 23 minutes three other simulation jobs shared the machine, which slows every run. Earlier runs of the same sources, whose commits were folded into 9d80eac and are not in the history, took 1,626 s and 193 CPU minutes and 1,572 s and 185 CPU minutes on a quiet machine, with the same figures. The 30-minute aim on 8 cores is met, and the 200 CPU minutes that a two-core machine allows are met only on a quiet machine (not tried on two cores); doc/failures/ci-wall-time.md gives the time of each bench family. The ota, cmfb and array are simulated from their extracted layouts (capacitance only) with parallel fingers merged and dummies left out (`make extracted`), and bias, comparators and phase generator from their schematics. The model's figures come from the real-number model with its parameters from block decks at the same corner and sample. The worst value over the corners is shown; doc/datasheet.md has every row at every corner.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
@@ -83,11 +83,11 @@ The project's own rows:
 | stage_area | at most 32,000 um2 | 44,998 um2 | | missed |
 | residue_stage drc, lvs | 0 errors, match | 0, match | | met |
 
-All four planted faults were caught in that run, as in the run on 3f7b6a3: the bias core's resistor drawn ten times too long (inl_nominal, 21.1 LSB), hi and lo exchanged in the sequencer's digit decode (sequencer_bench, 4,123 failed checks), the minimum-length array switches, which `make extracted` refuses because the drawn array no longer matches its schematic, and a DAC control routed beside one summing node (stage_static_error, 3.17 mV). The specification asks for two circuit faults, and the second is not built yet (signoff/pending).
+All four planted faults were caught in that run: the bias core's resistor drawn ten times too long (inl_nominal, 21.1 LSB), hi and lo exchanged in the sequencer's digit decode (sequencer_bench, 4,123 failed checks), the minimum-length array switches, which `make extracted` refuses because the drawn array no longer matches its schematic, and a DAC control routed beside one summing node (stage_static_error, 3.17 mV). The specification asks for two circuit faults, and the second is not built yet (signoff/pending).
 
-The model's long records (`make records` on the model runs of the run on 3f7b6a3, whose model figures the last run repeats; doc/model-records.md) give INL 0.642 LSB and DNL 0.375 LSB at 64 hits per code and SNDR 59.07 dB over 16,384 conversions, with the parameters of its worst run (ff_hot sample 3). The sweep pages doc/crossings.md and doc/mismatch.md were made before the model, at commits 2aec862 and b7e8827, and hold no model rows; the model's rows at the crossings were not run.
+The model's long records (`make records` on the model runs of the last whole run; doc/model-records.md) give INL 0.642 LSB and DNL 0.375 LSB at 64 hits per code and SNDR 59.07 dB over 16,384 conversions, with the parameters of its worst run (ff_hot sample 3). The sweep pages doc/crossings.md and doc/mismatch.md were made before the model, at commits 2aec862 and b7e8827, and hold no model rows; the model's rows at the crossings were not run.
 
-The drawn stage is 161.3 by 279.0 um (44,998 um2 bounding box), with the array and the CMFB side by side above the OTA; doc/residue_stage.png and doc/array.png were drawn by `make layout-picture` from the layout of commit 3f7b6a3, which is that of 39905a9. The extracted wiring puts 67.9 fF on sump and 63.8 fF on summ, against the plan's 0.15 pF of summing-node parasitic (the wire capacitances in the netlist of `signoff extract signoff/residue_stage.toml residue_stage` at commit f0a874e, run separately from CI; the layout has not changed since; device capacitances come on top). The model's block deck measures the whole of each summing node beyond C1 and the DAC capacitor at 0.11 to 0.13 pF at tt. The rows still open are listed in signoff/pending with their reasons, and doc/failures holds a note for each design failure met on the way.
+The drawn stage is 161.3 by 279.0 um (44,998 um2 bounding box), with the array and the CMFB side by side above the OTA; doc/residue_stage.png and doc/array.png were drawn by `make layout-picture` from the layout of commit 39905a9, which is that of 9d80eac. The extracted wiring puts 67.9 fF on sump and 63.8 fF on summ, against the plan's 0.15 pF of summing-node parasitic (the wire capacitances in the netlist of `signoff extract signoff/residue_stage.toml residue_stage` at commit f0a874e, run separately from CI; the layout has not changed since; device capacitances come on top). The model's block deck measures the whole of each summing node beyond C1 and the DAC capacitor at 0.11 to 0.13 pF at tt. The rows still open are listed in signoff/pending with their reasons, and doc/failures holds a note for each design failure met on the way.
 
 ## Use
 
@@ -104,7 +104,7 @@ Two commands cover normal use:
 
 The datasheet, doc/datasheet.md, is kept with three more targets, all outside CI: `make records` runs the model's long records (INL and DNL at 64 hits per code, a 16,384-point spectrum) with the parameters of the worst model run of the last `make signoff` into doc/model-records.md, `make plots` draws the datasheet's plots from them with gnuplot, and `make datasheet RUN="..."` writes the results of the last `make signoff` into the datasheet's table.
 
-Two longer sweeps run outside CI and write generated pages to doc/, failures too. `make crossings` runs each block's shortest bench and the eight codes at five points of the supply, temperature and passive ranges that the corners miss, each at the crossing's own temperature and supply, into doc/crossings.md. The page now in doc/ was made at commit 2aec862, whose circuits and the benches it ran are those of 3f7b6a3. Every row held at every crossing but the OTA's DC gain at ff, 85 C and 1.08 V: the output reached only +/-0.373 V there, so the full-swing gain was not measured, and one of two mismatch samples read 65.6 dB within +/-0.2 V (row: 66 dB). `make mismatch` runs the eight codes with three seeds at tt and the phase timing with five seeds at every corner into doc/mismatch.md. The page was made at commit b7e8827, whose circuits and eight-code and phase benches are those of 3f7b6a3, and every row held (with mismatch: worst code error 0.60 LSB at tt, least non-overlap 1.18 ns at ff_hot).
+Two longer sweeps run outside CI and write generated pages to doc/, failures too. `make crossings` runs each block's shortest bench and the eight codes at five points of the supply, temperature and passive ranges that the corners miss, each at the crossing's own temperature and supply, into doc/crossings.md. The page now in doc/ was made at commit 2aec862, whose circuits are those of 9d80eac; the eight-code deck has since taken trtol 4, which gave the same codes at every corner. Every row held at every crossing but the OTA's DC gain at ff, 85 C and 1.08 V: the output reached only +/-0.373 V there, so the full-swing gain was not measured, and one of two mismatch samples read 65.6 dB within +/-0.2 V (row: 66 dB). `make mismatch` runs the eight codes with three seeds at tt and the phase timing with five seeds at every corner into doc/mismatch.md. The page was made at commit b7e8827, whose circuits and phase bench are those of 9d80eac (the eight-code deck as above), and every row held (with mismatch: worst code error 0.60 LSB at tt, least non-overlap 1.18 ns at ff_hot).
 
 After the supply comes up, rst_n must be held low for the 1 us wake-up (24 clocks at 24 MHz, 36 at 36 MHz), in which the bias starts and the CMFB's sense capacitors are held between vcm and vbcm. The first conversion starts on the third rising clock edge after rst_n is released, and its code is valid (with `valid` high for one clock) at the start of the next conversion.
 

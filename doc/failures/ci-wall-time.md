@@ -99,3 +99,7 @@ The residue stage's layout fault took 6.7 minutes (3 runs) and the three faults 
 The decks that did not change also ran 12 to 34% faster than in the run on 3f7b6a3, so that run was slowed by something outside its decks, which was not traced. Only part of the drop is the changes': in the side-by-side hand runs above, trtol 4 took 26 to 35% off each eight-code and overrange run. On a quieter or busier machine the whole run will move with the decks that did not change, which are about half of the run folders' time.
 
 The whole CI run on a fresh clone of commit 69a6a92, whose decks differ from 35ba3a2 only in that the trtol setting comes from one include, took 1,626 s of wall time (27.1 minutes) and 11,553 s of CPU time (193 CPU minutes) with the same figures. Its bench families took, in the same order as the table: codes 47.5, model 40.1, agreement 24.6, overrange 19.4, stability 16.7, current 18.1, residue stage's settling deck 21.2, settling 13.2, phases 5.9, thresholds 7.2 minutes. The eight-code runs took 24% longer than in the run on 35ba3a2 with the same deck, which shows how much the same run moves between two runs on this machine.
+
+## Result on commit 9d80eac
+
+The commits 3f7b6a3, d352d91, 35ba3a2 and 69a6a92 named above were folded into commit 9d80eac and are not in the history; the sources of 69a6a92 are those of 9d80eac. The whole CI run on a fresh clone of 9d80eac (empty HOME, 8 cores) took 1,789 s of wall time (29.8 minutes) and 12,658 s of CPU time (210 CPU minutes), with the same figures as the run on 69a6a92. Three other simulation jobs shared the machine for the last 23 minutes of it, so every run took longer than on a quiet machine. Its bench families, from the times of their run folders: codes 50.1, model 40.2, agreement 26.9, overrange 19.4, stability 23.8, current 16.8, residue stage's settling deck 20.2, settling 12.4, phases 8.0, thresholds 8.4 minutes.
