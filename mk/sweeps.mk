@@ -21,8 +21,12 @@ MISMATCH_RUNS := build/mismatch/tt/codes.log build/mismatch/tt/phases.log build/
 # with mismatch samples run two, the fewest that signoff sim takes.
 crossing_at = $(foreach setting,$(wordlist 2,3,$(subst :, ,$(filter $(1):%,$(CROSSING_POINTS)))),--at $(setting))
 
-CROSSING_NOTE := Each bench ran at each crossing, at the crossing's own temperature and supply (--at temp and vdd), so rows whose own point is another temperature or supply are judged at the crossing. Rows with mismatch samples ran two samples (--samples 2, the fewest that signoff takes). The eight codes ran at 24 MHz.
-MISMATCH_NOTE := Rows with samples ran their seeds at the corner named; the nominal rows of the same benches ran beside them. The eight codes ran at 24 MHz.
+# The pages name the commit that the runs were made on.
+SWEEP_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain --untracked-files=no), with uncommitted changes)
+SWEEP_ON = The runs were made on commit $(SWEEP_COMMIT).
+
+CROSSING_NOTE = $(SWEEP_ON) Each bench ran at each crossing, at the crossing's own temperature and supply (--at temp and vdd), so rows whose own point is another temperature or supply are judged at the crossing. Rows with mismatch samples ran two samples (--samples 2, the fewest that signoff takes). The eight codes ran at 24 MHz.
+MISMATCH_NOTE = $(SWEEP_ON) Rows with samples ran their seeds at the corner named; the nominal rows of the same benches ran beside them. The eight codes ran at 24 MHz.
 
 # signoff sim runs the samples for every bench it is given, so only the
 # benches with sampled rows get them.
