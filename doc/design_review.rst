@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only
 the requirement and the plan and worked concrete cases through it. A second
 reading of the plan added cases S1 to S4. Runs of the first landed circuit,
 at the corners and at crossings outside them, gave cases C1 to C5, and a
-review of the wake-up, mismatch, layout and model plan gave T1 to T5. The
+review of the wake-up, mismatch, layout and model plan gave T1 to T5. A
+review of the drawn and extracted stage gave C6 to C10. The
 table keeps each fault that held, the fix that went into the design and the
 run that covers it.
 
@@ -238,3 +239,17 @@ run that covers it.
        noiseless ramp of 17 hits per code; SNDR keeps the noise.
      - Rows inl, dnl and missing_codes (model bench, 10 samples at every
        corner); the measurement's own tests in tests/measure.test.
+   * - C10
+     - When the array was drawn, its minimum-length switch fault moved into
+       the layout script, where ``make extracted`` refuses the drawn array,
+       so the project had no circuit fault in a block simulated from its
+       schematic besides the bias fault that the model catches.
+     - Serious
+     - A second circuit fault in the phase generator: the closing delay's
+       capacitor on the driving inverter's end of its rppd
+       (tests/faults/closing_cap_wrong_node.patch). Every phase then closes
+       0.7 to 0.9 ns early, and the non-overlap gap read 0.558, 0.775 and
+       0.516 ns at tt, ss_cold and ff_hot against 1.327, 1.699 and 1.225 ns
+       unpatched (``signoff sim signoff/adc.toml phases``, schematic phase
+       generator, doc/failures/phase_generator-fault-choice.md).
+     - Row non_overlap, which catches the fault closing_cap_wrong_node.
