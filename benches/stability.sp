@@ -65,7 +65,19 @@ Igcp 0 xota.gcp dc 0 ac 0
 * 2.07 V and both outputs at 1.33 V, where the gain read 0.96.
 Rsump sump sump_dc 1g
 Esump sump_dc sump_ref outp outm 0.001
-Vsump sump_ref vcmi 0
+Vsump sump_ref sump_step 0
+* Offsets about the servo level: entries 1 to 22 are -0.00133 x level
+* +20 uV and -20 uV for the eleven output levels of the DC gain below, in
+* their order, and 23 and 24 the null's own pair. A DC sweep of vstep over
+* them solves each point from the one before, where a separate operating
+* point starts again from nothing and, at a mismatch sample, needs source
+* stepping every time. vstep is 0 in every other analysis.
+Vstep step 0 0
+Bstep sump_step vcmi V = pwl(v(step), 0, 0,
++ 1, 631.8u, 2, 591.8u, 3, 552u, 4, 512u, 5, 419u, 6, 379u, 7, 286u, 8, 246u,
++ 9, 153u, 10, 113u, 11, 20u, 12, -20u, 13, -113u, 14, -153u, 15, -246u, 16, -286u,
++ 17, -379u, 18, -419u, 19, -512u, 20, -552u, 21, -591.8u, 22, -631.8u,
++ 23, 20u, 24, -20u)
 Rsumm summ vcmi 1g
 Rvcmc vcmc_ota vcmc_dc 1g
 Evcmc vcmc_dc 0 vol='max(0, min(v(vdd), v(vbcm) + 1000*((v(outp) + v(outm))/2 - v(vcm))))'
@@ -254,16 +266,16 @@ foreach state 0 1
     let shiftm = $nullshift - 20u
     set shiftps = "$&shiftp"
     set shiftms = "$&shiftm"
-    alter vsump dc = $shiftps
-    op
-    let vodp = v(outp) - v(outm)
-    let vidp = v(summ) - v(sump)
+    alter vsump dc = $nullshift
+    dc vstep 23 24 1
+    let vodpair = v(outp) - v(outm)
+    let vidpair = v(summ) - v(sump)
+    let vodp = vodpair[0]
+    let vidp = vidpair[0]
     set vodps = "$&vodp"
     set vidps = "$&vidp"
-    alter vsump dc = $shiftms
-    op
-    let vodm = v(outp) - v(outm)
-    let vidm = v(summ) - v(sump)
+    let vodm = vodpair[1]
+    let vidm = vidpair[1]
     let nulled = $shiftps - $vodps*($shiftms - $shiftps)/(vodm - $vodps)
     let offset = $vidps - $vodps*(vidm - $vidps)/(vodm - $vodps)
     set nullshift = "$&nulled"
@@ -275,20 +287,31 @@ foreach state 0 1
   let offsets = $offsets + offset_state/2
   set offsets = "$&offsets"
 
+  * OUTPUT LEVELS
+  * A sweep that stops short leaves its missing levels to the separate
+  * operating points below.
+  alter vsump dc = $nullshift
+  dc vstep 1 22 1
+  let vodsweep = v(outp) - v(outm)
+  let swept = length(vodsweep)
+  set sweepplot = $curplot
+  set swept = "$&swept"
+  let pair = 0
   foreach level -0.46 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.46
     let shift = $nullshift - 0.00133*$level
     let shiftp = shift + 20u
     let shiftm = shift - 20u
     set shiftps = "$&shiftp"
     set shiftms = "$&shiftm"
-    alter vsump dc = $shiftps
-    op
-    let vodp = v(outp) - v(outm)
+    let vodp = 0
+    let vodm = 0
+    if 2*pair + 1 < $swept
+      let vodp = {$sweepplot}.vodsweep[2*pair]
+      let vodm = {$sweepplot}.vodsweep[2*pair + 1]
+    end
     set vodps = "$&vodp"
-    alter vsump dc = $shiftms
-    op
-    let vodm = v(outp) - v(outm)
     let slope = (vodm - $vodps)/40u
+    let pair = pair + 1
     * An operating point that fails to converge keeps the last solution and
     * gives a negative slope, so such a pair is solved once more from the
     * other side, and a second failure withholds the figures.

@@ -99,3 +99,56 @@ The residue stage's layout fault took 6.7 minutes (3 runs) and the three faults 
 The decks that did not change also ran 12 to 34% faster than in the run on 3f7b6a3, so that run was slowed by something outside its decks, which was not traced. Only part of the drop is the changes': in the side-by-side hand runs above, trtol 4 took 26 to 35% off each eight-code and overrange run. On a quieter or busier machine the whole run will move with the decks that did not change, which are about half of the run folders' time.
 
 The whole CI run on a fresh clone of commit 69a6a92, whose decks differ from 35ba3a2 only in that the trtol setting comes from one include, took 1,626 s of wall time (27.1 minutes) and 11,553 s of CPU time (193 CPU minutes) with the same figures. Its bench families took, in the same order as the table: codes 47.5, model 40.1, agreement 24.6, overrange 19.4, stability 16.7, current 18.1, residue stage's settling deck 21.2, settling 13.2, phases 5.9, thresholds 7.2 minutes. The eight-code runs took 24% longer than in the run on 35ba3a2 with the same deck, which shows how much the same run moves between two runs on this machine.
+
+## Where the short decks spend their time
+
+Hand runs on 2026-12-24 on commit 836d795 (extracted and merged ota, cmfb and array, the rest from schematics). Each deck was first run with `signoff sim signoff/adc.toml BENCH --corner tt --out build/runs/base_BENCH_tt -j 1` (the stage with `signoff sim signoff/residue_stage.toml stage_settling --corner tt`), and the deck that signoff wrote in the run folder was then run again by ngspice alone, one thread, with `rusage all` and a `stop when time > 1041.6675n` at the end of the wake-up. Counts are ngspice's own.
+
+| deck at tt | part | Newton iterations | accepted points | rejected points | analysis time |
+|---|---|---|---|---|---|
+| settling | wake-up, 0 to 1.04 us | 40,357 | 8,377 | 2,839 | 102 s |
+| settling | first conversion, 1.04 to 1.42 us | 6,449 | 1,629 | 387 | 19 s |
+| stage_settling (extracted stage) | wake-up | 29,136 | 5,836 | 1,802 | 199 s |
+| phases | whole run, 890 ns, every edge judged | 41,286 | 10,142 | 2,643 | 108 s |
+| stability, nominal | 79 operating points, 16 AC sweeps | 22,655 | | | 23 s |
+| stability, mismatch sample 2 | the same | 86,136 | | | 86 s |
+
+- Device evaluation is 87% of every transient run, so the time follows the Newton iterations.
+- In the settling deck's wake-up a clock period takes about 335 points: about 185 in the 3.8 ns after the rising edge, while the phase generator's delay chain and the switches move, about 90 after the falling edge, and about 66 at the 0.5 ns step limit in between. The source breakpoints (the clock's 100 ps ramps) account for about 15 points an edge. The steps are set by the truncation error of the circuit's own switching, not by the sources.
+- The phase deck spends about 500 points a period: 4,000 in the 4 ns after the rising edges, 2,200 after the falling edges and 4,000 at the 0.2 ns step limit.
+- The stability deck's AC sweeps take 1 s of a run. Its time is in the operating points: at the nominal corners 19 of the 79 fail direct Newton and need source stepping, at every mismatch sample but the first all 79 do, at about 1,100 iterations each.
+
+## Stability deck: output levels in one DC sweep
+
+The eleven output levels of the DC gain (a pair of operating points 40 uV apart at each) are now one DC sweep of a bench-only source (vstep), which steps a fixed table of offsets about the servo level, and each secant step of the input-offset null is a two-point sweep of the same table. A DC sweep starts each point from the one before, so only its first point needs source stepping. The values applied to the servo are the same as before, and a pair the sweep leaves out (or one that does not converge) is solved by separate operating points as before.
+
+Runs of `signoff sim signoff/adc.toml stability --corner C --out build/runs/new_stability_C -j 1` with the new deck, against the old deck (`git show 836d795:benches/stability.sp`) run by hand by ngspice on the same run folders beside them. New: wall time of each run inside signoff, one run at a time. Old: CPU time of ngspice alone. Figures in the order phase margin (deg), common-mode margin (deg), DC gain within 0.2 V (dB), DC gain to full swing (dB), booster margin (deg):
+
+| run | old | new | old figures | new figures |
+|---|---|---|---|---|
+| tt | 23.4 s | 23.2 s | 83.394, 80.650, 72.144, 71.501, 63.567 | 83.394, 80.650, 72.149, 71.493, 63.567 |
+| tt sample 2 | 86.5 s | 38.7 s | 83.044, 80.172, 71.496, 70.877, 63.780 | 83.044, 80.172, 71.528, 70.876, 63.780 |
+| ss_cold | 29.2 s | 34 s | 89.775, 72.587, 72.498, 71.462, 63.103 | 89.775, 72.587, 72.507, 71.578, 63.103 |
+| ss_cold sample 1 | 102.0 s | 43 s | 89.581, 72.272, 73.069, 72.018, 62.773 | 89.581, 72.272, 73.061, 72.118, 62.773 |
+| ss_cold sample 2 | 114.9 s | 38 s | 89.529, 71.044, 71.582, 70.548, 63.331 | 89.529, 71.043, 71.581, 70.661, 63.330 |
+| ss_cold sample 3 | 112.7 s | 44 s | 90.872, 72.315, 71.686, 70.643, 63.334 | 90.872, 72.315, 71.679, 70.743, 63.334 |
+| ss_cold sample 4 | 107.4 s | 38 s | 90.965, 71.956, 70.273, 68.561, 63.757 | 90.965, 71.956, 70.274, 68.340, 63.757 |
+| ss_cold sample 5 | 102.0 s | 43 s | 90.591, 73.171, 72.544, 71.516, 63.025 | 90.591, 73.171, 72.539, 71.601, 63.025 |
+| ss_cold, 85 C | 58.5 s | 24 s | 84.537, 77.136, 67.938, 62.363, 64.291 | 84.537, 77.136, 67.946, 62.364, 64.291 |
+| ff_hot | 51.5 s | 18 s | 80.512, 81.219, 70.193, 65.703, 64.264 | 80.512, 81.219, 70.197, 65.815, 64.264 |
+| ff_hot, 85 C, 1.08 V | 76.1 s | 31 s | 81.370, 81.030, 66.033, none, 64.799 | 81.370, 81.029, 66.039, none, 64.799 |
+
+- The margins agree within 0.001 deg and the input offsets within 3 nV. The DC gain within 0.2 V agrees within 0.032 dB, at the row dc_gain_fast_hot_low 66.039 against 66.033 dB (limit 66).
+- The full-swing DC gain moves by up to 0.22 dB in either direction (68.340 against 68.561 dB at ss_cold sample 4). It is the slope of two operating points 40 uV apart, whose outputs are converged only to reltol 1e-3 of about 0.4 V, so the old deck's figure carries the same error, and which operating point path is taken decides where inside it the figure lands. No full-swing row is within 2 dB of its limit. A reference with reltol 1e-4 could not be had: source stepping failed at nearly every operating point.
+- A mismatch sample takes 33 to 45% of its old time. A nominal run takes from about the same (tt, ss_cold, whose old runs needed source stepping at 19 operating points) to 35% (ff_hot) of its old time. The new times include signoff's own few seconds a run, so the saving is if anything larger.
+
+## Tried and dropped for the short decks (second round)
+
+Hand runs of the decks of the run folders above, by ngspice alone, at tt unless named.
+
+- The settling deck with a larger truncation tolerance: the deck's `option trtol` before `tran` applies to the whole run, and one given while the run is stopped at the end of the wake-up is not taken up on `resume` by a run started by `tran`, so these ran at the raised value throughout. trtol 20: 36,748 iterations against 46,806, settling 0.0542 against 0.0555 mV, output common mode departure 44.75 against 44.55 mV. trtol 50: 29,551 iterations (37% fewer), settling 0.0537 mV, final common mode 537.49 against 537.65 mV. trtol 100 stopped with a timestep too small at 752 ns. Even trtol 50 would leave the wake-up at 25,000 iterations against the 17,000 that half the run allows, and the state it reaches was not compared at the other corners.
+- `option itl4=40` in the settling deck: the same run, point for point, so none of the rejected steps are Newton failures. They are truncation-error rejections at the switching edges.
+- The phase deck with a largest step of 1 ns instead of 0.2 ns: 35,367 iterations against 41,286 (99 s against 109 s of CPU), with the edges within 1.3 ps (non-overlap 1.3261 against 1.3265 ns, close delay 2.3754 against 2.3741 ns, reset lag 0.1813 against 0.1812 ns, the lead and the CMFB lag unchanged). It saves 9 to 14% only and was not run at the other corners, so the deck keeps 0.2 ns.
+- The stability deck at mismatch sample 2 (tt): `itl1=300` still needed source stepping at all 79 operating points (101,936 iterations), and `itl1=1000` at 74 of them. `noopiter` saved 9% (78,151 iterations). Fixed source stepping (`srcsteps=5` or `10`) failed to converge, and ngspice's operating point by transient, with source stepping off, found a false solution (outp at 1.2 V). Raising the sweep's own iteration limit (`itl2=200`) made the nominal run slower (38,743 against 23,673 iterations).
+
+The settling decks and the phase deck are not halved. Their time is in the switching edges of the wake-up (settling) or of the judged edges themselves (phases), whose steps are set by the truncation error of the circuit's own gates and switches, at trtol 7 (settling) and 1 (phases, which has the sequencer's XSPICE device). Every way found to take fewer of those steps changes the accuracy of the run itself, and only a larger trtol came near, which, like reltol 1e-3 before it, would need the state at the end of the wake-up checked at every corner against the present deck.
