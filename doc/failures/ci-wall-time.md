@@ -127,7 +127,11 @@ Runs of `signoff sim signoff/adc.toml stability --corner C --out build/runs/new_
 | run | old | new | old figures | new figures |
 |---|---|---|---|---|
 | tt | 23.4 s | 23.2 s | 83.394, 80.650, 72.144, 71.501, 63.567 | 83.394, 80.650, 72.149, 71.493, 63.567 |
+| tt sample 1 | 8.5 s | 10.5 s | 83.240, 80.771, 72.403, 71.753, 63.359 | 83.240, 80.771, 72.393, 71.752, 63.359 |
 | tt sample 2 | 86.5 s | 38.7 s | 83.044, 80.172, 71.496, 70.877, 63.780 | 83.044, 80.172, 71.528, 70.876, 63.780 |
+| tt sample 3 | 76.0 s | 31.1 s | 83.505, 80.465, 71.730, 71.096, 63.703 | 83.505, 80.465, 71.759, 71.100, 63.703 |
+| tt sample 4 | 76.8 s | 32.5 s | 83.765, 80.086, 70.958, 70.519, 64.000 | 83.764, 80.086, 70.960, 70.526, 64.000 |
+| tt sample 5 | 81.1 s | 31.1 s | 83.422, 80.918, 72.204, 71.341, 63.490 | 83.422, 80.918, 72.196, 71.537, 63.490 |
 | ss_cold | 29.2 s | 34 s | 89.775, 72.587, 72.498, 71.462, 63.103 | 89.775, 72.587, 72.507, 71.578, 63.103 |
 | ss_cold sample 1 | 102.0 s | 43 s | 89.581, 72.272, 73.069, 72.018, 62.773 | 89.581, 72.272, 73.061, 72.118, 62.773 |
 | ss_cold sample 2 | 114.9 s | 38 s | 89.529, 71.044, 71.582, 70.548, 63.331 | 89.529, 71.043, 71.581, 70.661, 63.330 |
@@ -136,11 +140,16 @@ Runs of `signoff sim signoff/adc.toml stability --corner C --out build/runs/new_
 | ss_cold sample 5 | 102.0 s | 43 s | 90.591, 73.171, 72.544, 71.516, 63.025 | 90.591, 73.171, 72.539, 71.601, 63.025 |
 | ss_cold, 85 C | 58.5 s | 24 s | 84.537, 77.136, 67.938, 62.363, 64.291 | 84.537, 77.136, 67.946, 62.364, 64.291 |
 | ff_hot | 51.5 s | 18 s | 80.512, 81.219, 70.193, 65.703, 64.264 | 80.512, 81.219, 70.197, 65.815, 64.264 |
-| ff_hot, 85 C, 1.08 V | 76.1 s | 31 s | 81.370, 81.030, 66.033, none, 64.799 | 81.370, 81.029, 66.039, none, 64.799 |
+| ff_hot sample 1 | 55.1 s | 20 s | 80.379, 81.271, 70.188, 65.525, 64.101 | 80.379, 81.269, 70.293, 65.521, 64.100 |
+| ff_hot sample 2 | 64.1 s | 24 s | 80.308, 80.939, 69.787, 65.825, 64.422 | 80.308, 80.939, 69.779, 65.828, 64.422 |
+| ff_hot sample 3 | 68.1 s | 24 s | 80.500, 81.132, 70.008, 65.891, 64.332 | 80.500, 81.132, 69.997, 65.892, 64.332 |
+| ff_hot sample 4 | 65.6 s | 29 s | 80.629, 80.870, 69.647, 65.640, 64.561 | 80.629, 80.870, 69.643, 65.614, 64.561 |
+| ff_hot sample 5 | 66.9 s | 27 s | 80.433, 81.409, 70.271, 65.963, 64.163 | 80.433, 81.409, 70.260, 65.967, 64.163 |
+| ff_hot, 85 C, 1.08 V | 66.1 s | 31 s | 81.370, 81.030, 66.033, none, 64.799 | 81.370, 81.029, 66.039, none, 64.799 |
 
-- The margins agree within 0.001 deg and the input offsets within 3 nV. The DC gain within 0.2 V agrees within 0.032 dB, at the row dc_gain_fast_hot_low 66.039 against 66.033 dB (limit 66).
-- The full-swing DC gain moves by up to 0.22 dB in either direction (68.340 against 68.561 dB at ss_cold sample 4). It is the slope of two operating points 40 uV apart, whose outputs are converged only to reltol 1e-3 of about 0.4 V, so the old deck's figure carries the same error, and which operating point path is taken decides where inside it the figure lands. No full-swing row is within 2 dB of its limit. A reference with reltol 1e-4 could not be had: source stepping failed at nearly every operating point.
-- A mismatch sample takes 33 to 45% of its old time. A nominal run takes from about the same (tt, ss_cold, whose old runs needed source stepping at 19 operating points) to 35% (ff_hot) of its old time. The new times include signoff's own few seconds a run, so the saving is if anything larger.
+- The margins agree within 0.002 deg and the input offsets within 0.1 uV. The DC gain within 0.2 V agrees within 0.032 dB but at ff_hot sample 1 (70.293 against 70.188 dB), and at the row dc_gain_fast_hot_low it reads 66.039 against 66.033 dB (limit 66). The worst samples, which the rows report, moved by 0.004 dB or less (tt 70.960 against 70.958, ss_cold 70.274 against 70.273, ff_hot 69.643 against 69.647 dB).
+- The full-swing DC gain moves by up to 0.22 dB in either direction (68.340 against 68.561 dB at ss_cold sample 4, 71.537 against 71.341 dB at tt sample 5). It is the slope of two operating points 40 uV apart, whose outputs are converged only to reltol 1e-3 of about 0.4 V, so the old deck's figure carries the same error, and which operating point path is taken decides where inside it the figure lands. No full-swing row is within 2 dB of its limit. A reference with reltol 1e-4 could not be had: source stepping failed at nearly every operating point.
+- A mismatch sample that needed source stepping takes 33 to 45% of its old time, and the first tt sample, which did not, 10.5 s against 8.5 s. A nominal run takes from about the same (tt, ss_cold, whose old runs needed source stepping at 19 operating points) to 35% (ff_hot) of its old time. The new times include signoff's own few seconds a run, so the saving is if anything larger.
 
 ## Tried and dropped for the short decks (second round)
 
