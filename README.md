@@ -83,7 +83,7 @@ The project's own rows:
 | stage_area | at most 32,000 um2 | 44,998 um2 | | missed |
 | residue_stage drc, lvs | 0 errors, match | 0, match | | met |
 
-All four planted faults were caught in that run: the bias core's resistor drawn ten times too long (inl_nominal, 21.1 LSB), hi and lo exchanged in the sequencer's digit decode (sequencer_bench, 4,123 failed checks), the minimum-length array switches, which `make extracted` refuses because the drawn array no longer matches its schematic, and a DAC control routed beside one summing node (stage_static_error, 3.17 mV). The specification asks for two circuit faults, and the second is not built yet (signoff/pending).
+All four planted faults were caught in that run: the bias core's resistor drawn ten times too long (inl_nominal, 21.1 LSB), hi and lo exchanged in the sequencer's digit decode (sequencer_bench, 4,123 failed checks), the minimum-length array switches, which `make extracted` refuses because the drawn array no longer matches its schematic, and a DAC control routed beside one summing node (stage_static_error, 3.17 mV). The specification asks for two circuit faults. The second, the phase generator's closing-delay capacitor on the wrong end of its resistor (closing_cap_wrong_node, aimed at non_overlap), came after that run: hand runs of `signoff sim signoff/adc.toml phases` with the patch applied read a non-overlap gap of 0.558, 0.775 and 0.516 ns at tt, ss_cold and ff_hot against 1 ns (doc/failures/phase_generator-fault-choice.md), and no whole run has judged it yet. The model's own rows at ff, 85 C and 1.08 V (inl_fast_hot_low, dnl_fast_hot_low, missing_codes_fast_hot_low) also came after it: `signoff sim signoff/adc.toml model --corner ff_hot --at temp=85 --at vdd=1.08 --samples 10` read 0.834 LSB, 0.471 LSB and 0 codes over ten samples (met).
 
 The model's long records (`make records` on the model runs of the last whole run; doc/model-records.md) give INL 0.642 LSB and DNL 0.375 LSB at 64 hits per code and SNDR 59.07 dB over 16,384 conversions, with the parameters of its worst run (ff_hot sample 3). The sweep pages doc/crossings.md and doc/mismatch.md were made before the model, at commits 2aec862 and b7e8827, and hold no model rows; the model's rows at the crossings were not run.
 
