@@ -38,7 +38,7 @@ A real-number SystemVerilog model of the converter (model/adc_model.sv) runs the
 
 ## Results
 
-The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit 9d80eac on 2026-12-24, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml side by side at tt, ss_cold and ff_hot on 8 cores. Both ended SIGNOFF OPEN, 332 unit tests passed, and the whole run took 1,789 s of wall time (29.8 minutes) and 12,658 s of CPU time (210 CPU minutes), both printed by .ci/run. For its last 23 minutes three other simulation jobs shared the machine, which slows every run. Earlier runs of the same sources, whose commits were folded into 9d80eac and are not in the history, took 1,626 s and 193 CPU minutes and 1,572 s and 185 CPU minutes on a quiet machine, with the same figures. The 30-minute aim on 8 cores is met, and the 200 CPU minutes that a two-core machine allows are met only on a quiet machine (not tried on two cores); doc/failures/ci-wall-time.md gives the time of each bench family. The ota, cmfb and array are simulated from their extracted layouts (capacitance only) with parallel fingers merged and dummies left out (`make extracted`), and bias, comparators and phase generator from their schematics. The model's figures come from the real-number model with its parameters from block decks at the same corner and sample. The worst value over the corners is shown; doc/datasheet.md has every row at every corner.
+The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit 573c2fc on 2026-12-24, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml side by side at tt, ss_cold and ff_hot on 8 cores, with no other job on the machine. Both ended SIGNOFF OPEN, 348 unit tests passed, and the whole run took 2,393 s of wall time (39.9 minutes) and 15,204 s of CPU time (253 CPU minutes), both printed by .ci/run. That misses the 30-minute aim on 8 cores and the 200 CPU minutes that a two-core machine allows: against the run on 9d80eac (1,789 s and 210 CPU minutes, with other jobs beside it for 23 minutes), this one adds ten model runs at ff, 85 C, 1.08 V, three phase runs for the second circuit fault, which signoff runs after the rows, and the shorter stability deck. doc/failures/ci-wall-time.md gives the time of each bench family. The ota, cmfb and array are simulated from their extracted layouts (capacitance only) with parallel fingers merged and dummies left out (`make extracted`), and bias, comparators and phase generator from their schematics. The model's figures come from the real-number model with its parameters from block decks at the same corner and sample. The worst value over the corners is shown; doc/datasheet.md has every row at every corner.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
@@ -46,9 +46,9 @@ The figures come from the last whole run: `bash .ci/run` on a fresh clone of com
 | settling_slow_hot (ss, 85 C, 1.08 V) | at most 0.4 mV | 0.027 mV | ss_cold at 85 C | met |
 | phase_margin | at least 60 deg | 80.5 deg | ff_hot | met |
 | cm_phase_margin | at least 45 deg | 72.6 deg | ss_cold | met |
-| dc_gain (5 mismatch samples at every corner), dc_gain_full | 66 dB, 60 dB | 69.6 dB, 65.7 dB | ff_hot sample 4, ff_hot | met |
+| dc_gain (5 mismatch samples at every corner), dc_gain_full | 66 dB, 60 dB | 69.6 dB, 65.8 dB | ff_hot sample 4, ff_hot | met |
 | dc_gain_slow_hot, dc_gain_full_slow_hot (ss, 85 C, 1.08 V) | 66 dB, 60 dB | 67.9 dB, 62.4 dB | ss_cold at 85 C | met |
-| dc_gain_fast_hot_low (ff, 85 C, 1.08 V) | at least 66 dB | 66.03 dB | ff_hot at 85 C, 1.08 V | met |
+| dc_gain_fast_hot_low (ff, 85 C, 1.08 V) | at least 66 dB | 66.04 dB | ff_hot at 85 C, 1.08 V | met |
 | dc_gain_full_fast_hot_low (ff, 85 C, 1.08 V) | at least 60 dB | none: the output reaches only +/-0.373 V | ff_hot at 85 C, 1.08 V | missed |
 | booster_phase_margin | at least 45 deg | 63.1 deg | ss_cold | met |
 | noise, noise_margin (estimate at 85 C) | 250 uV, 225 uV | 207.0 uV | ff_hot | met |
@@ -60,6 +60,7 @@ The figures come from the last whole run: `bash .ci/run` on a fresh clone of com
 | inl (model, 10 samples at every corner) | at most 1.5 LSB | 0.633 LSB | ff_hot sample 3 | met |
 | dnl (model) | at most 0.75 LSB | 0.353 LSB | ff_hot sample 3 | met |
 | missing_codes (model) | 0 codes | 0 | every sample | met |
+| inl_fast_hot_low, dnl_fast_hot_low, missing_codes_fast_hot_low (model, ff, 85 C, 1.08 V, 10 samples) | 1.5 LSB, 0.75 LSB, 0 codes | 0.834 LSB, 0.471 LSB, 0 | samples 7 and 3 | met |
 | sndr near Nyquist (model, stretch) | at least 57 dB | 58.8 dB | ff_hot sample 3 | met |
 | agreement (model against the transistor eight codes) | at most 1.5 LSB | 1 LSB | every corner | met |
 | sequencer_bench, sequencer_reset | 0 failures, 0 outputs | 0, 0 | Icarus | met |
@@ -83,7 +84,7 @@ The project's own rows:
 | stage_area | at most 32,000 um2 | 44,998 um2 | | missed |
 | residue_stage drc, lvs | 0 errors, match | 0, match | | met |
 
-All four planted faults were caught in that run: the bias core's resistor drawn ten times too long (inl_nominal, 21.1 LSB), hi and lo exchanged in the sequencer's digit decode (sequencer_bench, 4,123 failed checks), the minimum-length array switches, which `make extracted` refuses because the drawn array no longer matches its schematic, and a DAC control routed beside one summing node (stage_static_error, 3.17 mV). The specification asks for two circuit faults. The second, the phase generator's closing-delay capacitor on the wrong end of its resistor (closing_cap_wrong_node, aimed at non_overlap), came after that run: hand runs of `signoff sim signoff/adc.toml phases` with the patch applied read a non-overlap gap of 0.558, 0.775 and 0.516 ns at tt, ss_cold and ff_hot against 1 ns (doc/failures/phase_generator-fault-choice.md), and no whole run has judged it yet. The model's own rows at ff, 85 C and 1.08 V (inl_fast_hot_low, dnl_fast_hot_low, missing_codes_fast_hot_low) also came after it: `signoff sim signoff/adc.toml model --corner ff_hot --at temp=85 --at vdd=1.08 --samples 10` read 0.834 LSB, 0.471 LSB and 0 codes over ten samples (met).
+All five planted faults were caught in that run: the bias core's resistor drawn ten times too long (inl_nominal, 21.1 LSB), the phase generator's closing-delay capacitor on the wrong end of its resistor (non_overlap, 0.558, 0.775 and 0.516 ns at tt, ss_cold and ff_hot against 1 ns), hi and lo exchanged in the sequencer's digit decode (sequencer_bench), the minimum-length array switches, which `make extracted` refuses because the drawn array no longer matches its schematic, and a DAC control routed beside one summing node (stage_static_error). The model's own rows at ff, 85 C and 1.08 V (inl_fast_hot_low, dnl_fast_hot_low, missing_codes_fast_hot_low) read 0.834 LSB, 0.471 LSB and 0 codes over ten samples (met).
 
 The model's long records (`make records` on the model runs of the last whole run; doc/model-records.md) give INL 0.642 LSB and DNL 0.375 LSB at 64 hits per code and SNDR 59.07 dB over 16,384 conversions, with the parameters of its worst run (ff_hot sample 3). The sweep pages doc/crossings.md and doc/mismatch.md were made before the model, at commits 2aec862 and b7e8827, and hold no model rows; the model's rows at the crossings were not run.
 

@@ -165,3 +165,7 @@ Hand runs of the decks of the run folders above, by ngspice alone, at tt unless 
 - The stability deck at mismatch sample 2 (tt): `itl1=300` still needed source stepping at all 79 operating points (101,936 iterations), and `itl1=1000` at 74 of them. `noopiter` saved 9% (78,151 iterations). Fixed source stepping (`srcsteps=5` or `10`) failed to converge, and ngspice's operating point by transient, with source stepping off, found a false solution (outp at 1.2 V). Raising the sweep's own iteration limit (`itl2=200`) made the nominal run slower (38,743 against 23,673 iterations).
 
 The settling decks and the phase deck are not halved. Their time is in the switching edges of the wake-up (settling) or of the judged edges themselves (phases), whose steps are set by the truncation error of the circuit's own gates and switches, at trtol 7 (settling) and 1 (phases, which has the sequencer's XSPICE device). Every way found to take fewer of those steps changes the accuracy of the run itself, and only a larger trtol came near, which, like reltol 1e-3 before it, would need the state at the end of the wake-up checked at every corner against the present deck.
+
+## Result on commit 573c2fc
+
+The whole CI run on a fresh clone of 573c2fc (empty HOME, 8 cores, no other job on the machine) took 2,393 s of wall time (39.9 minutes) and 15,204 s of CPU time (253 CPU minutes). It misses the 30-minute aim and the 200 CPU minutes of a two-core machine. Its bench families, from the times of their run folders: codes 57.5, model 57.4 (41 runs, ten more for the rows at ff, 85 C, 1.08 V), agreement 32.1, overrange 23.5, residue stage's settling deck 22.8, current 19.1, settling 15.4, stability 11.8 (the DC-sweep deck), thresholds 10.0, phases 9.7 minutes. The faults of signoff/adc.toml took 400 s, most of it the three phase runs of closing_cap_wrong_node, which signoff starts after every row. The eight-code, model and agreement runs, whose decks did not change, took 15 to 43% longer than in the run on 9d80eac, so part of the growth is again run-to-run spread that was not traced. The new stability deck took 11.8 against 23.8 minutes.
