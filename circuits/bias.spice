@@ -9,7 +9,12 @@
 * current density, so the bias voltages stay where they were.
 Xcn1 ng ng vss vss sg13_lv_nmos w=80u l=1u ng=8 ad=11.6p as=17.4p pd=82.32u ps=123.48u
 Xcn2 vbp ng rs vss sg13_lv_nmos w=320u l=1u ng=32 ad=46.4p as=52.2p pd=329.28u ps=370.44u
-Xrs rs vss vss rppd w=4u l=48u
+* Three quarters of the core resistor are rsil, whose +3.1e-3/K takes out
+* most of the core's PTAT rise: all rppd gave 49 uA at ss_cold and 118 uA
+* at ff, 85 C, so the OTA slewed too slowly when cold and ran out of output
+* range when hot at 1.08 V.
+Xrs rs rsm vss rsil w=1u l=340u
+Xrs2 rsm vss vss rppd w=4u l=12u
 * the PMOS diode is vbp itself, at the current density of the OTA sources
 Xcp1 ng vbp vdd vdd sg13_lv_pmos w=60u l=2u ng=6 ad=11.6p as=11.6p pd=82.32u ps=82.32u
 Xcp2 vbp vbp vdd vdd sg13_lv_pmos w=60u l=2u ng=6 ad=11.6p as=11.6p pd=82.32u ps=82.32u
@@ -43,12 +48,14 @@ Xdbn nbn vbn vss vss sg13_lv_nmos w=8u l=1.5u ng=1 ad=2.32p as=2.32p pd=16.58u p
 
 * VBNC
 * The same arrangement for the folding node: the diode runs at the sink
-* current density and the sink replica below it, a fifth as wide, sits in
-* triode at the sink saturation voltage plus about 30 mV. The sixth of vdd
-* used before stayed at 0.18 V at ss and 85 C and left the sinks in triode.
+* current density and the sink replica below it sits in triode just above
+* the sink saturation voltage. The sixth of vdd used before stayed at 0.18 V
+* at ss and 85 C and left the sinks in triode.
 Xpbnc gnc vbp vdd vdd sg13_lv_pmos w=20u l=2u ng=2 ad=2.9p as=5.8p pd=20.58u ps=41.16u
 Xdbnc gnc gnc vbnc vss sg13_lv_nmos w=4u l=1.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-Xtbnc vbnc gnc vss vss sg13_lv_nmos w=0.8u l=1.5u ng=1 ad=0.232p as=0.232p pd=2.18u ps=2.18u
+* A fifth of the diode held vbnc so high that the NMOS cascodes ran out of
+* room in a full-scale step at ss_cold. Wider still costs gain at ff, 85 C.
+Xtbnc vbnc gnc vss vss sg13_lv_nmos w=0.9u l=1.5u ng=1 ad=0.261p as=0.261p pd=2.38u ps=2.38u
 Xcnc0 vbnc vss cap_cmim w=9.1u l=9.1u
 Xcnc1 vbnc vss cap_cmim w=9.1u l=9.1u
 
