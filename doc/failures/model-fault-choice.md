@@ -14,3 +14,5 @@ The circuit fault that must move a model figure has to sit in a block still simu
 The trip points are no lever here: the trip-point deck searches 0 to 200 mV for hi and -200 to 0 mV for lo, which is the whole range that the redundancy absorbs, so a trip point it can find moves no code, and one outside stops the bench.
 
 The core resistor is the planted fault (tests/faults/bias_resistor_long.patch). It is aimed at the own row inl_nominal, one model run at tt without mismatch, rather than at the thirty runs of the sampled rows.
+
+When three quarters of the core resistor became rsil, for a flatter bias current over temperature, the patch moved to the rsil part (l=3400u instead of 340u), the same slip of one zero.
