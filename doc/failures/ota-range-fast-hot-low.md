@@ -8,6 +8,19 @@ The constant-gm bias draws 106 uA there (49 uA at ss_cold, 118 uA at ff_hot), so
 
 ## Status
 
-The two rows at this point are now own rows of signoff/adc.toml (dc_gain_fast_hot_low, met at 66.03 dB, and dc_gain_full_fast_hot_low, not measured), and the second is listed in signoff/pending. No repair has been tried yet. The candidates are a lower output common mode than vcm, with the folding node lowered with it, and a bias whose current grows less at the fast corner.
+The two rows at this point are own rows of signoff/adc.toml (dc_gain_fast_hot_low and dc_gain_full_fast_hot_low), and the second is listed in signoff/pending.
+
+## Attempts
+
+The attempts are in the table of ota-settling-headroom-cold.md, since every change here also moves the step at ss_cold. Three of them bear on this row:
+- A flatter bias current (three quarters of the core resistor in rsil) cuts the current at ff, 85 C, and the output reached +/-0.385 V (attempt 10).
+- PMOS cascodes 320u wide: the output reached +/-0.4 V, with 56.1 dB of gain at the widest point (attempt 11).
+- An output branch of about 70 uA instead of 90 uA at tt (sources 128u, common-mode devices 32u, the sinks' mirror at 36u): 59.8 dB at full swing and 69.7 dB within 0.2 V, noise 205.1 uV, but a full-scale step at ss_cold left 0.684 mV and at ss, 85 C, 1.08 V 0.569 mV, with the residue overshooting its final value.
+
+The design keeps the 90 uA branch (attempt 14 of that note). There the output reaches +/-0.382 V and the least gain within 0.4 V is 724 (57.2 dB), while dc_gain_fast_hot_low reads 66.2 dB.
+
+## Why it stays open
+
+An operating point of the bias and OTA schematics at ff, 85 C, 1.08 V with the outputs held at 0.55 V shows where the room goes. The PMOS source sits 0.229 V under the supply, 51 mV above its 0.178 V saturation voltage, and the PMOS cascode needs 0.155 V, so outp keeps its gain only up to about 0.70 V against 0.75 V at full scale. At ss, -40 C, 1.08 V the same vbpc leaves the source only 22 mV above its saturation voltage, so vbpc's replica does not follow the source across process, and at ff it holds 30 mV that the output needs. The branch current sets both saturation voltages, and the lower branch that met the gain broke the settling rows at both slow points. A vbpc replica that follows the sources at ff as closely as at ss is the next step. It was not tried.
 
 The stability bench used to withhold every figure when the output missed the range; it now withholds only the full-swing gain, so the margins and the gain within 0.2 V are read there.
