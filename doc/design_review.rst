@@ -239,6 +239,46 @@ run that covers it.
        noiseless ramp of 17 hits per code; SNDR keeps the noise.
      - Rows inl, dnl and missing_codes (model bench, 10 samples at every
        corner); the measurement's own tests in tests/measure.test.
+   * - C6
+     - A full-scale step at ss_cold left 0.462 mV at 30 ns on the extracted
+       cells. The folding nodes left their rest, the output common mode rose
+       about 50 mV, outp came within 0.30 V of the 1.08 V supply, and the
+       residue recovered with the common-mode loop.
+     - Serious
+     - The bias current is flatter over temperature (three quarters of the
+       core resistor in rsil), so the OTA keeps its current at -40 C. The
+       sinks are wider and the vbnc replica sits lower, which gives the NMOS
+       cascodes room in the step. Faster boosters and a branch of half the
+       tail were tried and made the step slower
+       (doc/failures/ota-settling-headroom-cold.md, attempts 4 to 14).
+     - Rows settling and settling_slow_hot (extracted ota, cmfb and array),
+       stage_settling_error of signoff/residue_stage.toml, and the own row
+       cm_departure on the common mode's largest departure within 30 ns.
+   * - C7
+     - At ff, 85 C, 1.08 V the output reached only +/-0.373 V, and no locked
+       corner showed the loss of gain near full swing.
+     - Serious
+     - The model's INL, DNL and missing codes are own rows there. The
+       flatter bias and wider PMOS cascodes took the reach to +/-0.382 V
+       with 57.2 dB at the widest point; the full-swing row stays open, since
+       vbpc holds the PMOS sources 51 mV above saturation there
+       (doc/failures/ota-range-fast-hot-low.md).
+     - Rows inl_fast_hot_low, dnl_fast_hot_low and
+       missing_codes_fast_hot_low (model bench); dc_gain_full_fast_hot_low,
+       listed in signoff/pending.
+   * - C8
+     - The 36 MHz stretch row fell from 0.60 LSB on the schematic to 1.57
+       LSB on the extracted cells, since the settling tail of C6 reaches the
+       codes first at a 27.8 ns phase.
+     - Moderate
+     - Measured again after the change of C6 in the whole CI run.
+     - Row fast_clock (codes bench at 36 MHz), figure in the README.
+   * - C9
+     - doc/residue_stage.png was older than the floorplan it stood for.
+     - Minor
+     - The pictures are made by ``make layout-picture`` from the current
+       layout, and the README names the commit that drew them.
+     - doc/array.png and doc/residue_stage.png.
    * - C10
      - When the array was drawn, its minimum-length switch fault moved into
        the layout script, where ``make extracted`` refuses the drawn array,
