@@ -246,11 +246,11 @@ run that covers it.
        residue recovered with the common-mode loop.
      - Serious
      - The bias current is flatter over temperature (three quarters of the
-       core resistor in rsil), so the OTA keeps its current at -40 C. The
-       sinks are wider and the vbnc replica sits lower, which gives the NMOS
-       cascodes room in the step. Faster boosters and a branch of half the
-       tail were tried and made the step slower
-       (doc/failures/ota-settling-headroom-cold.md, attempts 4 to 14).
+       core resistor in rsil), so the OTA keeps its current at -40 C, and
+       the vbnc replica sits lower, which gives the NMOS cascodes room in
+       the step. Faster boosters and a branch of half the tail were tried
+       and made the step slower (doc/failures/ota-settling-headroom-cold.md,
+       attempts 4 to 17).
      - Rows settling and settling_slow_hot (extracted ota, cmfb and array),
        stage_settling_error of signoff/residue_stage.toml, and the own row
        cm_departure on the common mode's largest departure within 30 ns.
@@ -259,10 +259,9 @@ run that covers it.
        corner showed the loss of gain near full swing.
      - Serious
      - The model's INL, DNL and missing codes are own rows there. The
-       flatter bias and wider PMOS cascodes took the reach to +/-0.382 V
-       with 57.2 dB at the widest point; the full-swing row stays open, since
-       vbpc holds the PMOS sources 51 mV above saturation there
-       (doc/failures/ota-range-fast-hot-low.md).
+       flatter bias took the reach to +/-0.383 V. The full-swing row stays
+       open, since vbpc holds the PMOS sources 42 mV above saturation there
+       against 18 mV at ss_cold (doc/failures/ota-range-fast-hot-low.md).
      - Rows inl_fast_hot_low, dnl_fast_hot_low and
        missing_codes_fast_hot_low (model bench); dc_gain_full_fast_hot_low,
        listed in signoff/pending.

@@ -17,10 +17,10 @@ The attempts are in the table of ota-settling-headroom-cold.md, since every chan
 - PMOS cascodes 320u wide: the output reached +/-0.4 V, with 56.1 dB of gain at the widest point (attempt 11).
 - An output branch of about 70 uA instead of 90 uA at tt (sources 128u, common-mode devices 32u, the sinks' mirror at 36u): 59.8 dB at full swing and 69.7 dB within 0.2 V, noise 205.1 uV, but a full-scale step at ss_cold left 0.684 mV and at ss, 85 C, 1.08 V 0.569 mV, with the residue overshooting its final value.
 
-The design keeps the 90 uA branch (attempt 14 of that note). There the output reaches +/-0.382 V and the least gain within 0.4 V is 724 (57.2 dB), while dc_gain_fast_hot_low reads 66.2 dB.
+The design keeps the OTA's sizes and the 90 uA branch, with the flatter bias and a lower vbnc (attempt 17 of that note). There the output reaches +/-0.383 V, while dc_gain_fast_hot_low reads 66.5 dB.
 
 ## Why it stays open
 
-An operating point of the bias and OTA schematics at ff, 85 C, 1.08 V with the outputs held at 0.55 V shows where the room goes. The PMOS source sits 0.229 V under the supply, 51 mV above its 0.178 V saturation voltage, and the PMOS cascode needs 0.155 V, so outp keeps its gain only up to about 0.70 V against 0.75 V at full scale. At ss, -40 C, 1.08 V the same vbpc leaves the source only 22 mV above its saturation voltage, so vbpc's replica does not follow the source across process, and at ff it holds 30 mV that the output needs. The branch current sets both saturation voltages, and the lower branch that met the gain broke the settling rows at both slow points. A vbpc replica that follows the sources at ff as closely as at ss is the next step. It was not tried.
+An operating point of the bias and OTA schematics at ff, 85 C, 1.08 V with the outputs held at 0.55 V and vcmc at vbcm shows where the room goes. The PMOS source sits 0.220 V under the supply, 42 mV above its 0.178 V saturation voltage, and the PMOS cascode needs 0.162 V, so outp keeps its gain only up to about 0.70 V against 0.75 V at full scale. At ss, -40 C, 1.08 V the same vbpc leaves the source only 18 mV above its saturation voltage, so vbpc's replica does not follow the source across process, and at ff it holds about 25 mV that the output needs. The branch current sets both saturation voltages, and the lower branch that met the gain broke the settling rows at both slow points. A vbpc replica that follows the sources at ff as closely as at ss is the next step. It was not tried.
 
 The stability bench used to withhold every figure when the output missed the range; it now withholds only the full-swing gain, so the margins and the gain within 0.2 V are read there.

@@ -24,7 +24,7 @@ A copy of the settling deck's run at ss_cold (extracted ota, cmfb and array) wit
 
 ## Attempts along the review's directions
 
-Each was run with `signoff sim signoff/adc.toml settling --corner ss_cold` (extracted ota, cmfb and array, which also runs ss, 85 C, 1.08 V for settling_slow_hot) and, where listed, `signoff sim signoff/adc.toml stability --corner ff_hot --at temp=85 --at vdd=1.08 --samples 0` and the noise bench there. cm is cm_departure_mv at ss_cold. The last column gives how far the output reached where it missed +/-0.4 V, or else the full-swing gain, then the gain within 0.2 V (dc_gain_fast_hot_low). Hand runs on 2026-12-24 in scratch trees, none of them committed except the last.
+Each was run with `signoff sim signoff/adc.toml settling --corner ss_cold` (extracted ota, cmfb and array, which also runs ss, 85 C, 1.08 V for settling_slow_hot) and, where listed, `signoff sim signoff/adc.toml stability --corner ff_hot --at temp=85 --at vdd=1.08 --samples 0` and the noise bench there. cm is cm_departure_mv at ss_cold. The last column gives how far the output reached where it missed +/-0.4 V, or else the full-swing gain, then the gain within 0.2 V (dc_gain_fast_hot_low). Hand runs on 2026-12-24 in scratch trees; only the last is committed.
 
 | attempt | change from the design at 573c2fc | ss_cold | ss, 85 C, 1.08 V | cm | ff, 85 C, 1.08 V |
 |---|---|---|---|---|---|
@@ -39,12 +39,15 @@ Each was run with `signoff sim signoff/adc.toml settling --corner ss_cold` (extr
 | 12 | as 11, sinks 210u, vbn diode one 12u finger | 8.2 mV | 1.57 mV | 251 mV | full swing 60.8 dB, 70.5 dB |
 | 13 | as 12 with the vbn diode in 7u fingers like the sinks | 0.395 mV | 0.221 mV | 44 mV | full swing 56.4 dB, 67.4 dB, noise 211.8 uV |
 | 14 | as 13, vbnc replica 1.8u instead of 1.4u | 0.175 mV | 0.099 mV | 65 mV | +/-0.382 V, 66.2 dB, noise 215.0 uV |
+| 15 | as 10 with the OTA as it was and the vbnc replica 1.05u instead of 0.8u | 0.023 mV | 0.058 mV | 80 mV | +/-0.376 V, 65.7 dB |
+| 16 | as 15, vbnc replica 0.95u | 0.113 mV | 0.072 mV | 70 mV | +/-0.381 V, 66.3 dB |
+| 17 | as 15, vbnc replica 0.9u | 0.171 mV | 0.130 mV | 64 mV | +/-0.383 V, 66.5 dB, noise 211.6 uV |
 
 Reading the table:
 - Faster boosters (4, 5) made it worse. The booster's slew is not what leaves the tail.
 - Symmetric slewing (6, 7) halved the common mode's departure but slowed the step, because the sources and cascodes that carry the larger branch load the outputs, and the common-mode devices then sat off their vbcm replica, so the output common mode fell 20 to 40 mV.
 - The cause at ss_cold is the bias current. The constant-gm core with an rppd resistor gives a PTAT current, 49 uA at ss_cold against 118 uA at ff, 85 C. A resistor with a positive temperature coefficient flattens it (8 to 10). All rsil trades the cold corner for the hot one, three quarters balances them.
 - Attempt 12 met the full-swing gain at ff, 85 C, 1.08 V only because its sinks drew 30 uA less than their ratio (a DC check of bias and OTA with vcmc at vbcm and the outputs held at 0.55 V showed it), which broke the common mode at ss_cold.
-- With the NMOS side given room by a lower vbnc (14), the step settles at 0.175 mV.
+- With the NMOS side given room by a lower vbnc (14), the step settles at 0.175 mV. The same lower vbnc with the OTA as it was (15 to 17) settles as well and needs no larger device, so the wider sinks and PMOS cascodes were dropped. The width of the vbnc replica trades the step at ss_cold against the gain within 0.2 V at ff, 85 C, 1.08 V (row 66 dB).
 
-Attempt 14 is the design now (circuits/ota.spice, circuits/bias.spice). `signoff sim signoff/adc.toml settling` gave 0.050 mV at tt and 0.076 mV at ff_hot, and the stability bench at ss_cold and ff_hot met every row with 5 mismatch samples (dc_gain 69.7 and 68.7 dB at worst). The noise estimate is 211.0 uV at ff_hot and 85 C and 215.0 uV at ff, 85 C, 1.08 V. The bias draws 59.8 uA at ss_cold. The common mode departs by up to 69 mV at tt (row cm_departure, at most 100 mV). Attempt 14 was drawn in the stage's layout afterwards, and the figures of the whole CI run are in the README.
+Attempt 17 is the design now: circuits/ota.spice as before, and in circuits/bias.spice the core resistor three quarters rsil and the vbnc replica 0.9u. The noise estimate is 207.2 uV at ff_hot and 85 C and 211.6 uV at ff, 85 C, 1.08 V, as before. The README gives the figures of the whole CI run on it.
