@@ -755,39 +755,47 @@ proc port_label {net} {
 }
 
 # OTA
-# Rows from the array side down: the input pair in its own well at tail,
-# the PMOS tail, sources, cascodes and boosters in one well at vdd, then the
-# NMOS cascodes, booster loads and sinks. Matched devices are split into
-# units of a few fingers and interleaved A B B A; every row ends in dummy
-# units and sits in its own tie ring.
+# The tail fills the short rows at the top, beside the place that the
+# stage keeps for the CMFB. Below them every row runs the OTA's full width:
+# the input pair in its own well at tail, the PMOS sources, cascodes and
+# boosters in wells at vdd, then the NMOS rows. Matched devices are split
+# into units of a few fingers and interleaved A B B A, and a pair split
+# over two rows takes half its units in each. Every segment of a row sits
+# in its own tie ring, and one that holds a pair ends in dummy units.
+# Sources and drains reach Metal3 tracks laid over their own row; the
+# gates go down to a channel under it.
 
 proc ota_sizes {} {
-    # name  type  w per finger  l  fingers  fingers per unit  d g s
+    # name  type  w per finger  l  fingers  fingers per unit  d g s  rows
     return {
-        inp   p 5  0.25 16 2 fm   inp  tail
-        inm   p 5  0.25 16 2 fp   inm  tail
-        tail  p 10 2    80 4 tail vbp  vdd
-        srcm  p 8  2    20 5 sm   vbp  vdd
-        srcp  p 8  2    20 5 sp   vbp  vdd
-        cmm   p 10 0.5  4  2 sm   vcmc vdd
-        cmp   p 10 0.5  4  2 sp   vcmc vdd
-        pcasm p 10 1    24 4 outm vbpc sm
-        pcasp p 10 1    24 4 outp vbpc sp
-        btm   p 10 2    16 4 bsm  vbp  vdd
-        btp   p 10 2    16 4 bsp  vbp  vdd
-        brefm p 4  0.5  8  4 bdm  vbnc bsm
-        brefp p 4  0.5  8  4 bdp  vbnc bsp
-        binm  p 4  0.5  8  4 gbm  fm   bsm
-        binp  p 4  0.5  8  4 gbp  fp   bsp
-        ncasm n 8  0.8  12 4 outm gcm  fm
-        ncasp n 8  0.8  12 4 outp gcp  fp
-        bldm  n 8  4    2  2 bdm  bdm  vss
-        bldp  n 8  4    2  2 bdp  bdp  vss
-        blom  n 8  4    2  2 gbm  bdm  vss
-        blop  n 8  4    2  2 gbp  bdp  vss
-        sinkm n 7  1.5  20 4 fm   vbn  vss
-        sinkp n 7  1.5  20 4 fp   vbn  vss
+        tail  p 10 2    80 10 tail vbp  vdd  {0 0 1 1 2 2 3 3}
+        srcm  p 8  2    20 5  sm   vbp  vdd  {4 6}
+        srcp  p 8  2    20 5  sp   vbp  vdd  {4 6}
+        pcasm p 10 1    24 4  outm vbpc sm   {4 6}
+        pcasp p 10 1    24 4  outp vbpc sp   {4 6}
+        brefm p 4  0.5  8  4  bdm  vbnc bsm  {5}
+        brefp p 4  0.5  8  4  bdp  vbnc bsp  {5}
+        binm  p 4  0.5  8  4  gbm  fm   bsm  {5}
+        binp  p 4  0.5  8  4  gbp  fp   bsp  {5}
+        inp   p 5  0.25 16 2  fm   inp  tail {5}
+        inm   p 5  0.25 16 2  fp   inm  tail {5}
+        cmm   p 10 0.5  4  2  sm   vcmc vdd  {7}
+        cmp   p 10 0.5  4  2  sp   vcmc vdd  {7}
+        btm   p 10 2    16 4  bsm  vbp  vdd  {7}
+        btp   p 10 2    16 4  bsp  vbp  vdd  {7}
+        ncasm n 8  0.8  12 4  outm gcm  fm   {8}
+        ncasp n 8  0.8  12 4  outp gcp  fp   {8}
+        bldm  n 8  4    2  2  bdm  bdm  vss  {8}
+        bldp  n 8  4    2  2  bdp  bdp  vss  {8}
+        blom  n 8  4    2  2  gbm  bdm  vss  {8}
+        blop  n 8  4    2  2  gbp  bdp  vss  {8}
+        sinkm n 7  1.5  20 4  fm   vbn  vss  {9}
+        sinkp n 7  1.5  20 4  fp   vbn  vss  {9}
     }
+}
+
+proc ota_cell_name {type w l unit} {
+    return ota_${type}_[string map {. p} $w]_[string map {. p} $l]_$unit
 }
 
 # Units of one device, or of a pair interleaved A B B A; part k of n
@@ -795,13 +803,10 @@ proc ota_sizes {} {
 proc ota_units {sizes names {part 0} {parts 1}} {
     set lists {}
     foreach name $names {
-        set entry [dict get $sizes $name]
-        lassign $entry type w l fingers unit d g s
-        set cell ota_${type}_[string map {. p} $w]_[string map {. p} $l]_$unit
-        set count [expr {$fingers / $unit / $parts}]
+        lassign [dict get $sizes $name] type w l fingers unit d g s
         set units {}
-        for {set k 0} {$k < $count} {incr k} {
-            lappend units [list $cell $d $g $s]
+        for {set k 0} {$k < $fingers / $unit / $parts} {incr k} {
+            lappend units [list [ota_cell_name $type $w $l $unit] $d $g $s]
         }
         lappend lists $units
     }
@@ -822,15 +827,86 @@ proc ota_units {sizes names {part 0} {parts 1}} {
     return $result
 }
 
+# Device cells and the dummies that end each segment: one finger of the
+# same width and length as the unit beside it, two below 1 um.
 proc ota_cells {sizes} {
     global geometry
     foreach {name entry} $sizes {
         lassign $entry type w l fingers unit
-        set cell ota_${type}_[string map {. p} $w]_[string map {. p} $l]_$unit
-        if {[dict exists $geometry $cell]} {continue}
         set kind [expr {$type eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
-        mos_cell $cell $kind $w $l $unit
+        set dummy_fingers [expr {$l < 1 ? 2 : 1}]
+        foreach cell [list [ota_cell_name $type $w $l $unit] [ota_cell_name $type $w $l d]] \
+            nf [list $unit $dummy_fingers] {
+            if {![dict exists $geometry $cell]} {mos_cell $cell $kind $w $l $nf}
+        }
     }
+}
+
+# Rows from the size table. A device or pair takes an equal share of its
+# units in each row that it lists; one listed twice in a row takes both
+# ends of it. Neighbouring entries of one well or substrate form a segment.
+proc ota_rows {sizes} {
+    set names [dict keys $sizes]
+    set groups {}
+    foreach name $names {
+        set stem [string range $name 0 end-1]
+        if {[string index $name end] eq "p" && "${stem}m" in $names} {continue}
+        if {[string index $name end] eq "m" && "${stem}p" in $names} {
+            lappend groups [list $name ${stem}p]
+        } else {
+            lappend groups [list $name]
+        }
+    }
+    set rows {}
+    foreach group $groups {
+        set lead [dict get $sizes [lindex $group 0]]
+        set list [lindex $lead 8]
+        set parts [llength $list]
+        for {set k 0} {$k < $parts} {incr k} {
+            set row [lindex $list $k]
+            set twice [expr {[llength [lsearch -all -exact $list $row]] > 1}]
+            set first [expr {[lsearch -exact $list $row] == $k}]
+            set place [expr {!$twice ? "middle" : ($first ? "left" : "right")}]
+            set entries [ota_units $sizes $group $k $parts]
+            set kind [lindex $lead 0]
+            set bulk [expr {$kind eq "n" ? "vss" : ([lindex $lead 7] eq "tail" ? "tail" : "vdd")}]
+            set dummy [ota_cell_name $kind [lindex $lead 1] [lindex $lead 2] d]
+            if {[llength $group] == 1} {set dummy ""}
+            dict lappend rows $row [list $place $kind $bulk $dummy $entries]
+        }
+    }
+    set result {}
+    foreach row [lsort -integer [dict keys $rows]] {
+        set pieces [dict get $rows $row]
+        set ordered {}
+        foreach place {left middle right} {
+            foreach piece $pieces {
+                if {[lindex $piece 0] eq $place} {lappend ordered $piece}
+            }
+        }
+        set segments {}
+        foreach piece $ordered {
+            lassign $piece place kind bulk dummy entries
+            if {[llength $segments] > 0 && [lindex $segments end 0] eq $kind \
+                    && [lindex $segments end 1] eq $bulk} {
+                lset segments end 3 [concat [lindex $segments end 3] $entries]
+                if {$dummy ne ""} {lset segments end 4 $dummy}
+                if {[lindex $segments end 2] eq ""} {lset segments end 2 $dummy}
+            } else {
+                lappend segments [list $kind $bulk $dummy $entries $dummy]
+            }
+        }
+        set row_segments {}
+        foreach segment $segments {
+            lassign $segment kind bulk left entries right
+            if {$left ne ""} {
+                set entries [concat [list [list $left $bulk dummy $bulk]] $entries [list [list $right $bulk dummy $bulk]]]
+            }
+            lappend row_segments [list $kind $bulk $entries]
+        }
+        lappend result $row_segments
+    }
+    return $result
 }
 
 # Poly resistor without guard ring; returns the heights of its two
@@ -854,8 +930,8 @@ proc rppd_cell {name w l} {
     return [lsort -real $ends]
 }
 
-# Tie ring around a row: top strip with its ties, bottom strip below the
-# gate pads, and the two sides.
+# Tie ring around a segment: top strip with its ties, bottom strip below
+# the gate pads, and the two sides.
 proc tie_ring {kind cells xs ytop ybottom chan net} {
     global geometry
     set left [expr {[lindex $xs 0] + [dict get $geometry [lindex $cells 0] left] - 1.0}]
@@ -873,138 +949,270 @@ proc tie_ring {kind cells xs ytop ybottom chan net} {
     return [list $left $right]
 }
 
+# A source or drain column onto a track over its row, with a Metal2 stub
+# where the column ends below the track.
+proc column_to {chan net x top} {
+    global vias
+    set ty [track_y $chan $net]
+    if {$ty > $top - 0.15} {vwire m2 $x [expr {$top - 0.1}] [expr {$ty + 0.15}] 0.2}
+    via2_at $x $ty
+    dict lappend vias $chan [list $net $x]
+}
+
+proc ota_device {cell x y d g s over lower} {
+    global geometry
+    set geo [dict get $geometry $cell]
+    place $cell $x $y
+    set index 0
+    foreach column [dict get $geo columns] {
+        lassign $column cx cb ct
+        column_to $over [expr {$index % 2 == 0 ? $d : $s}] [expr {$x + $cx}] [expr {$y + $ct}]
+        incr index
+    }
+    if {$g eq "dummy"} {
+        set gy [lindex [dict get $geo gates] 0 1]
+        foreach column [dict get $geo columns] {
+            vwire m2 [expr {$x + [lindex $column 0]}] [expr {$y + [lindex $column 1] + 0.1}] \
+                [expr {$y + $gy}] 0.2
+        }
+        set first [lindex [dict get $geo columns] 0 0]
+        set last [lindex [dict get $geo columns] end 0]
+        hwire m2 [expr {$x + $first - 0.1}] [expr {$x + $last + 0.1}] [expr {$y + $gy}] 0.29
+        return
+    }
+    foreach gate [dict get $geo gates] {
+        lassign $gate gx gy
+        m2_to $lower $g [expr {$x + $gx}] [expr {$y + $gy}]
+    }
+}
+
+proc gate_bottom {cell} {
+    global geometry
+    set bottom 1e9
+    foreach gate [dict get $geometry $cell gates] {
+        set bottom [expr {min($bottom, [lindex $gate 1] - 0.15)}]
+    }
+    return $bottom
+}
+
+# Side of the OTA on which a net's spine stands.
+proc ota_side {net} {
+    if {[regexp {^(fp|sp|outp|bsp|bdp|gbp|gcp|tail|vbp|vdd|vss)$} $net]} {return r}
+    return l
+}
+
+# Gate nets of a channel, the input pair's with one other net between
+# them at the summing nodes' pitch in the array.
+proc gate_order {nets} {
+    set nets [lsort -unique $nets]
+    if {"inm" ni $nets || "inp" ni $nets} {return $nets}
+    set others [lsearch -all -inline -not -regexp $nets {^in[mp]$}]
+    return [concat [lrange $others 0 end-1] inm [lindex $others end] inp]
+}
+
+# Wells of two rows on different nets, one above the other, need 1.8 um
+# of substrate between them (NW.b1).
+proc wells_clash {upper lower} {
+    foreach a $upper {
+        lassign $a kind bulk entries cells xs left right
+        if {$kind ne "p"} {continue}
+        foreach b $lower {
+            lassign $b kind2 bulk2 entries2 cells2 xs2 left2 right2
+            if {$kind2 ne "p" || $bulk2 eq $bulk} {continue}
+            if {$left2 < $right + 2.4 && $left < $right2 + 2.4} {return 1}
+        }
+    }
+    return 0
+}
+
 proc ota_cell {} {
-    global channels vias geometry spines ports
+    global channels vias geometry spines ports ota_outline
     set channels {}
     set vias {}
     set spines {}
     set ports {}
     set sizes {}
-    foreach {name type w l fingers unit d g s} [ota_sizes] {
-        dict set sizes $name [list $type $w $l $fingers $unit $d $g $s]
+    foreach {name type w l fingers unit d g s rows} [ota_sizes] {
+        dict set sizes $name [list $type $w $l $fingers $unit $d $g $s $rows]
     }
     ota_cells $sizes
-    # the vdd rows' dummy, no longer one of the devices
-    if {![dict exists $geometry ota_p_10_1_2]} {mos_cell ota_p_10_1_2 sg13_lv_pmos 10 1 2}
-
     set gate_ends [rppd_cell ota_rgate 1 2]
+    set rows [ota_rows $sizes]
 
-    set rows {}
-    foreach {kind bulk parts} [list \
-        p tail [list [ota_units $sizes {inp inm}]] \
-        p vdd [list [lrange [ota_units $sizes tail] 0 9]] \
-        p vdd [list [lrange [ota_units $sizes tail] 10 19]] \
-        p vdd [list [ota_units $sizes {srcm srcp} 0 2] [ota_units $sizes {cmm cmp}]] \
-        p vdd [list [ota_units $sizes {srcm srcp} 1 2] [ota_units $sizes {pcasm pcasp}]] \
-        p vdd [list [ota_units $sizes {btm btp}]] \
-        p vdd [list [ota_units $sizes {brefm brefp}] [ota_units $sizes {binm binp}]] \
-        n vss [list [ota_units $sizes {ncasm ncasp}] [ota_units $sizes {bldm bldp}] [ota_units $sizes {blom blop}]] \
-        n vss [list [ota_units $sizes {sinkm sinkp}]]] {
-        set dummy [dict get {tail ota_p_5_0p25_2 vdd ota_p_10_1_2 vss ota_n_8_0p8_4} $bulk]
-        set entries [list [list $dummy $bulk dummy $bulk]]
-        foreach part $parts {set entries [concat $entries $part]}
-        lappend entries [list $dummy $bulk dummy $bulk]
-        lappend rows [list $kind $bulk $entries]
+    # nets of each row: over it, its gates below it, its bulk above it
+    set over {}
+    set gates {}
+    set bulks {}
+    foreach row $rows {
+        set o {}
+        set g {}
+        set b {}
+        foreach segment $row {
+            lassign $segment kind bulk entries
+            lappend b $bulk
+            foreach entry $entries {
+                lassign $entry cell d gate s
+                lappend o $d $s
+                if {$gate ne "dummy"} {lappend g $gate}
+            }
+        }
+        lappend over [lsort -unique $o]
+        lappend gates [gate_order $g]
+        lappend bulks [lsort -unique $b]
     }
-    set chan_nets {
-        {fm fp tail}
-        {inp inm tail vdd}
-        {vbp tail vdd}
-        {vbp sm sp vdd}
-        {vbp vcmc outm outp sm sp vdd}
-        {vbpc vbp bsm bsp vdd}
-        {vbp bdm bdp bsm bsp gbm gbp vdd}
-        {vbnc vdd fm fp outm outp bdm bdp gbm gbp vss}
-        {gcm gcp bdm bdp fm fp vss}
-        {vbn vss}
+
+    # SEGMENTS ALONG EACH ROW
+    # Each segment has its own ring, and a well keeps 0.6 um outside its
+    # ring and 2 um from the next segment's. Rows end level on the right.
+    set across {}
+    foreach row $rows {
+        set x 0.0
+        set placed {}
+        foreach segment $row {
+            lassign $segment kind bulk entries
+            set cells [lmap e $entries {lindex $e 0}]
+            set xs [row_positions $cells [lmap c $cells {expr {1.0}}] 0]
+            set margin [expr {$kind eq "p" ? 0.6 : 0.0}]
+            set shift [expr {$x + $margin + 1.0 - [lindex $xs 0] - [dict get $geometry [lindex $cells 0] left]}]
+            set xs [lmap v $xs {expr {$v + $shift}}]
+            set right [expr {[lindex $xs end] + [dict get $geometry [lindex $cells end] right] + 1.0}]
+            lappend placed [list $kind $bulk $entries $cells $xs [expr {$x + $margin}] $right]
+            set x [expr {$right + $margin + 2.0}]
+        }
+        lappend across $placed
     }
+    set width [tcl::mathfunc::max {*}[lmap row $across {lindex $row end 6}]]
+    set across [lmap row $across {
+        set shift [expr {$width - [lindex $row end 6]}]
+        lmap segment $row {
+            lassign $segment kind bulk entries cells xs left right
+            list $kind $bulk $entries $cells [lmap v $xs {expr {$v + $shift}}] \
+                [expr {$left + $shift}] [expr {$right + $shift}]
+        }
+    }]
 
     cellname create ota
     load ota
 
-    # geometry, top down
+    # GEOMETRY, TOP DOWN
+    # Channel C$k holds the gates of row k - 1 on top and the bulk nets of
+    # row k, whose ties come up from below, underneath. Cells of a row
+    # stand on one gate line, and its tracks lie over the tallest of them;
+    # a row with more nets than its cells' height holds grows upwards.
     set y 0.0
     set layout {}
     for {set k 0} {$k < [llength $rows]} {incr k} {
-        set bottom [channel C$k $y [lindex $chan_nets $k]]
-        lassign [lindex $rows $k] kind bulk entries
-        set cells [lmap e $entries {lindex $e 0}]
-        set gaps [lmap c $cells {expr {1.0}}]
-        set xs [row_positions $cells $gaps 0]
-        set shift [expr {-([lindex $xs 0] + [lindex $xs end]) / 2.0}]
-        set xs [lmap x $xs {expr {$x + $shift}}]
+        set nets [expr {$k == 0 ? {} : [lindex $gates [expr {$k - 1}]]}]
+        foreach net [lindex $bulks $k] {
+            if {$net ni $nets} {lappend nets $net}
+        }
+        if {$k > 0 && [wells_clash [lindex $across [expr {$k - 1}]] [lindex $across $k]]} {
+            set y [expr {$y - max(0.0, 1.8 - 0.15 - 0.6 * ([llength $nets] - 1))}]
+        }
+        set bottom [channel C$k $y $nets]
         set tap [expr {$bottom - 0.6}]
-        set yrow [expr {$tap - [row_top $cells] - 0.45}]
-        set ring_bottom [expr {$yrow + [row_gate_bottom $cells] - 0.45}]
-        lappend layout [list $kind $bulk $entries $cells $xs $yrow $tap $ring_bottom]
+        set height 0.0
+        set column_top -1e9
+        set column_bottom -1e9
+        foreach segment [lindex $across $k] {
+            foreach cell [lindex $segment 3] {
+                set geo [dict get $geometry $cell]
+                set lift [expr {-[gate_bottom $cell]}]
+                set height [expr {max($height, [dict get $geo top] + $lift)}]
+                set column_top [expr {max($column_top, [lindex [dict get $geo columns] 0 2] + $lift)}]
+                set column_bottom [expr {max($column_bottom, [lindex [dict get $geo columns] 0 1] + $lift)}]
+            }
+        }
+        set count [llength [lindex $over $k]]
+        set track_top [expr {max($column_top - 0.25, $column_bottom + 0.25 + 0.6 * ($count - 1))}]
+        set height [expr {max($height, $track_top + 0.45)}]
+        set base [expr {$tap - 0.45 - $height}]
+        channel S$k [expr {$base + $track_top}] [lindex $over $k]
+        set ring_bottom [expr {$base - 0.45}]
+        lappend layout [list [lindex $across $k] $base $tap $ring_bottom]
         set y [expr {$ring_bottom - 0.75}]
     }
-    channel C[llength $rows] $y [lindex $chan_nets end]
+    channel C[llength $rows] $y [lindex $gates end]
 
-    # rows, rings and wells
+    # ROWS, RINGS AND WELLS
     set left 1e9
     set right -1e9
-    set well_top -1e9
-    set well_bottom 1e9
-    set well_left 1e9
-    set well_right -1e9
+    set wells {}
+    set ota_outline {}
     for {set k 0} {$k < [llength $layout]} {incr k} {
-        lassign [lindex $layout $k] kind bulk entries cells xs yrow tap ring_bottom
-        draw_row $entries $xs $yrow C$k C[expr {$k + 1}]
-        set ring_kind [expr {$kind eq "p" ? "n" : "p"}]
-        lassign [tie_ring $ring_kind $cells $xs $tap $ring_bottom C$k $bulk] a b
-        set left [expr {min($left, $a)}]
-        set right [expr {max($right, $b)}]
-        if {$kind eq "p" && $bulk eq "tail"} {
-            rect nwell [expr {$a - 0.6}] [expr {$ring_bottom - 0.6}] [expr {$b + 0.6}] [expr {$tap + 0.6}]
-        } elseif {$kind eq "p"} {
-            set well_top [expr {max($well_top, $tap + 0.6)}]
-            set well_bottom [expr {min($well_bottom, $ring_bottom - 0.6)}]
-            set well_left [expr {min($well_left, $a - 0.6)}]
-            set well_right [expr {max($well_right, $b + 0.6)}]
+        lassign [lindex $layout $k] placed base tap ring_bottom
+        set top [expr {[lindex [dict values [dict get $channels C$k tracks]] 0] + 0.15}]
+        lappend ota_outline [list [expr {[lindex $placed 0 5] - 0.6}] $top]
+        foreach segment $placed {
+            lassign $segment kind bulk entries cells xs
+            foreach entry $entries x $xs {
+                lassign $entry cell d g s
+                ota_device $cell $x [expr {$base - [gate_bottom $cell]}] $d $g $s S$k C[expr {$k + 1}]
+            }
+            set ring_kind [expr {$kind eq "p" ? "n" : "p"}]
+            lassign [tie_ring $ring_kind $cells $xs $tap $ring_bottom C$k $bulk] a b
+            set left [expr {min($left, $a)}]
+            set right [expr {max($right, $b)}]
+            if {$kind eq "p"} {
+                set well [list [expr {$a - 0.6}] [expr {$ring_bottom - 0.6}] [expr {$b + 0.6}] [expr {$tap + 0.6}]]
+                rect nwell {*}$well
+                lappend wells [list $bulk {*}$well]
+            }
         }
     }
-    rect nwell $well_left $well_bottom $well_right $well_top
+    # wells of one net closer than 0.62 um (NW.b) are joined
+    foreach a $wells {
+        lassign $a net ax1 ay1 ax2 ay2
+        foreach b $wells {
+            lassign $b net2 bx1 by1 bx2 by2
+            if {$net2 ne $net || $by2 >= $ay1 || $ay1 - $by2 >= 0.62} {continue}
+            set x1 [expr {max($ax1, $bx1)}]
+            set x2 [expr {min($ax2, $bx2)}]
+            if {$x2 > $x1} {rect nwell $x1 $by2 $x2 $ay1}
+        }
+    }
 
-    # side connectors: M nets on the left, P nets on the right
-    set spines {
-        l tail {C0 C1 C2}
-        l vdd {C1 C2 C3 C4 C5 C6 C7}
-        l vss {C7 C8 C9}
-        l vbp {C2 C3 C4 C5 C6}
-        l fm {C0 C7 C8}
-        l outm {C4 C7}
-        l sm {C3 C4}
-        l bsm {C5 C6}
-        l bdm {C6 C7 C8}
-        l gbm {C6 C7}
-        r fp {C0 C7 C8}
-        r outp {C4 C7}
-        r sp {C3 C4}
-        r bsp {C5 C6}
-        r bdp {C6 C7 C8}
-        r gbp {C6 C7}
+    # SIDE CONNECTORS
+    # A net on more than one channel gets a spine: M nets and the shared
+    # nets on the left, P nets on the right.
+    set reach {}
+    dict for {chan info} $channels {
+        dict for {net ty} [dict get $info tracks] {
+            dict lappend reach $net [list $ty $chan]
+        }
     }
     set xl [expr {$left - 1.0}]
     set xr [expr {$right + 1.0}]
-    foreach {side net chans} $spines {
-        set stops [lmap c $chans {list $c $net}]
-        if {$side eq "l"} {
-            spine $xl [track_y [lindex $chans 0] $net] $stops
+    foreach net [lsort [dict keys $reach]] {
+        set stops [lsort -real -decreasing -index 0 [dict get $reach $net]]
+        if {[llength $stops] < 2} {continue}
+        set stops [lmap stop $stops {list [lindex $stop 1] $net}]
+        set ytop [track_y [lindex $stops 0 0] $net]
+        if {[ota_side $net] eq "l"} {
+            spine $xl $ytop $stops
             set xl [expr {$xl - 0.7}]
         } else {
-            spine $xr [track_y [lindex $chans 0] $net] $stops
+            spine $xr $ytop $stops
             set xr [expr {$xr + 0.7}]
         }
     }
 
-    # cascode gate resistors beside the NMOS row, outside the spines
-    set ycas [lindex $layout 7 5]
+    # cascode gate resistors outside the spines, level with their cascodes
+    set gate_row ""
+    for {set k 0} {$k < [llength $rows]} {incr k} {
+        if {"gcm" in [lindex $gates $k]} {set gate_row $k}
+    }
+    set row_of_gb ""
+    for {set k 0} {$k < [llength $rows]} {incr k} {
+        if {"gbm" in [lindex $over $k]} {set row_of_gb $k}
+    }
     lassign $gate_ends low high
+    set yc [track_y C[expr {$gate_row + 1}] gcm]
+    set yres [expr {$yc - $low + 1.0}]
     foreach x [list [expr {$xl - 0.5}] [expr {$xr + 0.5}]] side {m p} {
-        place ota_rgate $x $ycas
-        m2_to C7 gb$side $x [expr {$ycas + $high}]
-        m2_to C8 gc$side $x [expr {$ycas + $low}]
+        place ota_rgate $x $yres
+        m2_to S$row_of_gb gb$side $x [expr {$yres + $high}]
+        m2_to C[expr {$gate_row + 1}] gc$side $x [expr {$yres + $low}]
     }
     draw_tracks
 
@@ -1196,15 +1404,12 @@ proc cmfb_cell {} {
 }
 
 # RESIDUE STAGE
-# The OTA sits at the bottom, mirrored so that its outputs face the
-# array's, with its input pair on top. The array sits above its right part
-# and the CMFB above its left part. The summing nodes leave the array on
-# Metal5 at equal distances from its centre, over a Metal4 strip at vss
-# that shields them from the switch rows and the DAC and digit tracks of
-# the array's lower channels. Both then step left by the same length over
-# a Metal4 plate at vss and drop onto the input pair's gate tracks.
-
-set stage_centre 38.5
+# The OTA stands left of the array, the CMFB in the corner that the OTA's
+# short tail rows leave free. The OTA is placed so that its input pair's
+# gate tracks lie level with the summing-node tracks of the array's
+# channel A, and each summing node runs straight on along its own track
+# into the OTA. The outputs, supplies and the CMFB's lines join the OTA's
+# tracks and spines.
 
 proc remember {cell} {
     global info channels vias spines ports
@@ -1214,9 +1419,8 @@ proc remember {cell} {
 }
 
 proc xf {cell x y} {
-    global origin stage_centre
+    global origin
     lassign [dict get $origin $cell] ox oy
-    if {$cell eq "ota"} {return [list [expr {$ox - $x}] [expr {$oy + $y}]]}
     return [list [expr {$ox + $x}] [expr {$oy + $y}]]
 }
 
@@ -1248,10 +1452,29 @@ proc leaf_box {cell} {
     return [list [expr {min($x1, $x2)}] $y1 [expr {max($x1, $x2)}] $y2]
 }
 
-proc on_track {cell chan net x} {
-    lassign [leaf_track $cell $chan $net] a b y
-    if {$x < $a - 0.3 || $x > $b + 0.3} {error "$net of $cell does not reach x = $x"}
-    return $y
+# Channels of a leaf that hold a net, top first.
+proc leaf_channels {cell net} {
+    global info
+    set found {}
+    dict for {chan data} [dict get $info $cell channels] {
+        if {[dict exists $data tracks $net]} {
+            lappend found [list [dict get $data tracks $net] $chan]
+        }
+    }
+    return [lmap f [lsort -real -decreasing -index 0 $found] {lindex $f 1}]
+}
+
+# The channel of a leaf whose track of the net lies nearest to y.
+proc nearest_channel {cell net y} {
+    set best ""
+    foreach chan [leaf_channels $cell $net] {
+        set d [expr {abs([lindex [leaf_track $cell $chan $net] 2] - $y)}]
+        if {$best eq "" || $d < $distance} {
+            set best $chan
+            set distance $d
+        }
+    }
+    return $best
 }
 
 proc via35_at {x y} {
@@ -1278,152 +1501,152 @@ proc edge_pin {cell chan net edge} {
     }
 }
 
+# Metal3 from a leaf's track on to x, then a Metal3 to Metal5 stack there.
+proc track_stack {cell chan net x} {
+    lassign [leaf_track $cell $chan $net] a b y
+    if {$x < $a} {hwire m3 [expr {$x - 0.3}] $a $y 0.3}
+    if {$x > $b} {hwire m3 $b [expr {$x + 0.3}] $y 0.3}
+    via35_at $x $y
+    return $y
+}
+
+# A Metal5 drop from a CMFB spine's foot onto the OTA's track of the net,
+# moved right where it would land on one of the OTA's spines.
+proc cmfb_drop {net} {
+    global info
+    lassign [leaf_spine cmfb $net] sx top bottom
+    set x $sx
+    set spines [lmap n [dict keys [dict get $info ota spines]] {lindex [leaf_spine ota $n] 0}]
+    while {1 in [lmap s $spines {expr {abs($s - $x) < 0.65}}]} {
+        set x [expr {$x + 0.7}]
+    }
+    set y [expr {$bottom + 0.15}]
+    via4_at $sx $y
+    if {abs($sx - $x) > 0.01} {hwire m5 $sx $x $y 0.3}
+    set chan [lindex [leaf_channels ota $net] 0]
+    set yo [track_stack ota $chan $net $x]
+    vwire m5 $x $y $yo 0.3
+}
+
+# Metal5 from (x, y) across to a spine of the OTA, and along it if the
+# spine does not reach y.
+proc to_ota_spine {net x y} {
+    lassign [leaf_spine ota $net] sx top bottom
+    hwire m5 $sx $x $y 0.3
+    set ys [expr {min(max($y, $bottom + 0.3), $top - 0.3)}]
+    if {abs($ys - $y) > 0.01} {vwire m5 $sx $y $ys 0.3}
+    via4_at $sx $ys
+}
+
 proc stage_cell {} {
-    global origin info stage_centre
-    set centre $stage_centre
-    set array_bottom [lindex [dict get $info array bbox] 1]
-    set ota_y [expr {$array_bottom - 6.0}]
+    global origin info ota_outline
 
     # PLACEMENT
-    # The array's outm spine stands over the OTA's and the CMFB's outp
-    # spine over the OTA's, and the CMFB's outm spine ends level with the
-    # array's outp spine, so that each output has one straight join and one
-    # drop of the same length onto the OTA's output track.
-    set origin [dict create ota [list $centre $ota_y] array {0 0} cmfb {0 0}]
-    set shift [expr {[lindex [leaf_spine ota outm] 0] - [lindex [leaf_spine array outm] 0]}]
-    set cmfb_x [expr {[lindex [leaf_spine ota outp] 0] - [lindex [leaf_spine cmfb outp] 0]}]
-    set cmfb_y [expr {[lindex [leaf_spine array outp] 2] - [lindex [leaf_spine cmfb outm] 2]}]
-    dict set origin array [list $shift 0]
-    dict set origin cmfb [list $cmfb_x $cmfb_y]
-    if {[lindex [leaf_box array] 0] - [lindex [leaf_box cmfb] 2] < 3.0} {
-        error "the CMFB and the array overlap"
+    # The array's channel A tracks of sump and summ and the OTA's tracks of
+    # inm and inp are 1.2 um apart in both, so one shift lines up both.
+    set origin [dict create ota {0 0} array {0 0} cmfb {0 0}]
+    set input [lindex [leaf_channels ota inm] 0]
+    set shift_y [expr {[lindex [leaf_track array A sump] 2] - [lindex [leaf_track ota $input inm] 2]}]
+    set gap 3.0
+    set shift_x [expr {[lindex [leaf_box ota] 2] + $gap - [lindex [leaf_box array] 0]}]
+    dict set origin ota [list 0 $shift_y]
+    dict set origin array [list $shift_x 0]
+    if {abs([lindex [leaf_track array A summ] 2] - [lindex [leaf_track ota $input inp] 2]) > 0.001} {
+        error "the summing-node tracks and the input tracks are not level"
     }
+
+    # The CMFB stands in the OTA's free corner, 0.8 um over the first row
+    # that reaches under it.
+    lassign [leaf_box ota] ota_left ota_bottom ota_right ota_top
+    lassign [dict get $info cmfb bbox] a b c d
+    set cmfb_x [expr {$ota_left + 0.3 - $a}]
+    set floor -1e9
+    foreach row $ota_outline {
+        lassign $row left top
+        if {$left < $cmfb_x + $c + 1.0} {set floor [expr {max($floor, $top + $shift_y)}]}
+    }
+    dict set origin cmfb [list $cmfb_x [expr {$floor + 0.8 - $b}]]
 
     cellname create residue_stage
     load residue_stage
-    place array $shift 0
-    place ota $centre $ota_y h
-    place cmfb $cmfb_x $cmfb_y
+    place array $shift_x 0
+    place ota 0 $shift_y
+    place cmfb {*}[dict get $origin cmfb]
 
     # SUMMING NODES
-    # sump steps left above summ, so neither crosses the other.
-    set offset 5.5
-    set array_centre [expr {$centre + $shift}]
-    set shield_top -15.65
-    set shield_bottom [expr {$array_bottom - 0.45}]
-    set jog_top [expr {$array_bottom - 1.2}]
-    set jog_pitch 2.4
-    lassign [leaf_track array B vss] a b yv
-    foreach net {sump summ} input {inm inp} side {-1 1} k {0 1} {
-        set xa [expr {$array_centre + $side * $offset}]
-        set xo [expr {$centre + $side * $offset}]
-        set ya [on_track array A $net $xa]
-        set yo [on_track ota C1 $input $xo]
-        set yj [expr {$jog_top - $k * $jog_pitch}]
-        via35_at $xa $ya
-        vwire m5 $xa $ya $yj 0.3
-        hwire m5 $xo $xa $yj 0.3
-        vwire m5 $xo $yj $yo 0.3
-        via35_at $xo $yo
-        rect m4 [expr {$xa - 2.0}] $shield_top [expr {$xa + 2.0}] $shield_bottom
-        if {$xa > $a && $xa < $b} {via3_at $xa $yv}
+    foreach net {sump summ} pin {inm inp} {
+        lassign [leaf_track array A $net] a b y
+        lassign [leaf_track ota $input $pin] oa ob oy
+        hwire m3 [expr {$ob - 0.3}] [expr {$a + 0.3}] $y 0.3
     }
-    rect m4 [expr {$centre - $offset - 2.0}] $shield_bottom \
-        [expr {$array_centre + $offset + 2.0}] [expr {$jog_top - $jog_pitch - 1.0}]
+    set sum_bottom [expr {[lindex [leaf_track array A summ] 2] - 0.6}]
 
     # OUTPUTS
-    foreach {cell net} {array outm cmfb outp} {
-        lassign [leaf_spine $cell $net] x top bottom
-        lassign [leaf_spine ota $net] ox otop obottom
-        vwire m4 $x [expr {$bottom + 0.3}] [expr {$otop - 0.3}] 0.3
-    }
-    # The array's outp drop steps left in the gap on Metal4, under the
-    # CMFB's vcmc drop, so that it passes the input pair's gate tracks and
-    # the summing nodes as far off as the CMFB's outm drop does.
-    lassign [leaf_spine cmfb outm] xm top bottom
-    lassign [leaf_spine cmfb vcmc] xc top bottom
-    set xp [expr {($xm + $xc) / 2.0}]
-    set ystep [expr {$array_bottom - 2.5}]
-    foreach {cell net} {array outp cmfb outm cmfb vcmc} {
-        lassign [leaf_spine $cell $net] x top bottom
-        set y [expr {$bottom + 0.15}]
-        via4_at $x $y
-        if {$net eq "outp"} {
-            vwire m5 $x $y $ystep 0.3
-            via4_at $x $ystep
-            hwire m4 $xp $x $ystep 0.3
-            via4_at $xp $ystep
-            set x $xp
-            set y $ystep
-        }
-        # The vcmc track ends at the OTA's common-mode devices, short of the
-        # CMFB's drop, and is carried on to it along its own track.
-        lassign [leaf_track ota C4 $net] a b yt
-        if {$x > $b + 0.3} {hwire m3 [expr {$b - 0.3}] [expr {$x + 0.3}] $yt 0.3}
-        if {$x < $a - 0.3} {hwire m3 [expr {$x - 0.3}] [expr {$a + 0.3}] $yt 0.3}
-        set yo [on_track ota C4 $net [expr {min(max($x, $a), $b)}]]
-        vwire m5 $x $y $yo 0.3
-        via35_at $x $yo
+    # Each output leaves the OTA's cascode row nearest the array's channel C
+    # on its own track, turns down or up in the gap on Metal4 and runs into
+    # the array on that channel's track. Both carry on down the gap to their
+    # pins at the bottom.
+    lassign [leaf_box array] array_left array_bottom array_right array_top
+    set stage_bottom [expr {min($array_bottom, [lindex [leaf_box ota] 1])}]
+    set y_array [lindex [leaf_track array C outp] 2]
+    set chan [nearest_channel ota outp $y_array]
+    foreach net {outp outm} x [list [expr {$ota_right + 1.0}] [expr {$ota_right + 1.8}]] {
+        lassign [leaf_track ota $chan $net] a b yo
+        lassign [leaf_track array C $net] aa ab ya
+        hwire m3 [expr {$b - 0.3}] [expr {$x + 0.3}] $yo 0.3
+        via3_at $x $yo
+        hwire m3 [expr {$x - 0.3}] [expr {$aa + 0.3}] $ya 0.3
+        via3_at $x $ya
+        if {max($yo, $ya) > $sum_bottom} {error "$net crosses the summing nodes in the gap"}
+        vwire m4 $x [expr {max($yo, $ya) + 0.15}] $stage_bottom 0.3
+        pin $net m4 $x [expr {$stage_bottom + 0.15}]
     }
 
     # SUPPLIES
-    # The CMFB takes vss from the array's vss spine beside it and vdd from
-    # the OTA's top vdd track below it. The array's vss leaves the end of
-    # its channel B track on Metal5 and its vdd spine steps over in the gap,
-    # and both go down on Metal4 over the OTA's own vss and vdd spines.
-    lassign [leaf_track cmfb K0 vss] a b y
-    set xs [lindex [leaf_spine array vss] 0]
-    via35_at $b $y
-    hwire m5 $b $xs $y 0.4
-    via4_at $xs $y
-    lassign [leaf_track cmfb K1 vdd] a b y
-    set yo [on_track ota C1 vdd $b]
-    via35_at $b $y
-    vwire m5 $b $y $yo 0.3
-    via35_at $b $yo
+    # The array's vdd leaves its channel C track, and its vss its left
+    # spine, on Metal5 to the OTA's vdd and vss spines. The CMFB takes vdd
+    # from the OTA's top full row and vss from the array's frame.
+    lassign [leaf_track array C vdd] a b y
+    via35_at $a $y
+    to_ota_spine vdd $a $y
+    lassign [leaf_spine array vss] x top bottom
+    set y [expr {$bottom + 0.15}]
+    via4_at $x $y
+    to_ota_spine vss $x $y
 
-    set step_vss [expr {$array_bottom - 1.5}]
-    set step_vdd [expr {$array_bottom - 3.5}]
-    lassign [leaf_track array B vss] a b y
-    lassign [leaf_spine ota vss] x top bottom
+    set cmfb_bottom [lindex [leaf_box cmfb] 1]
+    foreach chan [leaf_channels ota vdd] {
+        if {[lindex [leaf_track ota $chan vdd] 2] < $cmfb_bottom - 0.5} break
+    }
+    lassign [leaf_track cmfb K1 vdd] a b y
     via35_at $b $y
-    vwire m5 $x $y $step_vss 0.3
-    via4_at $x $step_vss
-    vwire m4 $x $step_vss [expr {$top - 0.3}] 0.3
-    lassign [leaf_spine array vdd] xa top abottom
-    lassign [leaf_spine ota vdd] x top bottom
-    set y [expr {$abottom + 0.15}]
-    via4_at $xa $y
-    vwire m5 $xa $y $step_vdd 0.3
-    hwire m5 $x $xa $step_vdd 0.3
-    via4_at $x $step_vdd
-    vwire m4 $x $step_vdd [expr {$top - 0.3}] 0.3
+    set yo [track_stack ota $chan vdd $b]
+    vwire m5 $b $y $yo 0.3
+    lassign [leaf_track cmfb K0 vss] a b y
+    via35_at $b $y
+    hwire m5 $b [expr {$array_left + 1.5}] $y 0.4
+
+    # CMFB TO OTA
+    foreach net {outp outm vcmc} {
+        cmfb_drop $net
+    }
 
     # PINS
-    # Array nets leave on the right, OTA and CMFB nets on the left, the
-    # outputs at the bottom down the OTA's output spines.
-    set left [expr {min([lindex [leaf_box cmfb] 0], [lindex [leaf_box ota] 0])}]
-    set right [expr {max([lindex [leaf_box array] 2], [lindex [leaf_box ota] 2])}]
-    set bottom [lindex [leaf_box ota] 1]
+    # Array nets leave on the right, OTA and CMFB nets on the left.
+    set left [expr {min([lindex [leaf_box cmfb] 0], $ota_left)}]
     foreach {chan nets} {
         A {vcmi}
         B {pse pd2e pd3e pl2e pl3e vss}
         C {vdd vinp vinm cinp cinm refp refn ps ps_b pa pa_b pl2 pl2_b pl3 pl3_b pd2 pd2_b pd3 pd3_b}
         D {dp dp_b dn dn_b dz dz_b}
     } {
-        foreach net $nets {edge_pin array $chan $net $right}
+        foreach net $nets {edge_pin array $chan $net $array_right}
     }
-    foreach {cell chan net} {
-        ota C2 vbp ota C5 vbpc ota C7 vbnc ota C9 vbn
-        cmfb K0 vcm cmfb K0 vbcm cmfb K1 cm1 cmfb K1 cm2 cmfb K1 wk cmfb K1 wk_b
-        cmfb K2 cm1_b cmfb K2 cm2_b
-    } {
-        edge_pin $cell $chan $net $left
+    foreach net {vbp vbpc vbnc vbn} {
+        edge_pin ota [lindex [leaf_channels ota $net] end] $net $left
     }
-    foreach net {outp outm} {
-        lassign [leaf_spine ota $net] x top obottom
-        vwire m4 $x [expr {$obottom + 0.3}] $bottom 0.3
-        pin $net m4 $x [expr {$bottom + 0.15}]
+    foreach {chan net} {K0 vcm K0 vbcm K1 cm1 K1 cm2 K1 wk K1 wk_b K2 cm1_b K2 cm2_b} {
+        edge_pin cmfb $chan $net $left
     }
 
     select top cell
