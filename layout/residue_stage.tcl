@@ -766,31 +766,31 @@ proc port_label {net} {
 # gates go down to a channel under it.
 
 proc ota_sizes {} {
-    # name  type  w per finger  l  fingers  fingers per unit  d g s  rows
+    # name  type  w per finger  l  fingers  fingers per unit  d g s  interleaved with  rows
     return {
-        tail  p 10 2    80 10 tail vbp  vdd  {0 0 1 1 2 2 3 3}
-        srcm  p 8  2    20 5  sm   vbp  vdd  {4 6}
-        srcp  p 8  2    20 5  sp   vbp  vdd  {4 6}
-        pcasm p 10 1    24 4  outm vbpc sm   {4 6}
-        pcasp p 10 1    24 4  outp vbpc sp   {4 6}
-        brefm p 4  0.5  8  4  bdm  vbnc bsm  {5}
-        brefp p 4  0.5  8  4  bdp  vbnc bsp  {5}
-        binm  p 4  0.5  8  4  gbm  fm   bsm  {5}
-        binp  p 4  0.5  8  4  gbp  fp   bsp  {5}
-        inp   p 5  0.25 16 2  fm   inp  tail {5}
-        inm   p 5  0.25 16 2  fp   inm  tail {5}
-        cmm   p 10 0.5  4  2  sm   vcmc vdd  {7}
-        cmp   p 10 0.5  4  2  sp   vcmc vdd  {7}
-        btm   p 10 2    16 4  bsm  vbp  vdd  {7}
-        btp   p 10 2    16 4  bsp  vbp  vdd  {7}
-        ncasm n 8  0.8  12 4  outm gcm  fm   {8}
-        ncasp n 8  0.8  12 4  outp gcp  fp   {8}
-        bldm  n 8  4    2  2  bdm  bdm  vss  {8}
-        bldp  n 8  4    2  2  bdp  bdp  vss  {8}
-        blom  n 8  4    2  2  gbm  bdm  vss  {8}
-        blop  n 8  4    2  2  gbp  bdp  vss  {8}
-        sinkm n 7  1.5  20 4  fm   vbn  vss  {9}
-        sinkp n 7  1.5  20 4  fp   vbn  vss  {9}
+        tail  p 10 2    80 10 tail vbp  vdd  -     {0< 0> 1< 1> 2< 2> 3< 3>}
+        srcm  p 8  2    20 5  sm   vbp  vdd  srcp  {4< 4> 6< 6>}
+        srcp  p 8  2    20 5  sp   vbp  vdd  srcm  {}
+        pcasm p 10 1    24 4  outm vbpc sm   pcasp {4 6}
+        pcasp p 10 1    24 4  outp vbpc sp   pcasm {}
+        brefm p 4  0.5  8  4  bdm  vbnc bsm  binm  {5<}
+        binm  p 4  0.5  8  4  gbm  fm   bsm  brefm {}
+        inp   p 5  0.25 16 2  fm   inp  tail inm   {5}
+        inm   p 5  0.25 16 2  fp   inm  tail inp   {}
+        brefp p 4  0.5  8  4  bdp  vbnc bsp  binp  {5>}
+        binp  p 4  0.5  8  4  gbp  fp   bsp  brefp {}
+        btm   p 10 2    16 4  bsm  vbp  vdd  btp   {7< 7>}
+        btp   p 10 2    16 4  bsp  vbp  vdd  btm   {}
+        cmm   p 10 0.5  4  2  sm   vcmc vdd  cmp   {7}
+        cmp   p 10 0.5  4  2  sp   vcmc vdd  cmm   {}
+        bldm  n 8  4    2  1  bdm  bdm  vss  blom  {8<}
+        blom  n 8  4    2  1  gbm  bdm  vss  bldm  {}
+        ncasm n 8  0.8  12 4  outm gcm  fm   ncasp {8}
+        ncasp n 8  0.8  12 4  outp gcp  fp   ncasm {}
+        bldp  n 8  4    2  1  bdp  bdp  vss  blop  {8>}
+        blop  n 8  4    2  1  gbp  bdp  vss  bldp  {}
+        sinkm n 7  1.5  20 4  fm   vbn  vss  sinkp {9}
+        sinkp n 7  1.5  20 4  fp   vbn  vss  sinkm {}
     }
 }
 
@@ -843,31 +843,30 @@ proc ota_cells {sizes} {
 }
 
 # Rows from the size table. A device or pair takes an equal share of its
-# units in each row that it lists; one listed twice in a row takes both
-# ends of it. Neighbouring entries of one well or substrate form a segment.
+# units in each row that its first entry lists: N in the middle of row N,
+# N< at its left end, N> at its right end with the units in mirror order.
+# Neighbouring entries of one well or substrate form a segment.
 proc ota_rows {sizes} {
-    set names [dict keys $sizes]
     set groups {}
-    foreach name $names {
-        set stem [string range $name 0 end-1]
-        if {[string index $name end] eq "p" && "${stem}m" in $names} {continue}
-        if {[string index $name end] eq "m" && "${stem}p" in $names} {
-            lappend groups [list $name ${stem}p]
-        } else {
-            lappend groups [list $name]
-        }
+    set grouped {}
+    dict for {name entry} $sizes {
+        if {$name in $grouped} {continue}
+        set with [lindex $entry 8]
+        set group [expr {$with eq "-" ? [list $name] : [list $name $with]}]
+        lappend groups $group
+        lappend grouped {*}$group
     }
     set rows {}
     foreach group $groups {
         set lead [dict get $sizes [lindex $group 0]]
-        set list [lindex $lead 8]
+        set list [lindex $lead 9]
         set parts [llength $list]
         for {set k 0} {$k < $parts} {incr k} {
-            set row [lindex $list $k]
-            set twice [expr {[llength [lsearch -all -exact $list $row]] > 1}]
-            set first [expr {[lsearch -exact $list $row] == $k}]
-            set place [expr {!$twice ? "middle" : ($first ? "left" : "right")}]
+            set row [string trimright [lindex $list $k] "<>"]
+            set end [string index [lindex $list $k] end]
+            set place [expr {$end eq "<" ? "left" : ($end eq ">" ? "right" : "middle")}]
             set entries [ota_units $sizes $group $k $parts]
+            if {$place eq "right"} {set entries [lreverse $entries]}
             set kind [lindex $lead 0]
             set bulk [expr {$kind eq "n" ? "vss" : ([lindex $lead 7] eq "tail" ? "tail" : "vdd")}]
             set dummy [ota_cell_name $kind [lindex $lead 1] [lindex $lead 2] d]
@@ -880,7 +879,7 @@ proc ota_rows {sizes} {
         set pieces [dict get $rows $row]
         set ordered {}
         foreach place {left middle right} {
-            foreach piece $pieces {
+            foreach piece [expr {$place eq "right" ? [lreverse $pieces] : $pieces}] {
                 if {[lindex $piece 0] eq $place} {lappend ordered $piece}
             }
         }
@@ -1001,13 +1000,26 @@ proc ota_side {net} {
     return l
 }
 
-# Gate nets of a channel, the input pair's with one other net between
-# them at the summing nodes' pitch in the array.
-proc gate_order {nets} {
+# Nets of a channel: the M half of each pair on top and the P half
+# mirrored below, so that both halves have like neighbours. Under the
+# input pair this leaves one net between inm and inp, which then lie at
+# the summing nodes' pitch in the array.
+proc mirror_order {nets} {
     set nets [lsort -unique $nets]
-    if {"inm" ni $nets || "inp" ni $nets} {return $nets}
-    set others [lsearch -all -inline -not -regexp $nets {^in[mp]$}]
-    return [concat [lrange $others 0 end-1] inm [lindex $others end] inp]
+    set upper {}
+    set middle {}
+    set lower {}
+    foreach net $nets {
+        set stem [string range $net 0 end-1]
+        if {[string index $net end] eq "m" && "${stem}p" in $nets} {
+            lappend upper $net
+        } elseif {[string index $net end] eq "p" && "${stem}m" in $nets} {
+            set lower [linsert $lower 0 $net]
+        } else {
+            lappend middle $net
+        }
+    }
+    return [concat $upper $middle $lower]
 }
 
 # Wells of two rows on different nets, one above the other, need 1.8 um
@@ -1032,8 +1044,8 @@ proc ota_cell {} {
     set spines {}
     set ports {}
     set sizes {}
-    foreach {name type w l fingers unit d g s rows} [ota_sizes] {
-        dict set sizes $name [list $type $w $l $fingers $unit $d $g $s $rows]
+    foreach {name type w l fingers unit d g s with rows} [ota_sizes] {
+        dict set sizes $name [list $type $w $l $fingers $unit $d $g $s $with $rows]
     }
     ota_cells $sizes
     set gate_ends [rppd_cell ota_rgate 1 2]
@@ -1056,8 +1068,8 @@ proc ota_cell {} {
                 if {$gate ne "dummy"} {lappend g $gate}
             }
         }
-        lappend over [lsort -unique $o]
-        lappend gates [gate_order $g]
+        lappend over [mirror_order $o]
+        lappend gates [mirror_order $g]
         lappend bulks [lsort -unique $b]
     }
 
