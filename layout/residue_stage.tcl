@@ -1135,11 +1135,21 @@ proc ota_cell {} {
                 set column_bottom [expr {max($column_bottom, [lindex [dict get $geo columns] 0 1] + $lift)}]
             }
         }
+        # tracks over a row spread over its height, up to 2 um apart
         set count [llength [lindex $over $k]]
-        set track_top [expr {max($column_top - 0.25, $column_bottom + 0.25 + 0.6 * ($count - 1))}]
+        set pitch 0.6
+        if {$count > 1} {
+            set pitch [expr {min(2.0, max(0.6, ($column_top - $column_bottom - 0.5) / ($count - 1)))}]
+        }
+        set track_top [expr {max($column_top - 0.25, $column_bottom + 0.25 + $pitch * ($count - 1))}]
         set height [expr {max($height, $track_top + 0.45)}]
         set base [expr {$tap - 0.45 - $height}]
         channel S$k [expr {$base + $track_top}] [lindex $over $k]
+        set index 0
+        foreach net [lindex $over $k] {
+            dict set channels S$k tracks $net [expr {$base + $track_top - $index * $pitch}]
+            incr index
+        }
         set ring_bottom [expr {$base - 0.45}]
         lappend layout [list [lindex $across $k] $base $tap $ring_bottom]
         set y [expr {$ring_bottom - 0.75}]
