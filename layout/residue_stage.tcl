@@ -994,9 +994,32 @@ proc gate_bottom {cell} {
     return $bottom
 }
 
-# Side of the OTA on which a net's spine stands.
+# Gate nets of a channel in mirror order. Under the input pair the other
+# gate nets go on top and a vss track lies between inm and inp, level with
+# the vss track between the summing nodes in the array: a bias line there
+# took the summing nodes' step.
+proc gate_order {nets} {
+    set nets [mirror_order $nets]
+    if {"inm" ni $nets || "inp" ni $nets} {return $nets}
+    set paired {}
+    set others {}
+    foreach net $nets {
+        set stem [string range $net 0 end-1]
+        if {[string index $net end] in {m p} && "${stem}m" in $nets && "${stem}p" in $nets} {
+            lappend paired $net
+        } else {
+            lappend others $net
+        }
+    }
+    set half [expr {[llength $paired] / 2}]
+    return [concat $others [lrange $paired 0 $half-1] vss [lrange $paired $half end]]
+}
+
+# Side of the OTA on which a net's spine stands. Both outputs leave on the
+# right, towards the array, so that neither output track runs the row's
+# length twice.
 proc ota_side {net} {
-    if {[regexp {^(fp|sp|outp|bsp|bdp|gbp|gcp|tail|vbp|vdd|vss)$} $net]} {return r}
+    if {[regexp {^(fp|sp|outp|outm|bsp|bdp|gbp|gcp|tail|vbp|vdd|vss)$} $net]} {return r}
     return l
 }
 
@@ -1069,7 +1092,7 @@ proc ota_cell {} {
             }
         }
         lappend over [mirror_order $o]
-        lappend gates [mirror_order $g]
+        lappend gates [gate_order $g]
         lappend bulks [lsort -unique $b]
     }
 
@@ -1191,6 +1214,15 @@ proc ota_cell {} {
             set x1 [expr {max($ax1, $bx1)}]
             set x2 [expr {min($ax2, $bx2)}]
             if {$x2 > $x1} {rect nwell $x1 $by2 $x2 $ay1}
+        }
+    }
+
+    # The vss shield under the input pair runs the length of its gate tracks.
+    dict for {chan data} $channels {
+        if {[dict exists $data tracks inm] && [dict exists $data tracks vss] && [regexp {^C} $chan]} {
+            foreach v [dict get $vias $chan] {
+                if {[lindex $v 0] eq "inm"} {dict lappend vias $chan [list vss [lindex $v 1]]}
+            }
         }
     }
 
@@ -1533,11 +1565,12 @@ proc track_stack {cell chan net x} {
 }
 
 # A Metal5 drop from a CMFB spine's foot onto the OTA's track of the net,
-# moved right where it would land on one of the OTA's spines.
-proc cmfb_drop {net} {
+# at x or, by default, under the spine, and moved right where it would
+# land on one of the OTA's spines.
+proc cmfb_drop {net {x ""}} {
     global info
     lassign [leaf_spine cmfb $net] sx top bottom
-    set x $sx
+    if {$x eq ""} {set x $sx}
     set spines [lmap n [dict keys [dict get $info ota spines]] {lindex [leaf_spine ota $n] 0}]
     while {1 in [lmap s $spines {expr {abs($s - $x) < 0.65}}]} {
         set x [expr {$x + 0.7}]
@@ -1596,7 +1629,8 @@ proc stage_cell {} {
     place cmfb {*}[dict get $origin cmfb]
 
     # SUMMING NODES
-    foreach net {sump summ} pin {inm inp} {
+    # The vss tracks between them join across the gap.
+    foreach net {sump summ vss} pin {inm inp vss} {
         lassign [leaf_track array A $net] a b y
         lassign [leaf_track ota $input $pin] oa ob oy
         hwire m3 [expr {$ob - 0.3}] [expr {$a + 0.3}] $y 0.3
@@ -1649,9 +1683,15 @@ proc stage_cell {} {
     hwire m5 $b [expr {$array_left + 1.5}] $y 0.4
 
     # CMFB TO OTA
-    foreach net {outp outm vcmc} {
-        cmfb_drop $net
-    }
+    # The outputs land 3 um either side of the middle of the OTA's cascode
+    # units, so that both drops and track ends are alike.
+    set chan [lindex [leaf_channels ota outp] 0]
+    lassign [leaf_track ota $chan outp] a1 b1
+    lassign [leaf_track ota $chan outm] a2 b2
+    set middle [expr {(min($a1, $a2) + max($b1, $b2)) / 2.0}]
+    cmfb_drop outp [expr {$middle - 3.0}]
+    cmfb_drop outm [expr {$middle + 3.0}]
+    cmfb_drop vcmc
 
     # PINS
     # Array nets leave on the right, OTA and CMFB nets on the left.
