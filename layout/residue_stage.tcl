@@ -305,14 +305,7 @@ proc device {cell x yrow d g s upper lower} {
     }
     # a dummy's gates are strapped to its own columns on Metal2
     if {$g eq "dummy"} {
-        set gy [lindex [dict get $geo gates] 0 1]
-        foreach column [dict get $geo columns] {
-            vwire m2 [expr {$x + [lindex $column 0]}] [expr {$yrow + [lindex $column 1] + 0.1}] \
-                [expr {$yrow + $gy}] 0.2
-        }
-        set first [lindex [dict get $geo columns] 0 0]
-        set last [lindex [dict get $geo columns] end 0]
-        hwire m2 [expr {$x + $first - 0.1}] [expr {$x + $last + 0.1}] [expr {$yrow + $gy}] 0.29
+        strap_dummy $geo $x $yrow
         return
     }
     foreach gate [dict get $geo gates] {
@@ -463,6 +456,17 @@ proc draw_array_caps {ys} {
 }
 
 # Centres for a row of cells, each gap between device edges given.
+proc strap_dummy {geo x y} {
+    set gy [lindex [dict get $geo gates] 0 1]
+    foreach column [dict get $geo columns] {
+        vwire m2 [expr {$x + [lindex $column 0]}] [expr {$y + [lindex $column 1] + 0.1}] \
+            [expr {$y + $gy}] 0.2
+    }
+    set first [lindex [dict get $geo columns] 0 0]
+    set last [lindex [dict get $geo columns] end 0]
+    hwire m2 [expr {$x + $first - 0.1}] [expr {$x + $last + 0.1}] [expr {$y + $gy}] 0.29
+}
+
 proc row_positions {cells gaps start} {
     global geometry
     set x $start
@@ -969,14 +973,7 @@ proc ota_device {cell x y d g s over lower} {
         incr index
     }
     if {$g eq "dummy"} {
-        set gy [lindex [dict get $geo gates] 0 1]
-        foreach column [dict get $geo columns] {
-            vwire m2 [expr {$x + [lindex $column 0]}] [expr {$y + [lindex $column 1] + 0.1}] \
-                [expr {$y + $gy}] 0.2
-        }
-        set first [lindex [dict get $geo columns] 0 0]
-        set last [lindex [dict get $geo columns] end 0]
-        hwire m2 [expr {$x + $first - 0.1}] [expr {$x + $last + 0.1}] [expr {$y + $gy}] 0.29
+        strap_dummy $geo $x $y
         return
     }
     foreach gate [dict get $geo gates] {
