@@ -12,8 +12,12 @@ Xcn2 vbp ng rs vss sg13_lv_nmos w=320u l=1u ng=32 ad=46.4p as=52.2p pd=329.28u p
 * Three quarters of the core resistor are rsil, whose +3.1e-3/K takes out
 * most of the core's PTAT rise: all rppd gave 49 uA at ss_cold and 118 uA
 * at ff, 85 C, so the OTA slewed too slowly when cold and ran out of output
-* range when hot at 1.08 V.
-Xrs rs rsm vss rsil w=1u l=340u
+* range when hot at 1.08 V. The rsil is split in four: as one 340 um
+* device its model lost the operating point of the noise deck at ss_cold.
+Xrs rs rsa vss rsil w=1u l=85u
+Xrsa rsa rsb vss rsil w=1u l=85u
+Xrsb rsb rsc vss rsil w=1u l=85u
+Xrsc rsc rsm vss rsil w=1u l=85u
 Xrs2 rsm vss vss rppd w=4u l=12u
 * the PMOS diode is vbp itself, at the current density of the OTA sources
 Xcp1 ng vbp vdd vdd sg13_lv_pmos w=60u l=2u ng=6 ad=11.6p as=11.6p pd=82.32u ps=82.32u
