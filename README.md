@@ -105,7 +105,7 @@ Two commands cover normal use:
 
 The datasheet, doc/datasheet.md, is kept with three more targets, all outside CI: `make records` runs the model's long records (INL and DNL at 64 hits per code, a 16,384-point spectrum) with the parameters of the worst model run of the last `make signoff` into doc/model-records.md, `make plots` draws the datasheet's plots from them with gnuplot, and `make datasheet RUN="..."` writes the results of the last `make signoff` into the datasheet's table.
 
-Two longer sweeps run outside CI and write generated pages to doc/, failures too. `make crossings` runs each block's shortest bench and the eight codes at five points of the supply, temperature and passive ranges that the corners miss, each at the crossing's own temperature and supply, into doc/crossings.md. The page now in doc/ was made at commit 2aec862, whose circuits are those of 9d80eac. Three of its decks have changed since: the eight-code deck has taken trtol 4, which gave the same codes at every corner, the settling deck prints two more figures, and the stability deck now finds its output levels by DC sweeps, which move its gains by up to 0.22 dB (doc/failures/ci-wall-time.md). Every row held at every crossing but the OTA's DC gain at ff, 85 C and 1.08 V: the output reached only +/-0.373 V there, so the full-swing gain was not measured, and one of two mismatch samples read 65.6 dB within +/-0.2 V (row: 66 dB). `make mismatch` runs the eight codes with three seeds at tt and the phase timing with five seeds at every corner into doc/mismatch.md. The page was made at commit b7e8827, whose circuits and phase bench are those of 9d80eac (the eight-code deck as above), and every row held (with mismatch: worst code error 0.60 LSB at tt, least non-overlap 1.18 ns at ff_hot).
+Two longer sweeps run outside CI and write generated pages to doc/, failures too. `make crossings` runs each block's shortest bench and the eight codes at five points of the supply, temperature and passive ranges that the corners miss, each at the crossing's own temperature and supply, into doc/crossings.md. `make mismatch` runs the eight codes with three seeds at tt and the phase timing with five seeds at every corner into doc/mismatch.md. Both pages were made on commit 992335a, the flatter bias and the compacted stage; the mismatch page says "with uncommitted changes" because the crossings page had just been rewritten in the same tree, and no source had changed. Every row held at every crossing but three. At ff, 85 C, 1.08 V the output reaches only +/-0.383 V, so the full-swing gain is not measured (row dc_gain_full_fast_hot_low, in signoff/pending), and the eight codes read 1.57 LSB there against 0.57 LSB at the locked corners. At ff, -40 C, 1.32 V the output common mode departs 111 mV in the settling step against the own row's 100 mV, a budget set by the PMOS room at 1.08 V, while that supply leaves 0.24 V more room there. At ff, 85 C, 1.32 V with wcs passives the eight-code run stopped in the wake-up with a timestep too small, as did one of the three mismatch samples of the eight codes at tt (doc/failures/codes-timestep-too-small.md). With mismatch the least non-overlap is 1.20 ns at ff_hot (row: 1 ns); the eight codes with mismatch are not measured, since one of their three samples stopped.
 
 After the supply comes up, rst_n must be held low for the 1 us wake-up (24 clocks at 24 MHz, 36 at 36 MHz), in which the bias starts and the CMFB's sense capacitors are held between vcm and vbcm. The first conversion starts on the third rising clock edge after rst_n is released, and its code is valid (with `valid` high for one clock) at the start of the next conversion.
 
