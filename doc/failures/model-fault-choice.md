@@ -13,6 +13,6 @@ The circuit fault that must move a model figure has to sit in a block still simu
 
 The trip points are no lever here: the trip-point deck searches 0 to 200 mV for hi and -200 to 0 mV for lo, which is the whole range that the redundancy absorbs, so a trip point it can find moves no code, and one outside stops the bench.
 
-The core resistor is the planted fault (tests/faults/bias_resistor_long.patch). It is aimed at the own row inl_nominal, one model run at tt without mismatch, rather than at the thirty runs of the sampled rows.
+The core resistor was the planted fault. It is aimed at the own row inl_nominal, one model run at tt without mismatch, rather than at the thirty runs of the sampled rows.
 
 When three quarters of the core resistor became rsil, for a flatter bias current over temperature, a slip of one zero in the resistor no longer starved the core enough: with the rppd part at l=120u instead of 12u the model read 0.379 LSB at tt, and with one rsil segment at l=850u instead of 85u 0.180 LSB (`signoff sim signoff/adc.toml model --corner tt --samples 0` on patched copies). The planted fault is now the core's wide device at w=32u instead of 320u (tests/faults/bias_core_narrow.patch), which left the bias block at 8.4 uA and the model at 40.4 LSB.
