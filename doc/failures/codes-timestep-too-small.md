@@ -9,4 +9,6 @@ After the bias core's resistor became three quarters rsil, two runs of the eight
 
 A copy of the ff_hot_wcs run with the bias nodes, vcmc, both outputs, cmp_clk and the array's first phases saved stopped at the same time step, and none of those nodes moved faster than 3.3 mV/ns in the last nanosecond before it (the outputs and vcmc, settling from the wake-up), so the node that ngspice could not follow was not among them. Every other run of the sweeps and both locked corners' eight codes run by hand on 04160df's sources (`signoff sim signoff/adc.toml codes --corner ff_hot`: 0.571 LSB, 36 MHz 1.571 LSB) completed.
 
-The cause is open. The rsil devices of the new core print ngspice's "voltage is greater than specified by vmax" warning during the wake-up, as the rppd gate resistors of the OTA did before, which is a place to look first. The deck's `xtrtol=4` is the other difference from the settling decks. The two runs stay listed as not measured on doc/crossings.md and doc/mismatch.md.
+The first whole CI run on these sources (fresh clone of 04160df) then lost three more runs. The 36 MHz eight codes at tt stopped at 1.835 us with a timestep too small. The model's trip-point deck at ff, 85 C, 1.08 V, mismatch sample 6, missed a comparator decision. The agreement bench's noise deck at ss_cold found no operating point: every node voltage was NaN, and the noise analysis stopped with "trouble with node refp".
+
+All three ran again by hand from their run folders, with the single 340 um rsil of the bias core split into four 85 um segments in series and nothing else changed. The noise deck solved its operating point, and its output noise was 230.7 uV against 228.4 uV with an all-rppd core. The trip-point deck decided (0 decision errors), and the 36 MHz eight codes gave all eight codes. The rsil devices print ngspice's "voltage is greater than specified by vmax" warning, so the long device was driven outside its model's range while the operating point was being sought. The core's rsil is now four segments (82b7efe). The two sweep runs in the table were not run again with the split, and they stay listed as not measured on doc/crossings.md and doc/mismatch.md.
