@@ -50,4 +50,4 @@ Reading the table:
 - Attempt 12 met the full-swing gain at ff, 85 C, 1.08 V only because its sinks drew 30 uA less than their ratio (a DC check of bias and OTA with vcmc at vbcm and the outputs held at 0.55 V showed it), which broke the common mode at ss_cold.
 - With the NMOS side given room by a lower vbnc (14), the step settles at 0.175 mV. The same lower vbnc with the OTA as it was (15 to 17) settles as well and needs no larger device, so the wider sinks and PMOS cascodes were dropped. The width of the vbnc replica trades the step at ss_cold against the gain within 0.2 V at ff, 85 C, 1.08 V (row 66 dB).
 
-Attempt 17 is the design now: circuits/ota.spice as before, and in circuits/bias.spice the core resistor three quarters rsil and the vbnc replica 0.9u. The noise estimate is 207.2 uV at ff_hot and 85 C and 211.6 uV at ff, 85 C, 1.08 V, as before. The README gives the figures of the whole CI run on it.
+Attempt 17 is the design now: circuits/ota.spice as before, and in circuits/bias.spice the core resistor three quarters rsil and the vbnc replica 0.9u. The rsil was later split into four segments in series, because as one 340 um device it lost the operating point of a noise deck (codes-timestep-too-small.md); the attempts above ran with the single device. The noise estimate is 207.2 uV at ff_hot and 85 C and 211.6 uV at ff, 85 C, 1.08 V, as before. The README gives the figures of the whole CI run on it.
