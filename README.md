@@ -38,30 +38,31 @@ A real-number SystemVerilog model of the converter (model/adc_model.sv) runs the
 
 ## Results
 
-The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit 573c2fc on 2026-12-24, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml side by side at tt, ss_cold and ff_hot on 8 cores, with no other job on the machine. Both ended SIGNOFF OPEN, 348 unit tests passed, and the whole run took 2,393 s of wall time (39.9 minutes) and 15,204 s of CPU time (253 CPU minutes), both printed by .ci/run. That misses the 30-minute aim on 8 cores and the 200 CPU minutes that a two-core machine allows: against the run on 9d80eac (1,789 s and 210 CPU minutes, with other jobs beside it for 23 minutes), this one adds ten model runs at ff, 85 C, 1.08 V, three phase runs for the second circuit fault, which signoff runs after the rows, and the shorter stability deck. doc/failures/ci-wall-time.md gives the time of each bench family. The ota, cmfb and array are simulated from their extracted layouts (capacitance only) with parallel fingers merged and dummies left out (`make extracted`), and bias, comparators and phase generator from their schematics. The model's figures come from the real-number model with its parameters from block decks at the same corner and sample. The worst value over the corners is shown; doc/datasheet.md has every row at every corner.
+The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit 48ae464 on 2026-12-24, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml side by side at tt, ss_cold and ff_hot on 8 cores, with no other job on the machine. signoff/adc.toml ended SIGNOFF OPEN with only the pending row open, signoff/residue_stage.toml ended SIGNOFF PASS, 348 unit tests passed, and the whole run took 2,142 s of wall time (35.7 minutes) and 14,117 s of CPU time (235 CPU minutes), both printed by .ci/run. That still misses the 30-minute aim on 8 cores and the 200 CPU minutes that a two-core machine allows. The bench families took, from the times of their run folders: codes 55.9, model 54.3 (41 runs), agreement 28.9, the stage's settling deck 21.5, overrange 21.2, current 17.8, settling 14.1, stability 11.1, thresholds 10.0 and phases 8.9 CPU minutes (doc/failures/ci-wall-time.md). The ota, cmfb and array are simulated from their extracted layouts (capacitance only) with parallel fingers merged and dummies left out (`make extracted`), and bias, comparators and phase generator from their schematics. The model's figures come from the real-number model with its parameters from block decks at the same corner and sample. The worst value over the corners is shown; doc/datasheet.md has every row at every corner.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
-| settling (full-scale residue step, 30 ns) | at most 0.4 mV | 0.462 mV | ss_cold | missed (extracted); 0.089 mV at ff_hot |
-| settling_slow_hot (ss, 85 C, 1.08 V) | at most 0.4 mV | 0.027 mV | ss_cold at 85 C | met |
+| settling (full-scale residue step, 30 ns) | at most 0.4 mV | 0.226 mV | ss_cold | met (extracted); 0.009 mV at tt |
+| settling_slow_hot (ss, 85 C, 1.08 V) | at most 0.4 mV | 0.212 mV | ss_cold at 85 C | met |
+| cm_departure (own: output common mode's departure within 30 ns) | at most 100 mV | 68.1 mV | ss_cold | met |
 | phase_margin | at least 60 deg | 80.5 deg | ff_hot | met |
-| cm_phase_margin | at least 45 deg | 72.6 deg | ss_cold | met |
-| dc_gain (5 mismatch samples at every corner), dc_gain_full | 66 dB, 60 dB | 69.6 dB, 65.8 dB | ff_hot sample 4, ff_hot | met |
-| dc_gain_slow_hot, dc_gain_full_slow_hot (ss, 85 C, 1.08 V) | 66 dB, 60 dB | 67.9 dB, 62.4 dB | ss_cold at 85 C | met |
-| dc_gain_fast_hot_low (ff, 85 C, 1.08 V) | at least 66 dB | 66.04 dB | ff_hot at 85 C, 1.08 V | met |
-| dc_gain_full_fast_hot_low (ff, 85 C, 1.08 V) | at least 60 dB | none: the output reaches only +/-0.373 V | ff_hot at 85 C, 1.08 V | missed |
-| booster_phase_margin | at least 45 deg | 63.1 deg | ss_cold | met |
-| noise, noise_margin (estimate at 85 C) | 250 uV, 225 uV | 207.0 uV | ff_hot | met |
-| noise_low_supply (ff, 85 C, 1.08 V, estimate) | at most 225 uV | 211.4 uV | ff_hot at 1.08 V | met |
+| cm_phase_margin | at least 45 deg | 71.5 deg | ss_cold | met |
+| dc_gain (5 mismatch samples at every corner), dc_gain_full | 66 dB, 60 dB | 69.3 dB, 67.9 dB | ss_cold sample 1, ff_hot | met |
+| dc_gain_slow_hot, dc_gain_full_slow_hot (ss, 85 C, 1.08 V) | 66 dB, 60 dB | 68.6 dB, 64.0 dB | ss_cold at 85 C | met |
+| dc_gain_fast_hot_low (ff, 85 C, 1.08 V) | at least 66 dB | 66.56 dB | ff_hot at 85 C, 1.08 V | met |
+| dc_gain_full_fast_hot_low (ff, 85 C, 1.08 V) | at least 60 dB | none: the output reaches only +/-0.383 V | ff_hot at 85 C, 1.08 V | missed |
+| booster_phase_margin | at least 45 deg | 61.4 deg | ss_cold | met |
+| noise, noise_margin (estimate at 85 C) | 250 uV, 225 uV | 207.7 uV | ff_hot | met |
+| noise_low_supply (ff, 85 C, 1.08 V, estimate) | at most 225 uV | 212.3 uV | ff_hot at 1.08 V | met |
 | startup | at most 5 us | 0.35 us | tt, 1 us ramp | met |
 | codes_typical, codes_corners | 2 LSB, 4 LSB | 0.57 LSB | every corner | met |
-| supply_current at 2 MS/s | at most 1.0 mA | 0.671 mA | tt | met |
+| supply_current at 2 MS/s | at most 1.0 mA | 0.664 mA | tt | met |
 | fast_clock, 36 MHz (stretch) | at most 2 LSB | 1.57 LSB | tt | met |
-| inl (model, 10 samples at every corner) | at most 1.5 LSB | 0.633 LSB | ff_hot sample 3 | met |
-| dnl (model) | at most 0.75 LSB | 0.353 LSB | ff_hot sample 3 | met |
+| inl (model, 10 samples at every corner) | at most 1.5 LSB | 0.708 LSB | ff_hot sample 10 | met |
+| dnl (model) | at most 0.75 LSB | 0.412 LSB | ff_hot sample 10 | met |
 | missing_codes (model) | 0 codes | 0 | every sample | met |
-| inl_fast_hot_low, dnl_fast_hot_low, missing_codes_fast_hot_low (model, ff, 85 C, 1.08 V, 10 samples) | 1.5 LSB, 0.75 LSB, 0 codes | 0.834 LSB, 0.471 LSB, 0 | samples 7 and 3 | met |
-| sndr near Nyquist (model, stretch) | at least 57 dB | 58.8 dB | ff_hot sample 3 | met |
+| inl_fast_hot_low, dnl_fast_hot_low, missing_codes_fast_hot_low (model, ff, 85 C, 1.08 V, 10 samples) | 1.5 LSB, 0.75 LSB, 0 codes | 0.942 LSB, 0.471 LSB, 0 | sample 10 | met |
+| sndr near Nyquist (model, stretch) | at least 57 dB | 59.0 dB | ff_hot sample 10 | met |
 | agreement (model against the transistor eight codes) | at most 1.5 LSB | 1 LSB | every corner | met |
 | sequencer_bench, sequencer_reset | 0 failures, 0 outputs | 0, 0 | Icarus | met |
 | flow_routing, flow_setup, flow_hold (36 MHz, 5% derate, slow and fast) | 0, 0 ns, 0 ns | 0, 8.63 ns, 0.114 ns | routed sequencer | met |
@@ -71,24 +72,26 @@ The project's own rows:
 | row | limit | worst | at | status |
 |---|---|---|---|---|
 | switch_resistance (extracted array) | at most 2 kohm | 1.76 kohm | ss_cold | met |
-| threshold_hi, threshold_lo (10 mismatch samples at every corner) | 50 to 150 mV, -150 to -50 mV | 134.2 mV, -140.0 mV | ff_hot samples 3 and 1 | met |
+| threshold_hi, threshold_lo (10 mismatch samples at every corner) | 50 to 150 mV, -150 to -50 mV | 130.7 mV, -121.7 mV | ff_hot sample 1, tt sample 8 | met |
 | decisions (10 samples at every corner) | 0 errors | 0 | | met |
-| non_overlap, early_lead, close_delay | 1, 0.3, 1 ns | 1.225, 0.438, 2.04 ns | ff_hot | met |
-| non_overlap_cold, early_lead_cold (ff, -40 C) | 1, 0.3 ns | 1.092, 0.355 ns | ff_hot at -40 C | met |
+| non_overlap, early_lead, close_delay | 1, 0.3, 1 ns | 1.200, 0.438, 2.04 ns | ff_hot | met |
+| non_overlap_cold, early_lead_cold (ff, -40 C) | 1, 0.3 ns | 1.091, 0.355 ns | ff_hot at -40 C | met |
 | phase_errors, comparator_reset_lag, cmfb_toggle_lag | 0, 0.1, 0.1 ns | 0, 0.121, 0.387 ns | | met |
-| bias_current | 30 to 120 uA | 49.3 to 117.6 uA | | met |
+| bias_current | 30 to 120 uA | 55.8 to 107.0 uA | | met |
 | overrange (reset in mid-conversion) | 0 wrong codes | 0 | every corner | met |
 | inl_nominal (model without mismatch, tt) | at most 1.5 LSB | 0.245 LSB | tt | met |
-| stage_settling_error (extracted stage) | at most 0.4 mV | 0.444 mV | ss_cold | missed; 0.067 mV at tt |
-| stage_static_error (extracted stage) | at most 0.8 mV | 0.664 mV | ff_hot | met |
-| stage_area | at most 32,000 um2 | 44,998 um2 | | missed |
+| stage_settling_error (extracted stage) | at most 0.4 mV | 0.351 mV | ss_cold | met; 0.003 mV at tt |
+| stage_static_error (extracted stage) | at most 0.8 mV | 0.575 mV | ff_hot | met |
+| stage_area | at most 32,000 um2 | 31,273 um2 | | met |
 | residue_stage drc, lvs | 0 errors, match | 0, match | | met |
 
-All five planted faults were caught in that run: the bias core's resistor drawn ten times too long (inl_nominal, 21.1 LSB), the phase generator's closing-delay capacitor on the wrong end of its resistor (non_overlap, 0.558, 0.775 and 0.516 ns at tt, ss_cold and ff_hot against 1 ns), hi and lo exchanged in the sequencer's digit decode (sequencer_bench), the minimum-length array switches, which `make extracted` refuses because the drawn array no longer matches its schematic, and a DAC control routed beside one summing node (stage_static_error). The model's own rows at ff, 85 C and 1.08 V (inl_fast_hot_low, dnl_fast_hot_low, missing_codes_fast_hot_low) read 0.834 LSB, 0.471 LSB and 0 codes over ten samples (met).
+All five planted faults were caught in that run: the bias core's wide device drawn one zero narrow (inl_nominal, 40.4 LSB), the phase generator's closing-delay capacitor on the wrong end of its resistor (non_overlap, 0.49 to 0.78 ns against 1 ns), hi and lo exchanged in the sequencer's digit decode (sequencer_bench), the minimum-length array switches, which `make extracted` refuses because the drawn array no longer matches its schematic, and a DAC control routed beside one summing node (stage_static_error, 1.23 mV against 0.8 mV). The model's own rows at ff, 85 C and 1.08 V (inl_fast_hot_low, dnl_fast_hot_low, missing_codes_fast_hot_low) read 0.942 LSB, 0.471 LSB and 0 codes over ten samples (met).
 
-The model's long records (`make records` on the model runs of the last whole run; doc/model-records.md) give INL 0.642 LSB and DNL 0.375 LSB at 64 hits per code and SNDR 59.07 dB over 16,384 conversions, with the parameters of its worst run (ff_hot sample 3). The sweep pages doc/crossings.md and doc/mismatch.md were made before the model, at commits 2aec862 and b7e8827, and hold no model rows; the model's rows at the crossings were not run.
+The step at ss_cold now settles because the bias current is flatter over temperature: three quarters of the bias core's resistor are rsil, whose positive temperature coefficient cancels most of the core's PTAT rise, so the bias draws 55.8 uA at ss_cold and 107.0 uA at ff_hot against 49.3 and 117.6 uA before, and the vbnc replica sits lower, which gives the NMOS cascodes room in the step. The OTA's sizes did not change. The attempts, including faster boosters and a folding branch of half the tail, are in doc/failures/ota-settling-headroom-cold.md.
 
-The drawn stage is 161.3 by 279.0 um (44,998 um2 bounding box), with the array and the CMFB side by side above the OTA; doc/residue_stage.png and doc/array.png were drawn by `make layout-picture` from the layout of commit 39905a9, which is that of 9d80eac. The extracted wiring puts 67.9 fF on sump and 63.8 fF on summ, against the plan's 0.15 pF of summing-node parasitic (the wire capacitances in the netlist of `signoff extract signoff/residue_stage.toml residue_stage` at commit f0a874e, run separately from CI; the layout has not changed since; device capacitances come on top). The model's block deck measures the whole of each summing node beyond C1 and the DAC capacitor at 0.11 to 0.13 pF at tt. The rows still open are listed in signoff/pending with their reasons, and doc/failures holds a note for each design failure met on the way.
+The model's long records (`make records` on the model runs of the whole CI run on 573c2fc, before the bias change; doc/model-records.md, not run again) give INL 0.642 LSB and DNL 0.375 LSB at 64 hits per code and SNDR 59.07 dB over 16,384 conversions, with the parameters of its worst run (ff_hot sample 3). The sweep pages doc/crossings.md and doc/mismatch.md were made before the model, at commits 2aec862 and b7e8827, and hold no model rows; the model's rows at the crossings were not run.
+
+The drawn stage is 219.5 by 142.5 um (31,273 um2 bounding box), with the OTA left of the array and the CMFB in the corner left by the OTA's short tail rows (doc/failures/stage-area.md). doc/residue_stage.png was drawn by `make layout-picture` from the layout of commit 46dadef, which the product's layout script still draws; doc/array.png is older, from commit 39905a9, and the array has not changed since. The extracted wiring puts 68.4 fF on sump and 73.6 fF on summ (`signoff extract signoff/residue_stage.toml residue_stage` on the new floorplan, run separately from CI; device capacitances come on top), against the plan's 0.15 pF of summing-node parasitic. The rows still open are listed in signoff/pending with their reasons, and doc/failures holds a note for each design failure met on the way.
 
 ## Use
 
@@ -105,7 +108,7 @@ Two commands cover normal use:
 
 The datasheet, doc/datasheet.md, is kept with three more targets, all outside CI: `make records` runs the model's long records (INL and DNL at 64 hits per code, a 16,384-point spectrum) with the parameters of the worst model run of the last `make signoff` into doc/model-records.md, `make plots` draws the datasheet's plots from them with gnuplot, and `make datasheet RUN="..."` writes the results of the last `make signoff` into the datasheet's table.
 
-Two longer sweeps run outside CI and write generated pages to doc/, failures too. `make crossings` runs each block's shortest bench and the eight codes at five points of the supply, temperature and passive ranges that the corners miss, each at the crossing's own temperature and supply, into doc/crossings.md. `make mismatch` runs the eight codes with three seeds at tt and the phase timing with five seeds at every corner into doc/mismatch.md. Both pages were made on commit 992335a, the flatter bias and the compacted stage; the mismatch page says "with uncommitted changes" because the crossings page had just been rewritten in the same tree, and no source had changed. Every row held at every crossing but three. At ff, 85 C, 1.08 V the output reaches only +/-0.383 V, so the full-swing gain is not measured (row dc_gain_full_fast_hot_low, in signoff/pending), and the eight codes read 1.57 LSB there against 0.57 LSB at the locked corners. At ff, -40 C, 1.32 V the output common mode departs 111 mV in the settling step against the own row's 100 mV, a budget set by the PMOS room at 1.08 V, while that supply leaves 0.24 V more room there. At ff, 85 C, 1.32 V with wcs passives the eight-code run stopped in the wake-up with a timestep too small, as did one of the three mismatch samples of the eight codes at tt (doc/failures/codes-timestep-too-small.md). With mismatch the least non-overlap is 1.20 ns at ff_hot (row: 1 ns); the eight codes with mismatch are not measured, since one of their three samples stopped.
+Two longer sweeps run outside CI and write generated pages to doc/, failures too. `make crossings` runs each block's shortest bench and the eight codes at five points of the supply, temperature and passive ranges that the corners miss, each at the crossing's own temperature and supply, into doc/crossings.md. `make mismatch` runs the eight codes with three seeds at tt and the phase timing with five seeds at every corner into doc/mismatch.md. Both pages were made on commit 992335a, the flatter bias and the compacted stage; the mismatch page says "with uncommitted changes" because the crossings page had just been rewritten in the same tree, and no source had changed. The bias core's rsil was split into four segments after these runs (82b7efe), because as one device it lost three runs of the first CI run on these sources; the pages were not run again. Every row held at every crossing but three. At ff, 85 C, 1.08 V the output reaches only +/-0.383 V, so the full-swing gain is not measured (row dc_gain_full_fast_hot_low, in signoff/pending), and the eight codes read 1.57 LSB there against 0.57 LSB at the locked corners. At ff, -40 C, 1.32 V the output common mode departs 111 mV in the settling step against the own row's 100 mV, a budget set by the PMOS room at 1.08 V, while that supply leaves 0.24 V more room there. At ff, 85 C, 1.32 V with wcs passives the eight-code run stopped in the wake-up with a timestep too small, as did one of the three mismatch samples of the eight codes at tt (doc/failures/codes-timestep-too-small.md). With mismatch the least non-overlap is 1.20 ns at ff_hot (row: 1 ns); the eight codes with mismatch are not measured, since one of their three samples stopped.
 
 After the supply comes up, rst_n must be held low for the 1 us wake-up (24 clocks at 24 MHz, 36 at 36 MHz), in which the bias starts and the CMFB's sense capacitors are held between vcm and vbcm. The first conversion starts on the third rising clock edge after rst_n is released, and its code is valid (with `valid` high for one clock) at the start of the next conversion.
 

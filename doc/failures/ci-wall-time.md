@@ -169,3 +169,7 @@ The settling decks and the phase deck are not halved. Their time is in the switc
 ## Result on commit 573c2fc
 
 The whole CI run on a fresh clone of 573c2fc (empty HOME, 8 cores, no other job on the machine) took 2,393 s of wall time (39.9 minutes) and 15,204 s of CPU time (253 CPU minutes). It misses the 30-minute aim and the 200 CPU minutes of a two-core machine. Its bench families, from the times of their run folders: codes 57.5, model 57.4 (41 runs, ten more for the rows at ff, 85 C, 1.08 V), agreement 32.1, overrange 23.5, residue stage's settling deck 22.8, current 19.1, settling 15.4, stability 11.8 (the DC-sweep deck), thresholds 10.0, phases 9.7 minutes. The faults of signoff/adc.toml took 400 s, most of it the three phase runs of closing_cap_wrong_node, which signoff starts after every row. The eight-code and agreement runs, whose decks did not change, took 15% and 19% longer than in the run on 9d80eac, and each model run 8% longer, so part of the growth is again run-to-run spread that was not traced. The new stability deck took 11.8 against 23.8 minutes.
+
+## Result on commit 48ae464
+
+The whole CI run on a fresh clone of 48ae464 (empty HOME, 8 cores, no other job on the machine) took 2,142 s of wall time (35.7 minutes) and 14,117 s of CPU time (235 CPU minutes). It still misses the 30-minute aim and the 200 CPU minutes of a two-core machine. Its bench families, from the times of their run folders: codes 55.9, model 54.3 (41 runs), agreement 28.9, the stage's settling deck 21.5, overrange 21.2, current 17.8, settling 14.1, stability 11.1, thresholds 10.0, phases 8.9 minutes. Against the run on 573c2fc the circuits changed (the flatter bias, the compacted stage), so the times are not a like-for-like comparison; the short decks (settling, the stage's settling, phases, stability) were not shortened further. A first run of the same sources before the bias core's rsil was split (04160df) took 1,764 s in the spec check of signoff/adc.toml and lost three runs to a single long rsil device (codes-timestep-too-small.md).
