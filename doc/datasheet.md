@@ -137,16 +137,14 @@ The transfer curve, the INL and DNL and the spectrum come from the long records 
 
 ![Residue settling](settling.png)
 
-The drawn residue stage, with the capacitor array and the CMFB above the OTA:
+The drawn residue stage, with the OTA left of the capacitor array and the CMFB in the corner above the OTA's short tail rows:
 
 ![Residue stage](residue_stage.png)
 
 ## Not met or not measured
 
-In the run above every row was met except these, which signoff/pending lists with their reasons:
+In the run above every row was met except this one, which signoff/pending lists with its reason:
 
-- settling: 0.462 mV at ss_cold against 0.4 mV (0.056 mV at tt, 0.089 mV at ff_hot). During a full-scale step the output common mode rises and outp runs out of PMOS headroom at 1.08 V, and the residue recovers with the common-mode loop. The drawn stage shows the same (stage_settling_error, 0.444 mV).
-- dc_gain_full_fast_hot_low: not measured, because at ff, 85 C and 1.08 V the output reaches only +/-0.373 V differential. The gain within +/-0.2 V holds 66.03 dB there.
-- stage_area: the drawn stage is 44,998 um2 against the project's own bound of 32,000 um2.
+- dc_gain_full_fast_hot_low: not measured, because at ff, 85 C and 1.08 V the output reaches only +/-0.383 V differential. The gain within +/-0.2 V holds 66.56 dB there.
 
-The specification also asks for two planted circuit faults, and one is built. The stretch rows are met: SNDR 58.8 dB at worst (model) and 1.57 LSB for the eight codes at 36 MHz (extracted).
+Both planted circuit faults the specification asks for are built and caught. The stretch rows are met: SNDR 59.0 dB at worst (model) and 1.57 LSB for the eight codes at 36 MHz (extracted).
