@@ -290,9 +290,14 @@ proc draw_tracks {} {
 # Every device in a row has its sources and drains going up to the channel
 # above and its gates going down to the channel below. Columns alternate
 # drain and source from the left, so a device on the M half is entered with
-# d and s exchanged and the row reads the same from both ends.
+# d and s exchanged and the row reads the same from both ends. The OTA takes
+# its columns to tracks over their own row instead (column_to).
 
-proc device {cell x yrow d g s upper lower} {
+proc column_up {chan net x top} {
+    m2_to $chan $net $x [expr {$top - 0.1}]
+}
+
+proc device {cell x yrow d g s upper lower {connect column_up}} {
     global geometry
     set geo [dict get $geometry $cell]
     place $cell $x $yrow
@@ -300,7 +305,7 @@ proc device {cell x yrow d g s upper lower} {
     foreach column [dict get $geo columns] {
         lassign $column cx cb ct
         set net [expr {$index % 2 == 0 ? $d : $s}]
-        m2_to $upper $net [expr {$x + $cx}] [expr {$yrow + $ct - 0.1}]
+        $connect $upper $net [expr {$x + $cx}] [expr {$yrow + $ct}]
         incr index
     }
     # a dummy's gates are strapped to its own columns on Metal2
@@ -962,26 +967,6 @@ proc column_to {chan net x top} {
     dict lappend vias $chan [list $net $x]
 }
 
-proc ota_device {cell x y d g s over lower} {
-    global geometry
-    set geo [dict get $geometry $cell]
-    place $cell $x $y
-    set index 0
-    foreach column [dict get $geo columns] {
-        lassign $column cx cb ct
-        column_to $over [expr {$index % 2 == 0 ? $d : $s}] [expr {$x + $cx}] [expr {$y + $ct}]
-        incr index
-    }
-    if {$g eq "dummy"} {
-        strap_dummy $geo $x $y
-        return
-    }
-    foreach gate [dict get $geo gates] {
-        lassign $gate gx gy
-        m2_to $lower $g [expr {$x + $gx}] [expr {$y + $gy}]
-    }
-}
-
 proc gate_bottom {cell} {
     global geometry
     set bottom 1e9
@@ -1189,7 +1174,7 @@ proc ota_cell {} {
             lassign $segment kind bulk entries cells xs
             foreach entry $entries x $xs {
                 lassign $entry cell d g s
-                ota_device $cell $x [expr {$base - [gate_bottom $cell]}] $d $g $s S$k C[expr {$k + 1}]
+                device $cell $x [expr {$base - [gate_bottom $cell]}] $d $g $s S$k C[expr {$k + 1}] column_to
             }
             set ring_kind [expr {$kind eq "p" ? "n" : "p"}]
             lassign [tie_ring $ring_kind $cells $xs $tap $ring_bottom C$k $bulk] a b
