@@ -11,7 +11,9 @@ ifeq ($(strip $(CROSSING_POINTS)),)
 $(error scripts/crossing_points.tcl read no crossing from sweeps/crossings.toml)
 endif
 CROSSING_CORNERS := $(foreach point,$(CROSSING_POINTS),$(firstword $(subst :, ,$(point))))
-CROSSING_BENCHES := settling stability noise startup thresholds phases switches codes
+# Every bench with corners: the block benches, the whole converter's and the
+# model's, so that the page holds every row at every crossing.
+CROSSING_BENCHES := settling stability noise startup thresholds phases switches codes overrange current model agreement
 crossing_runs := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
 MISMATCH_RUNS := build/mismatch/tt/codes.log build/mismatch/tt/phases.log build/mismatch/ss_cold/phases.log build/mismatch/ff_hot/phases.log
 
@@ -30,7 +32,7 @@ MISMATCH_NOTE = $(SWEEP_ON) Rows with samples ran their seeds at the corner name
 
 # signoff sim runs the samples for every bench it is given, so only the
 # benches with sampled rows get them.
-SAMPLED_BENCHES := thresholds stability
+SAMPLED_BENCHES := thresholds stability model
 crossing_samples = --samples $(if $(filter $(SAMPLED_BENCHES),$(1)),2,0)
 
 .PHONY: crossings crossing-runs mismatch mismatch-runs
