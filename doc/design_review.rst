@@ -260,8 +260,10 @@ run that covers it.
      - Serious
      - The model's INL, DNL and missing codes are own rows there. The
        flatter bias took the reach to +/-0.383 V. The full-swing row stays
-       open, since vbpc holds the PMOS sources 42 mV above saturation there
-       against 18 mV at ss_cold (doc/failures/ota-range-fast-hot-low.md).
+       open: there the four saturation voltages of the output stacks add to
+       0.682 V, so a 0.4 V swing of each output needs 1.082 V against 1.08 V.
+       Raising vbpc at ff gave the PMOS cascode the sources' room and cost
+       the gain within 0.2 V (doc/failures/ota-range-fast-hot-low.md).
      - Rows inl_fast_hot_low, dnl_fast_hot_low and
        missing_codes_fast_hot_low (model bench); dc_gain_full_fast_hot_low,
        listed in signoff/pending.

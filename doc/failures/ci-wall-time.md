@@ -173,3 +173,9 @@ The whole CI run on a fresh clone of 573c2fc (empty HOME, 8 cores, no other job 
 ## Result on commit 48ae464
 
 The whole CI run on a fresh clone of 48ae464 (empty HOME, 8 cores, no other job on the machine) took 2,142 s of wall time (35.7 minutes) and 14,117 s of CPU time (235 CPU minutes). It still misses the 30-minute aim and the 200 CPU minutes of a two-core machine. Its bench families, from the times of their run folders: codes 55.9, model 54.3 (41 runs), agreement 28.9, the stage's settling deck 21.5, overrange 21.2, current 17.8, settling 14.1, stability 11.1, thresholds 10.0, phases 8.9 minutes. Against the run on 573c2fc the circuits changed (the flatter bias, the compacted stage), so the times are not a like-for-like comparison; the short decks (settling, the stage's settling, phases, stability) were not shortened further. A first run of the same sources before the bias core's rsil was split (04160df) took 1,764 s in the spec check of signoff/adc.toml and lost three runs to a single long rsil device (codes-timestep-too-small.md).
+
+## Tried and dropped for the short decks (third round)
+
+- The settling deck with `.options method=trap` after its reltol line, at tt, on the deck that `signoff sim signoff/adc.toml settling --corner tt` wrote on commit 5ecf110 (circuits of 2d0d031), run by ngspice alone beside the unchanged deck: 37,819 Newton iterations and 10,105 time points against 46,649 and 13,198 (155 s against 180 s of analysis), settling 0.0102 against 0.0093 mV, common-mode departure 66.54 against 66.39 mV. A fifth fewer iterations, not half, so it was not run at the other corners and the deck keeps gear.
+
+The short decks thus still take the CPU time of the whole CI run on 48ae464, and the whole run stays above the 200 CPU minutes of a two-core machine.

@@ -17,10 +17,23 @@ The attempts are in the table of ota-settling-headroom-cold.md, since every chan
 - PMOS cascodes 320u wide: the output reached +/-0.4 V, with 56.1 dB of gain at the widest point (attempt 11).
 - An output branch of about 70 uA instead of 90 uA at tt (sources 128u, common-mode devices 32u, the sinks' mirror at 36u): 59.8 dB at full swing and 69.7 dB within 0.2 V, noise 205.1 uV, but a full-scale step at ss_cold left 0.684 mV and at ss, 85 C, 1.08 V 0.569 mV, with the residue overshooting its final value.
 
+Two more follow the next step that the section below named before they were made, a vbpc that holds the PMOS sources as close to saturation at ff as at ss (attempts 18 and 19 of that table):
+- Operating points of the bias and OTA schematics (outputs held at 0.55 V, vcmc at vbcm) at ss, -40 C, 1.08 V and ff, 85 C, 1.08 V, for vbpc generators in scratch copies of circuits/bias.spice. With the triode device's gate on vbpc, as now, every size tried (2u/0.5u, 4u/1u, 4u/2u, 8u/2u, 16u/2u, 16u/4u) left the sources' drop at ff 1.60 to 1.66 times that at ss, against 1.47 for an equal margin over saturation, since the sources' saturation voltage rises 1.54 times. With the triode device's gate on vbp, a replica of the sources driven into triode, the ratio was worse (0.107 against 0.254 V at 40u/2u). No size of this replica tracks the sources' margin, so the attempts set the margin at ff instead.
+- The triode device 10u instead of 8u puts the sources 18 mV above saturation at ff, 85 C, 1.08 V (attempt 18): the output reached +/-0.382 V, no further than before, and the gain within 0.2 V fell to 65.7 dB, below its row, while the step at ss_cold read 0.259 mV. At 12u (attempt 19), the sources at their saturation voltage, the output reached +/-0.369 V and the gain within 0.2 V 64.5 dB.
+
 The design keeps the OTA's sizes and the 90 uA branch, with the flatter bias and a lower vbnc (attempt 17 of that note). There the output reaches +/-0.383 V, while dc_gain_fast_hot_low reads 66.5 dB.
 
 ## Why it stays open
 
-An operating point of the bias and OTA schematics at ff, 85 C, 1.08 V with the outputs held at 0.55 V and vcmc at vbcm shows where the room goes. The PMOS source sits 0.220 V under the supply, 42 mV above its 0.178 V saturation voltage, and the PMOS cascode needs 0.162 V, so outp keeps its gain only up to about 0.70 V against 0.75 V at full scale. At ss, -40 C, 1.08 V the same vbpc leaves the source only 18 mV above its saturation voltage, so vbpc's replica does not follow the source across process, and at ff it holds about 25 mV that the output needs. The branch current sets both saturation voltages, and the lower branch that met the gain broke the settling rows at both slow points. A vbpc replica that follows the sources at ff as closely as at ss is the next step. It was not tried.
+An operating point of the bias and OTA schematics at ff, 85 C, 1.08 V (circuits of 2d0d031, outputs held where the bench's output stops, outp 0.742 V and outm 0.359 V, vcmc at vbcm) gives each device of the two stacks its drop and saturation voltage (PSP's vdss):
+
+| device | drop | saturation voltage |
+|---|---|---|
+| PMOS source (and common-mode device) | 0.214 V | 0.177 V (0.173 V) |
+| PMOS cascode on outp | 0.125 V | 0.164 V |
+| NMOS cascode on outm | 0.165 V | 0.154 V |
+| NMOS sink (folding node) | 0.194 V | 0.187 V |
+
+The four saturation voltages add to 0.682 V. A full-scale residue of +/-0.4 V differential swings each output 0.4 V from end to end (0.35 to 0.75 V about the common mode of 0.55 V), so the stacks need 0.682 + 0.4 = 1.082 V at the full-scale ends against a supply of 1.08 V, before any margin. The PMOS cascode, 39 mV short at the point where the output stops, is the device that leaves saturation. No division of the room between the stacks (vbpc, vbnc or the output common mode) gives gain at full swing at this branch current: attempts 18 and 19 gave the cascode the sources' room and lost the sources' gain instead. The saturation voltages themselves must fall, by some 60 mV together to leave each device 15 mV, about 10 %, which needs about a fifth less current density in all four devices if the saturation voltage goes with its square root as in strong inversion. Wider devices need about a fifth more OTA area, against 727 um2 left under the stage_area bound of 32,000 um2. Less current (the 70 uA branch, 59.8 dB) broke the settling rows at ss_cold and at ss, 85 C, 1.08 V. A bias core whose current rose less from ss_cold to ff, 85 C would serve both, but the constant-gm core's current follows its resistor and the thermal voltage: 13.3 uA a branch at ss_cold against 22.3 uA at ff, 85 C with bcs resistors and 19.3 uA there with typical ones (operating points of the bias alone, 1.08 V). The row stays open with the analysis above: the output reaches +/-0.383 V, and the gain within 0.2 V is 66.56 dB in the whole CI run on 48ae464.
 
 The stability bench used to withhold every figure when the output missed the range; it now withholds only the full-swing gain, so the margins and the gain within 0.2 V are read there.

@@ -42,6 +42,8 @@ Each was run with `signoff sim signoff/adc.toml settling --corner ss_cold` (extr
 | 15 | as 10 with the OTA as it was and the vbnc replica 1.05u instead of 0.8u | 0.023 mV | 0.058 mV | 80 mV | +/-0.376 V, 65.7 dB |
 | 16 | as 15, vbnc replica 0.95u | 0.113 mV | 0.072 mV | 70 mV | +/-0.381 V, 66.3 dB |
 | 17 | as 15, vbnc replica 0.9u | 0.171 mV | 0.130 mV | 64 mV | +/-0.383 V, 66.5 dB, noise 211.6 uV |
+| 18 | as 17 with the core's rsil in four segments (the design of 2d0d031), vbpc's triode device 10u instead of 8u, so that the PMOS sources sit 18 mV above saturation at ff, 85 C, 1.08 V as at ss_cold | 0.259 mV | 0.252 mV | 69 mV | +/-0.382 V, 65.7 dB, noise 212.2 uV |
+| 19 | as 18, triode device 12u (sources at their saturation voltage at ff, 85 C, 1.08 V) | not run | not run | not run | +/-0.369 V, 64.5 dB |
 
 Reading the table:
 - Faster boosters (4, 5) made it worse. The booster's slew is not what leaves the tail.
@@ -49,5 +51,7 @@ Reading the table:
 - The cause at ss_cold is the bias current. The constant-gm core with an rppd resistor gives a PTAT current, 49 uA at ss_cold against 118 uA at ff, 85 C. A resistor with a positive temperature coefficient flattens it (8 to 10). All rsil trades the cold corner for the hot one, three quarters balances them.
 - Attempt 12 met the full-swing gain at ff, 85 C, 1.08 V only because its sinks drew 30 uA less than their ratio (a DC check of bias and OTA with vcmc at vbcm and the outputs held at 0.55 V showed it), which broke the common mode at ss_cold.
 - With the NMOS side given room by a lower vbnc (14), the step settles at 0.175 mV. The same lower vbnc with the OTA as it was (15 to 17) settles as well and needs no larger device, so the wider sinks and PMOS cascodes were dropped. The width of the vbnc replica trades the step at ss_cold against the gain within 0.2 V at ff, 85 C, 1.08 V (row 66 dB).
+
+- A higher vbpc at ff, 85 C, 1.08 V (18, 19) gives the PMOS cascode the room that the sources no longer hold, yet the output reached no further, and the gain within 0.2 V fell below its row. ota-range-fast-hot-low.md gives why.
 
 Attempt 17 is the design now: circuits/ota.spice as before, and in circuits/bias.spice the core resistor three quarters rsil and the vbnc replica 0.9u. The rsil was later split into four segments in series, because as one 340 um device it lost the operating point of a noise deck (codes-timestep-too-small.md); the attempts above ran with the single device. The noise estimate is 207.2 uV at ff_hot and 85 C and 211.6 uV at ff, 85 C, 1.08 V, as before. The README gives the figures of the whole CI run on it.
