@@ -89,7 +89,7 @@ All five planted faults were caught in that run: the bias core's wide device dra
 
 The step at ss_cold now settles because the bias current is flatter over temperature: three quarters of the bias core's resistor are rsil, whose positive temperature coefficient cancels most of the core's PTAT rise, so the bias draws 55.8 uA at ss_cold and 107.0 uA at ff_hot against 49.3 and 117.6 uA before, and the vbnc replica sits lower, which gives the NMOS cascodes room in the step. The OTA's sizes did not change. The attempts, including faster boosters and a folding branch of half the tail, are in doc/failures/ota-settling-headroom-cold.md.
 
-The model's long records (`make records` on the model runs of the whole CI run on 573c2fc, before the bias change; doc/model-records.md, not run again) give INL 0.642 LSB and DNL 0.375 LSB at 64 hits per code and SNDR 59.07 dB over 16,384 conversions, with the parameters of its worst run (ff_hot sample 3). The sweep pages doc/crossings.md and doc/mismatch.md were made before the model, at commits 2aec862 and b7e8827, and hold no model rows; the model's rows at the crossings were not run.
+The model's long records (`make records` on the model runs of the whole CI run on 48ae464, doc/model-records.md) give INL 0.912 LSB and DNL 0.438 LSB at 64 hits per code and SNDR 58.25 dB over 16,384 conversions, with the parameters of its worst run (ff, 85 C, 1.08 V, sample 10), and `make plots` drew the datasheet's plots from them.
 
 The drawn stage is 219.5 by 142.5 um (31,273 um2 bounding box), with the OTA left of the array and the CMFB in the corner left by the OTA's short tail rows (doc/failures/stage-area.md). doc/residue_stage.png was drawn by `make layout-picture` from the layout of commit 46dadef, which the product's layout script still draws; doc/array.png is older, from commit 39905a9, and the array has not changed since. The extracted wiring puts 68.4 fF on sump and 73.6 fF on summ (`signoff extract signoff/residue_stage.toml residue_stage` on the new floorplan, run separately from CI; device capacitances come on top), against the plan's 0.15 pF of summing-node parasitic. The rows still open are listed in signoff/pending with their reasons, and doc/failures holds a note for each design failure met on the way.
 
@@ -108,7 +108,7 @@ Two commands cover normal use:
 
 The datasheet, doc/datasheet.md, is kept with three more targets, all outside CI: `make records` runs the model's long records (INL and DNL at 64 hits per code, a 16,384-point spectrum) with the parameters of the worst model run of the last `make signoff` into doc/model-records.md, `make plots` draws the datasheet's plots from them with gnuplot, and `make datasheet RUN="..."` writes the results of the last `make signoff` into the datasheet's table.
 
-Two longer sweeps run outside CI and write generated pages to doc/, failures too. `make crossings` runs each block's shortest bench and the eight codes at five points of the supply, temperature and passive ranges that the corners miss, each at the crossing's own temperature and supply, into doc/crossings.md. `make mismatch` runs the eight codes with three seeds at tt and the phase timing with five seeds at every corner into doc/mismatch.md. Both pages were made on commit 992335a, the flatter bias and the compacted stage; the mismatch page says "with uncommitted changes" because the crossings page had just been rewritten in the same tree, and no source had changed. The bias core's rsil was split into four segments after these runs (82b7efe), because as one device it lost three runs of the first CI run on these sources; the pages were not run again. Every row held at every crossing but three. At ff, 85 C, 1.08 V the output reaches only +/-0.383 V, so the full-swing gain is not measured (row dc_gain_full_fast_hot_low, in signoff/pending), and the eight codes read 1.57 LSB there against 0.57 LSB at the locked corners. At ff, -40 C, 1.32 V the output common mode departs 111 mV in the settling step against the own row's 100 mV, a budget set by the PMOS room at 1.08 V, while that supply leaves 0.24 V more room there. At ff, 85 C, 1.32 V with wcs passives the eight-code run stopped in the wake-up with a timestep too small, as did one of the three mismatch samples of the eight codes at tt (doc/failures/codes-timestep-too-small.md). With mismatch the least non-overlap is 1.20 ns at ff_hot (row: 1 ns); the eight codes with mismatch are not measured, since one of their three samples stopped.
+Two longer sweeps run outside CI and write generated pages to doc/, failures too. `make crossings` runs every bench that has corners (the blocks', the whole converter's and the model's) at five points of the supply, temperature and passive ranges that the corners miss, each at the crossing's own temperature and supply, into doc/crossings.md. `make mismatch` runs the eight codes with three seeds at tt and the phase timing with five seeds at every corner into doc/mismatch.md. Both pages were made on commit 5ecf110, whose circuits and layout are those of the design now. Every row held at every crossing but these, each listed in signoff/pending. At ff, 85 C, 1.08 V the output reaches only +/-0.383 V, so the full-swing gain is not measured (dc_gain_full_fast_hot_low), and the gain within 0.2 V read 65.52 dB at the stability bench's mismatch sample 1 against 66 dB, for the same lack of room in the output stacks (doc/failures/ota-range-fast-hot-low.md); the eight codes read 1.57 LSB there and the model's INL 0.70 LSB. At ff, -40 C, 1.32 V the output common mode departs 110.5 mV in the settling step against the own row's 100 mV, a budget set by the PMOS room at 1.08 V. At ff, 85 C, 1.32 V with wcs passives the eight-code deck, and with it the agreement bench, stopped with a timestep too small at 4.71 us under the decks' trtol 4; run by hand with trtol 1 it gave all nine codes, 0.571 LSB. With mismatch, sample 1 of the eight codes at tt stopped the same way at 3.79 us, while samples 2 and 3 read 0.600 LSB (doc/failures/codes-timestep-too-small.md), and the least non-overlap is 1.180 ns at ff_hot (row: 1 ns).
 
 After the supply comes up, rst_n must be held low for the 1 us wake-up (24 clocks at 24 MHz, 36 at 36 MHz), in which the bias starts and the CMFB's sense capacitors are held between vcm and vbcm. The first conversion starts on the third rising clock edge after rst_n is released, and its code is valid (with `valid` high for one clock) at the start of the next conversion.
 

@@ -12,3 +12,9 @@ A copy of the ff_hot_wcs run with the bias nodes, vcmc, both outputs, cmp_clk an
 The first whole CI run on these sources (fresh clone of 04160df) then lost three more runs. The 36 MHz eight codes at tt stopped at 1.835 us with a timestep too small. The model's trip-point deck at ff, 85 C, 1.08 V, mismatch sample 6, missed a comparator decision. The agreement bench's noise deck at ss_cold found no operating point: every node voltage was NaN, and the noise analysis stopped with "trouble with node refp".
 
 All three ran again by hand from their run folders, with the single 340 um rsil of the bias core split into four 85 um segments in series and nothing else changed. The noise deck solved its operating point, and its output noise was 230.7 uV against 228.4 uV with an all-rppd core. The trip-point deck decided (0 decision errors), and the 36 MHz eight codes gave all eight codes. The rsil devices print ngspice's "voltage is greater than specified by vmax" warning, so the long device was driven outside its model's range while the operating point was being sought. The core's rsil is now four segments (82b7efe). The two sweep runs in the table were not run again with the split, and they stay listed as not measured on doc/crossings.md and doc/mismatch.md.
+
+## Again at ff, 85 C, 1.32 V with wcs passives, after the split
+
+`make crossings` on commit 5ecf110 (the four-segment rsil, circuits as on 2d0d031) ran the eight codes at ff_hot_wcs again, and the run stopped with "Timestep too small" at 4.71 us, in the eighth conversion, where the run on 992335a had stopped at 378 ns in the wake-up. The agreement bench, which runs the same deck, gave no figure there either. So the split did not end it at this point.
+
+The deck of that run (run.sp in its run folder), run by hand with ngspice alone and only its `set xtrtol=4` line (benches/cosim_tolerance.inc) taken out, so that ngspice keeps the truncation tolerance of 1 that it sets for decks with XSPICE devices, went through to the end and gave all nine codes: 512, 26, 164, 303, 443, 581, 720, 860 and 998, a worst code error of 0.571 LSB by benches/codes_post.tcl (row: 4 LSB), as at the locked corners. So the stop comes with the raised truncation tolerance at this corner, and with ngspice's own tolerance the converter converts there. The decks keep trtol 4, which took a quarter to a third off each eight-code and overrange run (ci-wall-time.md), since every CI run completes with it; the crossing's eight codes stay listed as not measured in signoff/pending, with the hand run's figure. Which step of the eighth conversion ngspice could not take was not traced.

@@ -44,6 +44,7 @@ Each was run with `signoff sim signoff/adc.toml settling --corner ss_cold` (extr
 | 17 | as 15, vbnc replica 0.9u | 0.171 mV | 0.130 mV | 64 mV | +/-0.383 V, 66.5 dB, noise 211.6 uV |
 | 18 | as 17 with the core's rsil in four segments (the design of 2d0d031), vbpc's triode device 10u instead of 8u, so that the PMOS sources sit 18 mV above saturation at ff, 85 C, 1.08 V as at ss_cold | 0.259 mV | 0.252 mV | 69 mV | +/-0.382 V, 65.7 dB, noise 212.2 uV |
 | 19 | as 18, triode device 12u (sources at their saturation voltage at ff, 85 C, 1.08 V) | not run | not run | not run | +/-0.369 V, 64.5 dB |
+| 20 | as 17 (2d0d031), the boosters' input and reference devices 32u/1u instead of 32u/0.5u; schematic OTA, with five mismatch samples at ff, 85 C, 1.08 V | not run | not run | not run | not reached, 66.8 dB, 65.8 dB at the worst sample |
 
 Reading the table:
 - Faster boosters (4, 5) made it worse. The booster's slew is not what leaves the tail.
