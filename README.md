@@ -38,7 +38,7 @@ A real-number SystemVerilog model of the converter (model/adc_model.sv) runs the
 
 ## Results
 
-The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit 48ae464 on 2026-12-24, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml side by side at tt, ss_cold and ff_hot on 8 cores, with no other job on the machine. signoff/adc.toml ended SIGNOFF OPEN with only the pending row open, signoff/residue_stage.toml ended SIGNOFF PASS, 348 unit tests passed, and the whole run took 2,142 s of wall time (35.7 minutes) and 14,117 s of CPU time (235 CPU minutes), both printed by .ci/run. That still misses the 30-minute aim on 8 cores and the 200 CPU minutes that a two-core machine allows. The bench families took, from the times of their run folders: codes 55.9, model 54.3 (41 runs), agreement 28.9, the stage's settling deck 21.5, overrange 21.2, current 17.8, settling 14.1, stability 11.1, thresholds 10.0 and phases 8.9 CPU minutes (doc/failures/ci-wall-time.md). The ota, cmfb and array are simulated from their extracted layouts (capacitance only) with parallel fingers merged and dummies left out (`make extracted`), and bias, comparators and phase generator from their schematics. The model's figures come from the real-number model with its parameters from block decks at the same corner and sample. The worst value over the corners is shown; doc/datasheet.md has every row at every corner.
+The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit 4eac08e on 2026-12-24, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml side by side at tt, ss_cold and ff_hot on 8 cores. signoff/adc.toml ended SIGNOFF OPEN with only its pending row open, signoff/residue_stage.toml ended SIGNOFF PASS, 348 unit tests passed, all five planted faults were caught, and every figure was the same as in the run on 48ae464, whose circuits are the same. The whole run took 2,415 s of wall time (40.3 minutes) and 14,710 s of CPU time (245 CPU minutes), both printed by .ci/run; a hand simulation of one more eight-code deck shared the machine for its first 25 minutes. That misses the 30-minute aim on 8 cores and the 200 CPU minutes that a two-core machine allows. The bench families took, from the times of their run folders: model 66.2 (41 runs), codes 65.8, agreement 32.5, the stage's settling deck 25.6, overrange 24.2, current 22.6, settling 16.1, thresholds 10.8, stability 10.4 and phases 8.6 minutes (doc/failures/ci-wall-time.md). The ota, cmfb and array are simulated from their extracted layouts (capacitance only) with parallel fingers merged and dummies left out (`make extracted`), and bias, comparators and phase generator from their schematics. The model's figures come from the real-number model with its parameters from block decks at the same corner and sample. The worst value over the corners is shown; doc/datasheet.md has every row at every corner.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
@@ -85,11 +85,11 @@ The project's own rows:
 | stage_area | at most 32,000 um2 | 31,273 um2 | | met |
 | residue_stage drc, lvs | 0 errors, match | 0, match | | met |
 
-All five planted faults were caught in that run: the bias core's wide device drawn one zero narrow (inl_nominal, 40.4 LSB), the phase generator's closing-delay capacitor on the wrong end of its resistor (non_overlap, 0.49 to 0.78 ns against 1 ns), hi and lo exchanged in the sequencer's digit decode (sequencer_bench), the minimum-length array switches, which `make extracted` refuses because the drawn array no longer matches its schematic, and a DAC control routed beside one summing node (stage_static_error, 1.23 mV against 0.8 mV). The model's own rows at ff, 85 C and 1.08 V (inl_fast_hot_low, dnl_fast_hot_low, missing_codes_fast_hot_low) read 0.942 LSB, 0.471 LSB and 0 codes over ten samples (met).
+All five planted faults were caught in that run: the bias core's wide device drawn one zero narrow (inl_nominal, 40.4 LSB), the phase generator's closing-delay capacitor on the wrong end of its resistor (non_overlap, 0.49 to 0.78 ns against 1 ns), hi and lo exchanged in the sequencer's digit decode (sequencer_bench), the minimum-length array switches, which `make extracted` refuses because the drawn array no longer matches its schematic, and a DAC control routed beside one summing node (stage_static_error, 1.23 to 1.61 mV against 0.8 mV). The model's own rows at ff, 85 C and 1.08 V (inl_fast_hot_low, dnl_fast_hot_low, missing_codes_fast_hot_low) read 0.942 LSB, 0.471 LSB and 0 codes over ten samples (met).
 
-The step at ss_cold now settles because the bias current is flatter over temperature: three quarters of the bias core's resistor are rsil, whose positive temperature coefficient cancels most of the core's PTAT rise, so the bias draws 55.8 uA at ss_cold and 107.0 uA at ff_hot against 49.3 and 117.6 uA before, and the vbnc replica sits lower, which gives the NMOS cascodes room in the step. The OTA's sizes did not change. The attempts, including faster boosters and a folding branch of half the tail, are in doc/failures/ota-settling-headroom-cold.md.
+The step at ss_cold now settles because the bias current is flatter over temperature: three quarters of the bias core's resistor are rsil, whose positive temperature coefficient cancels most of the core's PTAT rise, so the bias draws 55.8 uA at ss_cold and 107.0 uA at ff_hot against 49.3 and 117.6 uA before, and the vbnc replica sits lower, which gives the NMOS cascodes room in the step. The OTA's sizes did not change. The attempts, including faster boosters and a folding branch of half the tail, are in doc/failures/ota-settling-headroom-cold.md. The full-swing gain at ff, 85 C, 1.08 V stays open: an operating point there puts the four saturation voltages of the output stacks at 0.682 V together, so a 0.4 V swing of each output would need 1.082 V of the 1.08 V supply before any margin. Raising vbpc there (attempts 18 and 19) and more booster gain (attempt 20) did not reach it, and wider devices or less current break the area bound or the slow corners' settling (doc/failures/ota-range-fast-hot-low.md).
 
-The model's long records (`make records` on the model runs of the whole CI run on 48ae464, doc/model-records.md) give INL 0.912 LSB and DNL 0.438 LSB at 64 hits per code and SNDR 58.25 dB over 16,384 conversions, with the parameters of its worst run (ff, 85 C, 1.08 V, sample 10), and `make plots` drew the datasheet's plots from them.
+The model's long records (`make records` on the model runs of the whole CI run on 4eac08e, doc/model-records.md, the same figures as on 48ae464) give INL 0.912 LSB and DNL 0.438 LSB at 64 hits per code and SNDR 58.25 dB over 16,384 conversions, with the parameters of its worst run (ff, 85 C, 1.08 V, sample 10), and `make plots` drew the datasheet's plots from them.
 
 The drawn stage is 219.5 by 142.5 um (31,273 um2 bounding box), with the OTA left of the array and the CMFB in the corner left by the OTA's short tail rows (doc/failures/stage-area.md). doc/residue_stage.png was drawn by `make layout-picture` from the layout of commit 46dadef, which the product's layout script still draws; doc/array.png is older, from commit 39905a9, and the array has not changed since. The extracted wiring puts 68.4 fF on sump and 73.6 fF on summ (`signoff extract signoff/residue_stage.toml residue_stage` on the new floorplan, run separately from CI; device capacitances come on top), against the plan's 0.15 pF of summing-node parasitic. The rows still open are listed in signoff/pending with their reasons, and doc/failures holds a note for each design failure met on the way.
 
@@ -108,7 +108,7 @@ Two commands cover normal use:
 
 The datasheet, doc/datasheet.md, is kept with three more targets, all outside CI: `make records` runs the model's long records (INL and DNL at 64 hits per code, a 16,384-point spectrum) with the parameters of the worst model run of the last `make signoff` into doc/model-records.md, `make plots` draws the datasheet's plots from them with gnuplot, and `make datasheet RUN="..."` writes the results of the last `make signoff` into the datasheet's table.
 
-Two longer sweeps run outside CI and write generated pages to doc/, failures too. `make crossings` runs every bench that has corners (the blocks', the whole converter's and the model's) at five points of the supply, temperature and passive ranges that the corners miss, each at the crossing's own temperature and supply, into doc/crossings.md. `make mismatch` runs the eight codes with three seeds at tt and the phase timing with five seeds at every corner into doc/mismatch.md. Both pages were made on commit 5ecf110, whose circuits and layout are those of the design now. Every row held at every crossing but these, each listed in signoff/pending. At ff, 85 C, 1.08 V the output reaches only +/-0.383 V, so the full-swing gain is not measured (dc_gain_full_fast_hot_low), and the gain within 0.2 V read 65.52 dB at the stability bench's mismatch sample 1 against 66 dB, for the same lack of room in the output stacks (doc/failures/ota-range-fast-hot-low.md); the eight codes read 1.57 LSB there and the model's INL 0.70 LSB. At ff, -40 C, 1.32 V the output common mode departs 110.5 mV in the settling step against the own row's 100 mV, a budget set by the PMOS room at 1.08 V. At ff, 85 C, 1.32 V with wcs passives the eight-code deck, and with it the agreement bench, stopped with a timestep too small at 4.71 us under the decks' trtol 4; run by hand with trtol 1 it gave all nine codes, 0.571 LSB. With mismatch, sample 1 of the eight codes at tt stopped the same way at 3.79 us, while samples 2 and 3 read 0.600 LSB (doc/failures/codes-timestep-too-small.md), and the least non-overlap is 1.180 ns at ff_hot (row: 1 ns).
+Two longer sweeps run outside CI and write generated pages to doc/, failures too. `make crossings` runs every bench that has corners (the blocks', the whole converter's and the model's) at five points of the supply, temperature and passive ranges that the corners miss, each at the crossing's own temperature and supply, into doc/crossings.md. `make mismatch` runs the eight codes with three seeds at tt and the phase timing with five seeds at every corner into doc/mismatch.md. Both pages were made on commit 5ecf110, whose circuits and layout are those of the design now. Every row held at every crossing but these, each listed in signoff/pending. At ff, 85 C, 1.08 V the output reaches only +/-0.383 V, so the full-swing gain is not measured (dc_gain_full_fast_hot_low), and the gain within 0.2 V read 65.52 dB at the stability bench's mismatch sample 1 against 66 dB, for the same lack of room in the output stacks (doc/failures/ota-range-fast-hot-low.md); the eight codes read 1.57 LSB there and the model's INL 0.70 LSB. At ff, -40 C, 1.32 V the output common mode departs 110.5 mV in the settling step against the own row's 100 mV, a budget set by the PMOS room at 1.08 V. At ff, 85 C, 1.32 V with wcs passives the eight-code deck, and with it the agreement bench, stopped with a timestep too small at 4.71 us under the decks' trtol 4; run by hand with trtol 1 it gave all nine codes, 0.571 LSB. With mismatch, sample 1 of the eight codes at tt stopped the same way at 3.79 us (by hand with trtol 1: 0.571 LSB), while samples 2 and 3 read 0.600 LSB (doc/failures/codes-timestep-too-small.md), and the least non-overlap is 1.180 ns at ff_hot (row: 1 ns).
 
 After the supply comes up, rst_n must be held low for the 1 us wake-up (24 clocks at 24 MHz, 36 at 36 MHz), in which the bias starts and the CMFB's sense capacitors are held between vcm and vbcm. The first conversion starts on the third rising clock edge after rst_n is released, and its code is valid (with `valid` high for one clock) at the start of the next conversion.
 

@@ -179,3 +179,7 @@ The whole CI run on a fresh clone of 48ae464 (empty HOME, 8 cores, no other job 
 - The settling deck with `.options method=trap` after its reltol line, at tt, on the deck that `signoff sim signoff/adc.toml settling --corner tt` wrote on commit 5ecf110 (circuits of 2d0d031), run by ngspice alone beside the unchanged deck: 37,819 Newton iterations and 10,105 time points against 46,649 and 13,198 (155 s against 180 s of analysis), settling 0.0102 against 0.0093 mV, common-mode departure 66.54 against 66.39 mV. A fifth fewer iterations, not half, so it was not run at the other corners and the deck keeps gear.
 
 The short decks thus still take the CPU time of the whole CI run on 48ae464, and the whole run stays above the 200 CPU minutes of a two-core machine.
+
+## Result on commit 4eac08e
+
+The whole CI run on a fresh clone of 4eac08e (empty HOME, 8 cores) took 2,415 s of wall time (40.3 minutes) and 14,710 s of CPU time (245 CPU minutes), with every figure as in the run on 48ae464; the circuits and decks are the same. A hand run of one eight-code deck by ngspice (the mismatch sample of codes-timestep-too-small.md) shared the machine for its first 25 minutes, so part of the rise is that load. Its bench families, from the times of their run folders: model 66.2 (41 runs), codes 65.8, agreement 32.5, the stage's settling deck 25.6, overrange 24.2, current 22.6, settling 16.1, thresholds 10.8, stability 10.4, phases 8.6 minutes. The spec check of signoff/adc.toml took 2,044 s and its faults 281 s; the stage's spec check 535 s and its layout fault 584 s. The short decks were not shortened (the trap trial above), so the run still misses both the 30 minutes on 8 cores and the 200 CPU minutes of a two-core machine.

@@ -18,3 +18,5 @@ All three ran again by hand from their run folders, with the single 340 um rsil 
 `make crossings` on commit 5ecf110 (the four-segment rsil, circuits as on 2d0d031) ran the eight codes at ff_hot_wcs again, and the run stopped with "Timestep too small" at 4.71 us, in the eighth conversion, where the run on 992335a had stopped at 378 ns in the wake-up. The agreement bench, which runs the same deck, gave no figure there either. So the split did not end it at this point.
 
 The deck of that run (run.sp in its run folder), run by hand with ngspice alone and only its `set xtrtol=4` line (benches/cosim_tolerance.inc) taken out, so that ngspice keeps the truncation tolerance of 1 that it sets for decks with XSPICE devices, went through to the end and gave all nine codes: 512, 26, 164, 303, 443, 581, 720, 860 and 998, a worst code error of 0.571 LSB by benches/codes_post.tcl (row: 4 LSB), as at the locked corners. So the stop comes with the raised truncation tolerance at this corner, and with ngspice's own tolerance the converter converts there. The decks keep trtol 4, which took a quarter to a third off each eight-code and overrange run (ci-wall-time.md), since every CI run completes with it; the crossing's eight codes stay listed as not measured in signoff/pending, with the hand run's figure. Which step of the eighth conversion ngspice could not take was not traced.
+
+`make mismatch` on the same commit lost mismatch sample 1 of the eight codes at tt the same way, at 3.79 us, as on 992335a. Its deck, run by hand with the `set xtrtol=4` line taken out in the same way, gave all nine codes (513, 27, 166, 305, 444, 583, 722, 861 and 999), a worst code error of 0.571 LSB (row codes_seeds: 2 LSB), beside 0.600 LSB for samples 2 and 3 in the sweep. Both hand runs ran on the decks that signoff wrote in the sweep's run folders, so they are the sweep's circuits (extracted ota, cmfb and array, the rest from schematics).
