@@ -38,7 +38,7 @@ A real-number SystemVerilog model of the converter (model/adc_model.sv) runs the
 
 ## Results
 
-The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit 4eac08e on 2026-12-24, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml side by side at tt, ss_cold and ff_hot on 8 cores. signoff/adc.toml ended SIGNOFF OPEN with only its pending row open, signoff/residue_stage.toml ended SIGNOFF PASS, 348 unit tests passed, all five planted faults were caught, and every figure was the same as in the run on 48ae464, whose circuits are the same. The whole run took 2,415 s of wall time (40.3 minutes) and 14,710 s of CPU time (245 CPU minutes), both printed by .ci/run; a hand simulation of one more eight-code deck shared the machine for its first 25 minutes. That misses the 30-minute aim on 8 cores and the 200 CPU minutes that a two-core machine allows. The bench families took, from the times of their run folders: model 66.2 (41 runs), codes 65.8, agreement 32.5, the stage's settling deck 25.6, overrange 24.2, current 22.6, settling 16.1, thresholds 10.8, stability 10.4 and phases 8.6 minutes (doc/failures/ci-wall-time.md). The ota, cmfb and array are simulated from their extracted layouts (capacitance only) with parallel fingers merged and dummies left out (`make extracted`), and bias, comparators and phase generator from their schematics. The model's figures come from the real-number model with its parameters from block decks at the same corner and sample. The worst value over the corners is shown; doc/datasheet.md has every row at every corner.
+The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit aba1a37 on 2026-12-25, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml side by side at tt, ss_cold and ff_hot on 8 cores, with no other job on the machine. signoff/adc.toml ended SIGNOFF OPEN with only its pending row open, signoff/residue_stage.toml ended SIGNOFF PASS, 348 unit tests passed, all five planted faults were caught, and every figure was the same as in the runs on 48ae464 and 4eac08e, whose circuits are the same. The whole run took 2,220 s of wall time (37.0 minutes) and 15,076 s of CPU time (251 CPU minutes), both printed by .ci/run. That misses the 30-minute aim on 8 cores and the 200 CPU minutes that a two-core machine allows. The bench families took, from the times of their run folders: model 58.7 (41 runs), codes 56.5, agreement 33.2, overrange 24.1, the stage's settling deck 21.4, current 18.5, settling 14.0, stability 13.2, thresholds 11.0 and phases 10.3 minutes (doc/failures/ci-wall-time.md). The ota, cmfb and array are simulated from their extracted layouts (capacitance only) with parallel fingers merged and dummies left out (`make extracted`), and bias, comparators and phase generator from their schematics. The model's figures come from the real-number model with its parameters from block decks at the same corner and sample. The worst value over the corners is shown; doc/datasheet.md has every row at every corner.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
@@ -89,7 +89,7 @@ All five planted faults were caught in that run: the bias core's wide device dra
 
 The step at ss_cold now settles because the bias current is flatter over temperature: three quarters of the bias core's resistor are rsil, whose positive temperature coefficient cancels most of the core's PTAT rise, so the bias draws 55.8 uA at ss_cold and 107.0 uA at ff_hot against 49.3 and 117.6 uA before, and the vbnc replica sits lower, which gives the NMOS cascodes room in the step. The OTA's sizes did not change. The attempts, including faster boosters and a folding branch of half the tail, are in doc/failures/ota-settling-headroom-cold.md. The full-swing gain at ff, 85 C, 1.08 V stays open: an operating point there puts the four saturation voltages of the output stacks at 0.682 V together, so a 0.4 V swing of each output would need 1.082 V of the 1.08 V supply before any margin. Raising vbpc there (attempts 18 and 19) and more booster gain (attempt 20) did not reach it, and wider devices or less current break the area bound or the slow corners' settling (doc/failures/ota-range-fast-hot-low.md).
 
-The model's long records (`make records` on the model runs of the whole CI run on 4eac08e, doc/model-records.md, the same figures as on 48ae464) give INL 0.912 LSB and DNL 0.438 LSB at 64 hits per code and SNDR 58.25 dB over 16,384 conversions, with the parameters of its worst run (ff, 85 C, 1.08 V, sample 10), and `make plots` drew the datasheet's plots from them.
+The model's long records (`make records` on the model runs of the whole CI run on aba1a37, doc/model-records.md, the same figures as on 48ae464 and 4eac08e) give INL 0.912 LSB and DNL 0.438 LSB at 64 hits per code and SNDR 58.25 dB over 16,384 conversions, with the parameters of its worst run (ff, 85 C, 1.08 V, sample 10), and `make plots` drew the datasheet's plots from them.
 
 The drawn stage is 219.5 by 142.5 um (31,273 um2 bounding box), with the OTA left of the array and the CMFB in the corner left by the OTA's short tail rows (doc/failures/stage-area.md). doc/residue_stage.png was drawn by `make layout-picture` from the layout of commit 46dadef, which the product's layout script still draws; doc/array.png is older, from commit 39905a9, and the array has not changed since. The extracted wiring puts 68.4 fF on sump and 73.6 fF on summ (`signoff extract signoff/residue_stage.toml residue_stage` on the new floorplan, run separately from CI; device capacitances come on top), against the plan's 0.15 pF of summing-node parasitic. The rows still open are listed in signoff/pending with their reasons, and doc/failures holds a note for each design failure met on the way.
 

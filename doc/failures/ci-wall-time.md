@@ -183,3 +183,7 @@ The short decks thus still take the CPU time of the whole CI run on 48ae464, and
 ## Result on commit 4eac08e
 
 The whole CI run on a fresh clone of 4eac08e (empty HOME, 8 cores) took 2,415 s of wall time (40.3 minutes) and 14,710 s of CPU time (245 CPU minutes), with every figure as in the run on 48ae464; the circuits and decks are the same. A hand run of one eight-code deck by ngspice (the mismatch sample of codes-timestep-too-small.md) shared the machine for its first 25 minutes, so part of the rise is that load. Its bench families, from the times of their run folders: model 66.2 (41 runs), codes 65.8, agreement 32.5, the stage's settling deck 25.6, overrange 24.2, current 22.6, settling 16.1, thresholds 10.8, stability 10.4, phases 8.6 minutes. The spec check of signoff/adc.toml took 2,044 s and its faults 281 s; the stage's spec check 535 s and its layout fault 584 s. The short decks were not shortened (the trap trial above), so the run still misses both the 30 minutes on 8 cores and the 200 CPU minutes of a two-core machine.
+
+## Result on commit aba1a37
+
+The whole CI run on a fresh clone of aba1a37, whose sources differ from 4eac08e only in docs, ran on the same 8 cores with no other job on the machine: 2,220 s of wall time (37.0 minutes) and 15,076 s of CPU time (251 CPU minutes), with every figure of both configurations the same as on 4eac08e (values.csv of both runs compared line by line). Its bench families: model 58.7, codes 56.5, agreement 33.2, overrange 24.1, the stage's settling deck 21.4, current 18.5, settling 14.0, stability 13.2, thresholds 11.0, phases 10.3 minutes; the spec check of signoff/adc.toml took 1,908 s. The same decks thus took 235, 245 and 251 CPU minutes in the runs on 48ae464, 4eac08e and aba1a37, a spread of several percent from run to run that was not traced.
