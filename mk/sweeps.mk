@@ -23,8 +23,11 @@ MISMATCH_RUNS := build/mismatch/tt/codes.log build/mismatch/tt/phases.log build/
 # with mismatch samples run two, the fewest that signoff sim takes.
 crossing_at = $(foreach setting,$(wordlist 2,3,$(subst :, ,$(filter $(1):%,$(CROSSING_POINTS)))),--at $(setting))
 
-# The pages name the commit that the runs were made on.
-SWEEP_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain --untracked-files=no), with uncommitted changes)
+# The pages name the commit that the runs were made on. The two pages
+# themselves are left out of the check, so that a crossings page just
+# written does not mark the mismatch runs of the same tree as uncommitted.
+SWEEP_PAGES := doc/crossings.md doc/mismatch.md
+SWEEP_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain --untracked-files=no -- . $(addprefix :!,$(SWEEP_PAGES))), with uncommitted changes)
 SWEEP_ON = The runs were made on commit $(SWEEP_COMMIT).
 
 CROSSING_NOTE = $(SWEEP_ON) Each bench ran at each crossing, at the crossing's own temperature and supply (--at temp and vdd), so rows whose own point is another temperature or supply are judged at the crossing. Rows with mismatch samples ran two samples (--samples 2, the fewest that signoff takes). The eight codes ran at 24 MHz.
