@@ -38,7 +38,7 @@ A real-number SystemVerilog model of the converter (model/adc_model.sv) runs the
 
 ## Results
 
-The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit aba1a37 on 2026-12-25, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml side by side at tt, ss_cold and ff_hot on 8 cores, with no other job on the machine. signoff/adc.toml ended SIGNOFF OPEN with only its pending row open, signoff/residue_stage.toml ended SIGNOFF PASS, 348 unit tests passed, all five planted faults were caught, and every figure was the same as in the runs on 48ae464 and 4eac08e, whose circuits are the same. The whole run took 2,220 s of wall time (37.0 minutes) and 15,076 s of CPU time (251 CPU minutes), both printed by .ci/run. That misses the 30-minute aim on 8 cores and the 200 CPU minutes that a two-core machine allows. The bench families took, from the times of their run folders: model 58.7 (41 runs), codes 56.5, agreement 33.2, overrange 24.1, the stage's settling deck 21.4, current 18.5, settling 14.0, stability 13.2, thresholds 11.0 and phases 10.3 minutes (doc/failures/ci-wall-time.md). The ota, cmfb and array are simulated from their extracted layouts (capacitance only) with parallel fingers merged and dummies left out (`make extracted`), and bias, comparators and phase generator from their schematics. The model's figures come from the real-number model with its parameters from block decks at the same corner and sample. The worst value over the corners is shown; doc/datasheet.md has every row at every corner.
+The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit 585548b on 2026-12-25, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml side by side at tt, ss_cold and ff_hot on 8 cores, with no other job on the machine. signoff/adc.toml ended SIGNOFF OPEN with only its pending row open, signoff/residue_stage.toml ended SIGNOFF PASS, 348 unit tests passed, all five planted faults were caught, and every figure was the same as in the runs on 48ae464, 4eac08e and aba1a37, whose circuits are the same. The whole run took 2,064 s of wall time (34.4 minutes) and 13,787 s of CPU time (229 CPU minutes), both printed by .ci/run. That misses the 30-minute aim on 8 cores and the 200 CPU minutes that a two-core machine allows. The bench families took, from the times of their run folders: model 52.9 (41 runs), codes 51.7, agreement 31.0, overrange 22.1, the stage's settling deck 19.4, current 17.4, settling 13.8, stability 10.4, thresholds 10.0 and phases 8.7 minutes (doc/failures/ci-wall-time.md). The ota, cmfb and array are simulated from their extracted layouts (capacitance only) with parallel fingers merged and dummies left out (`make extracted`), and bias, comparators and phase generator from their schematics. The model's figures come from the real-number model with its parameters from block decks at the same corner and sample. The worst value over the corners is shown; doc/datasheet.md has every row at every corner.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|

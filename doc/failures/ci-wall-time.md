@@ -187,3 +187,7 @@ The whole CI run on a fresh clone of 4eac08e (empty HOME, 8 cores) took 2,415 s 
 ## Result on commit aba1a37
 
 The whole CI run on a fresh clone of aba1a37, whose sources differ from 4eac08e only in docs, ran on the same 8 cores with no other job on the machine: 2,220 s of wall time (37.0 minutes) and 15,076 s of CPU time (251 CPU minutes), with every figure of both configurations the same as on 4eac08e (values.csv of both runs compared line by line). Its bench families: model 58.7, codes 56.5, agreement 33.2, overrange 24.1, the stage's settling deck 21.4, current 18.5, settling 14.0, stability 13.2, thresholds 11.0, phases 10.3 minutes; the spec check of signoff/adc.toml took 1,908 s. The same decks thus took 235, 245 and 251 CPU minutes in the runs on 48ae464, 4eac08e and aba1a37, a spread of several percent from run to run that was not traced.
+
+## Result on commit 585548b
+
+The whole CI run on a fresh clone of 585548b (a sweep make file and the pending list's text changed after aba1a37), empty HOME, 8 cores, no other job on the machine: 2,064 s of wall time (34.4 minutes) and 13,787 s of CPU time (229 CPU minutes), with values.csv of both configurations the same line for line as on aba1a37. Its bench families: model 52.9, codes 51.7, agreement 31.0, overrange 22.1, the stage's settling deck 19.4, current 17.4, settling 13.8, stability 10.4, thresholds 10.0, phases 8.7 minutes. Four runs of the same decks thus took 229 to 251 CPU minutes.
