@@ -7,7 +7,8 @@ set conversions 9
 set lsb_per_fullscale 1024
 
 # READ THE RUN LOG
-set values [runlog::figures $script {vref_v|vin_\d+|code_\d+}]
+# The eight-code deck's log, given as the argument, or the run's own.
+set values [runlog::figures $script {vref_v|vin_\d+|code_\d+} [lindex $argv 0]]
 
 set expected [list vref_v]
 for {set k 0} {$k < $conversions} {incr k} {

@@ -7,14 +7,16 @@ proc runlog::fail {script message} {
     exit 1
 }
 
-# Lines of the form "name = value" whose name matches pattern, as a dict.
-# A repeated name, a value that is not a finite number, or an unreadable
-# log ends the script with an error.
-proc runlog::figures {script pattern} {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        fail $script "SIGNOFF_DIR is not set"
+# Lines of the form "name = value" whose name matches pattern, as a dict,
+# from the run's own log or from log_file. A repeated name, a value that is
+# not a finite number, or an unreadable log ends the script with an error.
+proc runlog::figures {script pattern {log_file ""}} {
+    if {$log_file eq ""} {
+        if {![info exists ::env(SIGNOFF_DIR)]} {
+            fail $script "SIGNOFF_DIR is not set"
+        }
+        set log_file [file join $::env(SIGNOFF_DIR) run.log]
     }
-    set log_file [file join $::env(SIGNOFF_DIR) run.log]
     if {[catch {open $log_file r} channel]} {
         fail $script "cannot read $log_file"
     }

@@ -13,7 +13,7 @@ endif
 CROSSING_CORNERS := $(foreach point,$(CROSSING_POINTS),$(firstword $(subst :, ,$(point))))
 # Every bench with corners: the block benches, the whole converter's and the
 # model's, so that the page holds every row at every crossing.
-CROSSING_BENCHES := settling stability noise startup thresholds phases switches codes overrange current model agreement
+CROSSING_BENCHES := settling stability noise startup thresholds phases switches codes overrange current model
 crossing_runs := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
 MISMATCH_RUNS := build/mismatch/tt/codes.log build/mismatch/tt/phases.log build/mismatch/ss_cold/phases.log build/mismatch/ff_hot/phases.log
 

@@ -45,6 +45,7 @@ proc blocks::deck {bench folder} {
         file link -symbolic $link $image
         set body [string map [list $match "sim_args=\[\"./[file tail $link]\"\]"] $body]
     }
+    set body [with_run_parameters $body]
     set deck [file join $folder $bench.sp]
     set channel [open $deck w]
     puts $channel "$bench block deck for the model"
@@ -53,6 +54,29 @@ proc blocks::deck {bench folder} {
     puts -nonewline $channel $body
     close $channel
     return $deck
+}
+
+# RUN PARAMETERS
+# signoff passes a row's parameters (at = {fclk = 36e6}) as SIGNOFF_FCLK
+# and so on. The header sets them before the deck's own defaults, so each
+# one that the deck defines is set again before its .end, where the last
+# definition wins.
+proc blocks::with_run_parameters {body} {
+    set settings {}
+    foreach {line name} [regexp -all -inline -line {^\s*\.param\s+(\w+)\s*=} $body] {
+        set variable SIGNOFF_[string toupper $name]
+        if {[info exists ::env($variable)] && $::env($variable) ne ""} {
+            append settings ".param $name=$::env($variable)\n"
+        }
+    }
+    if {$settings eq ""} {
+        return $body
+    }
+    if {![regexp -indices -line {^\s*\.end\s*$} $body end]} {
+        error "blocks: the deck has no .end line"
+    }
+    set at [lindex $end 0]
+    return "[string range $body 0 [expr {$at - 1}]]$settings[string range $body $at end]"
 }
 
 # RUN
@@ -115,6 +139,21 @@ proc blocks::number {name text} {
         error "blocks: $name is not a finite number: '$text'"
     }
     return [expr {double($text)}]
+}
+
+# EIGHT CODES
+# The nine conversions of the eight-code deck as {vin code} pairs, zero
+# input first.
+proc blocks::eight_codes {text} {
+    set conversions {}
+    for {set k 0} {$k < 9} {incr k} {
+        set code [figure $text code_$k]
+        if {$code != round($code) || $code < 0 || $code > 1023} {
+            error "blocks: code_$k is $code, not a code"
+        }
+        lappend conversions [list [figure $text vin_$k] [expr {round($code)}]]
+    }
+    return $conversions
 }
 
 # OTA ERROR CURVE

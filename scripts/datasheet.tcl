@@ -99,7 +99,7 @@ proc datasheet::source {row configuration} {
     if {$configuration eq "residue_stage"} {return "extracted stage"}
     switch -glob -- $figure {
         model.*     {return "model"}
-        agreement.* {return "model and extracted"}
+        codes.difference_lsb {return "model and extracted"}
         noise.*     {return "estimate, extracted"}
         sequencer.* -
         flow.*      {return "logic"}

@@ -117,6 +117,54 @@ test figure-missing {a missing figure fails} -body {
     blocks::figure [log noise_good] residue_final_v
 } -returnCodes error -match glob -result {*no residue_final_v*}
 
+# EIGHT CODES
+test eight-codes-known {nine pairs, zero input first, a code printed as 5.12e+02 read as 512} -body {
+    set conversions [blocks::eight_codes [log eight_codes_good]]
+    list [llength $conversions] [lindex $conversions 0] [lindex $conversions 8]
+} -result {9 {-1.681987e-6 512} {0.38 998}}
+
+test eight-codes-fraction {a code that is not whole fails} -body {
+    blocks::eight_codes [log eight_codes_fraction]
+} -returnCodes error -result {blocks: code_5 is 581.5, not a code}
+
+test eight-codes-range {a code above 1023 fails} -body {
+    blocks::eight_codes [log eight_codes_above]
+} -returnCodes error -result {blocks: code_8 is 1024.0, not a code}
+
+test eight-codes-missing {a conversion without a valid strobe fails} -body {
+    blocks::eight_codes [log eight_codes_no_strobe]
+} -returnCodes error -result {blocks: no code_7 in the log}
+
+# RUN PARAMETERS
+proc with_environment {settings script} {
+    foreach {name value} $settings {
+        set ::env($name) $value
+    }
+    set status [catch {uplevel 1 $script} result]
+    foreach {name value} $settings {
+        unset ::env($name)
+    }
+    return -code $status $result
+}
+
+set clock_deck ".param fclk=24e6\n.param tper={1/fclk}\nVclk clk 0 1\n.end\n"
+
+test parameters-set-again {a parameter that signoff passes is set again before .end} -body {
+    with_environment {SIGNOFF_FCLK 36e6} {blocks::with_run_parameters $::clock_deck}
+} -result ".param fclk=24e6\n.param tper={1/fclk}\nVclk clk 0 1\n.param fclk=36e6\n.end\n"
+
+test parameters-untouched {without one the deck is unchanged} -body {
+    expr {[blocks::with_run_parameters $::clock_deck] eq $::clock_deck}
+} -result 1
+
+test parameters-only-deck {a passed parameter that the deck does not define is left to the header} -body {
+    with_environment {SIGNOFF_TRAMP 1e-4} {expr {[blocks::with_run_parameters $::clock_deck] eq $::clock_deck}}
+} -result 1
+
+test parameters-no-end {a deck without .end fails} -body {
+    with_environment {SIGNOFF_FCLK 36e6} {blocks::with_run_parameters ".param fclk=24e6\n"}
+} -returnCodes error -result {blocks: the deck has no .end line}
+
 # PARAMETER FILE
 test parameters-missing {a parameter file with a value missing is not written} -body {
     set path [file join $root build tests blocks.params]

@@ -104,6 +104,18 @@ test empty-log {an empty log fails} -body {
     refused empty
 } -result {1 0 {codes_post: vref_v is missing}}
 
+test log-argument {a log given as the argument is read in place of the run's own} -body {
+    set ::env(SIGNOFF_DIR) [file join $::cases no_such_run]
+    catch {exec tclsh $::script [file join $::cases plus3_at_5 run.log]} output
+    lsearch -inline [split $output "\n"] "error_lsb = *"
+} -result {error_lsb = 3.0000}
+
+test log-argument-missing {a log argument that cannot be read fails} -body {
+    set ::env(SIGNOFF_DIR) [file join $::cases ideal]
+    list [catch {exec tclsh $::script [file join $::cases no_such_run codes.log]} output] \
+        [string match "codes_post: cannot read *codes.log*" $output]
+} -result {1 1}
+
 test no-log {a run folder without a log fails} -body {
     lassign [refused no_such_run] failed figures message
     list $failed $figures [string match "codes_post: cannot read *run.log" $message]
