@@ -18,13 +18,15 @@ build: sequencer-cosim sequencer-cells
 
 # EIGHT CODES AT TYPICAL
 # The transistor-level converter takes 6 to 10 minutes on one core for
-# its nine conversions, depending on the machine's load. The views are
+# its nine conversions, depending on the machine's load, and the model's
+# block decks about one minute more. The views are
 # built first, quietly; their output and signoff's own report go to the
 # log only.
 demo:
 	@echo "Converting a zero input and eight inputs from -95% to +95% of full scale"
-	@echo "with the transistor-level converter at the typical corner and 24 MHz."
-	@echo "This takes 6 to 10 minutes, the layout and its extraction included;"
+	@echo "with the transistor-level converter at the typical corner and 24 MHz,"
+	@echo "and the same inputs with the model. This takes 7 to 11 minutes, the"
+	@echo "layout and its extraction included;"
 	@echo "the log is build/demo.log."
 	@mkdir -p build
 	@$(MAKE) --no-print-directory -s build > build/demo.log 2>&1 || \

@@ -1,16 +1,16 @@
-# Codes of the eight-code run and the model against the ideal converter's, from its run log.
+# Codes of the eight-code run and the model against the ideal converter's, from the bench's log.
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches runlog.tcl]
 
 set script demo
 set folder [lindex $argv 0]
-set logs [glob -nocomplain -directory $folder -join spec codes * run.log]
+set logs [glob -nocomplain -directory $folder -join spec codes * command.log]
 if {[llength $logs] != 1} {
-    puts stderr "demo: expected one run log of the codes bench under $folder, found [llength $logs]"
+    puts stderr "demo: expected one log of the codes bench under $folder, found [llength $logs]"
     exit 1
 }
-set env(SIGNOFF_DIR) [file dirname [lindex $logs 0]]
-set values [runlog::figures $script {vref_v|vin_\d+|code_\d+|model_code_\d+}]
+set log [lindex $logs 0]
+set values [runlog::figures $script {vref_v|vin_\d+|code_\d+|model_code_\d+} $log]
 set vref [runlog::value $script $values vref_v]
 
 # IDEAL CODE
@@ -26,4 +26,4 @@ for {set k 0} {$k < 9} {incr k} {
     puts [format "%+11.4f  %6d %6d %6d %+6d" $vin $code $model $ideal [expr {$code - $ideal}]]
 }
 puts [format "worst code difference, model against transistors: %s LSB" \
-    [runlog::value $script [runlog::figures $script difference_lsb] difference_lsb]]
+    [runlog::value $script [runlog::figures $script difference_lsb $log] difference_lsb]]
