@@ -196,4 +196,4 @@ The whole CI run on a fresh clone of 585548b (a sweep make file and the pending 
 
 The agreement bench ran the eight-code deck a second time at each corner before it ran the model, 31.0 CPU minutes of the run on 585548b. The codes bench is now a command bench (benches/codes.tcl) that runs the eight-code deck once, takes the code errors from its log with benches/codes_post.tcl as before, and then runs the model's block decks and the model on the same inputs, so it prints error_lsb and difference_lsb from one transistor run. The model is not run beside the 36 MHz run of the stretch row, since the model's settling deck runs at 24 MHz; the bench says so in its log. A row's parameter (fclk) is set again at the end of a block deck, after the deck's own default, because the header that signoff writes for a command bench sets it first.
 
-`signoff sim signoff/adc.toml codes --corner tt -j 2` on 040c296 (extracted ota, cmfb and array) gave the same figures as the codes and agreement benches of the whole run on 585548b: error_lsb 0.5709 LSB at 24 MHz and 1.5709 LSB at 36 MHz, difference_lsb 1 LSB. The eight-code deck took 7.5 minutes and the model's block decks and record 46 s, beside two other designers' simulations on the machine.
+`signoff sim signoff/adc.toml codes --corner tt -j 2` on 040c296 (extracted ota, cmfb and array) gave the same figures as the codes and agreement benches of the whole run on 585548b: error_lsb 0.5709 LSB at 24 MHz and 1.5709 LSB at 36 MHz, difference_lsb 1 LSB. The eight-code deck took 7.5 minutes of wall time and the model's block decks and record 46 s, with up to seven other simulations on the machine's 8 cores.
