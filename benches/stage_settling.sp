@@ -1,13 +1,14 @@
 residue stage settling and static error, extracted stage
 * The drawn stage with the schematic bias, comparators and phase generator.
-* The phase state is driven from the deck after the converter's wake-up,
-* and phase 2, the first amplification, is stretched to 300 ns by a long
-* low clock half only, so the comparators still evaluate 20.8 ns after the
-* edge and their kickback lands inside the 30 ns window as at 24 MHz.
+* The phase state is driven from the deck after the converter's power-up
+* and wake-up (with the clock paused in its middle), and phase 2, the
+* first amplification, is stretched to 300 ns by a long low clock half
+* only, so the comparators still evaluate 20.8 ns after the edge and
+* their kickback lands inside the 30 ns window as at 24 MHz.
 
 .param tper=41.6667n
 
-.include wakeup.inc
+.include paused_wakeup.inc
 
 .param tedge={tstart+2*tper}
 .param tlong=300n
@@ -27,8 +28,10 @@ Rrefp refp_src refp 50
 Rrefn refn_src refn 50
 
 * CLOCK AND RESET
-* 24 MHz up to the edge of phase 2, then one pulse and a long low half.
-Vclk clk_src clk_mid PULSE(0 {vdd} {tper-50p} 100p 100p {tper/2-100p} {tper} {nwake+2})
+* 24 MHz for the first nfirst edges and again from edge nresume up to
+* the edge of phase 2, then one pulse and a long low half.
+Vclk_first clk_src clk_rest PULSE(0 {vdd} {tper-50p} 100p 100p {tper/2-100p} {tper} {nfirst})
+Vclk clk_rest clk_mid PULSE(0 {vdd} {nresume*tper-50p} 100p 100p {tper/2-100p} {tper} {nwake+3-nresume})
 Vlong clk_mid 0 PULSE(0 {vdd} {tedge-50p} 100p 100p {tper/2-100p} {2*tlong} 1)
 Rclk clk_src clk 100
 Vrst rst_src 0 PWL(0 0 {trelease} 0 {trelease+100p} {vdd})

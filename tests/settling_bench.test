@@ -32,9 +32,13 @@ proc stub {start final tau {delay 0} {outputs {outp outm}} {common {}}} {
     join $lines "\n"
 }
 
-proc run_bench {args} {
+proc stub_deck {args} {
     set deck [bench_deck $::root settling.sp]
-    set deck [string map [list "\n.end\n" "\n[stub {*}$args]\n.param vdd=1.2\n.end\n"] $deck]
+    string map [list "\n.end\n" "\n[stub {*}$args]\n.param vdd=1.2\n.end\n"] $deck
+}
+
+proc run_bench {args} {
+    set deck [stub_deck {*}$args]
     set path [file join $::work deck.sp]
     set channel [open $path w]
     puts -nonewline $channel $deck
@@ -141,6 +145,32 @@ test common-new-level {a common mode that rises 30 mV at 5 ns and stays departs 
     set figures [run_bench 0 0.4 5 0 {outp outm} {0 0 4 0 5 0.03}]
     list [near [dict get $figures cm_departure_mv] 30] [near [dict get $figures common_final_mv] 580]
 } -result {1 1}
+
+# CLOCK
+# The wake-up pauses the clock, and the divider of the CMFB phases reaches
+# phase 2 in the state of the full wake-up only if it toggles an odd number
+# of times up to the edge, as the 27 edges of 24 MHz do.
+test clock-parity {the clock rises an odd number of times up to the phase-2 edge} -body {
+    set clock [clock_edges [stub_deck 0 0.4 5] $::work]
+    set tedge [dict get $clock tedge]
+    set count 0
+    foreach edge [dict get $clock edges] {
+        if {$edge < $tedge + 0.1} {incr count}
+    }
+    list [expr {abs($tedge - 27) < 0.001}] [expr {$count % 2}]
+} -result {1 1}
+
+test clock-release {the release is registered at 24 MHz, four edges before phase 2} -body {
+    set clock [clock_edges [stub_deck 0 0.4 5] $::work]
+    set tedge [dict get $clock tedge]
+    set release [dict get $clock release]
+    set before 0
+    set after {}
+    foreach edge [dict get $clock edges] {
+        if {$edge < $release} {incr before} elseif {$edge < $tedge + 0.1} {lappend after [expr {round($edge * 100) / 100.0}]}
+    }
+    list [expr {$before >= 2}] $after
+} -result {1 {23.0 24.0 25.0 26.0 27.0}}
 
 # BROKEN CORE
 test no-outputs {a core without outp and outm prints no figure} -body {

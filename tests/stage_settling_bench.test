@@ -48,9 +48,13 @@ proc stub {final compare {outputs {outp outm}}} {
     join $lines "\n"
 }
 
-proc run_bench {args} {
+proc stub_deck {args} {
     set deck [bench_deck $::root stage_settling.sp]
-    set deck [string map [list "\n.end\n" "\n[stub {*}$args]\n.param vdd=1.2\n.end\n"] $deck]
+    string map [list "\n.end\n" "\n[stub {*}$args]\n.param vdd=1.2\n.end\n"] $deck
+}
+
+proc run_bench {args} {
+    set deck [stub_deck {*}$args]
     set path [file join $::work deck.sp]
     set channel [open $path w]
     puts -nonewline $channel $deck
@@ -116,6 +120,31 @@ test digit-sign {the d = +1 residue under d = -1 is 800 mV off} -body {
 test residue-sign {a residue of the wrong sign is 800 mV off} -body {
     near [figure static_error_mv -0.4 0.4] 800
 } -result 1
+
+# CLOCK
+# As in the converter's deck: an odd number of edges up to phase 2 for the
+# CMFB divider, and the release registered four edges before it.
+test clock-parity {the clock rises an odd number of times up to the phase-2 edge} -body {
+    set clock [clock_edges [stub_deck 0.4 0.4] $::work]
+    set tedge [dict get $clock tedge]
+    set count 0
+    foreach edge [dict get $clock edges] {
+        if {$edge < $tedge + 0.1} {incr count}
+    }
+    list [expr {abs($tedge - 27) < 0.001}] [expr {$count % 2}]
+} -result {1 1}
+
+test clock-release {the release is registered at 24 MHz, four edges before phase 2} -body {
+    set clock [clock_edges [stub_deck 0.4 0.4] $::work]
+    set tedge [dict get $clock tedge]
+    set release [dict get $clock release]
+    set before 0
+    set after {}
+    foreach edge [dict get $clock edges] {
+        if {$edge < $release} {incr before} elseif {$edge < $tedge + 0.1} {lappend after [expr {round($edge * 100) / 100.0}]}
+    }
+    list [expr {$before >= 2}] $after
+} -result {1 {23.0 24.0 25.0 26.0 27.0}}
 
 # MISSING INPUTS
 test zero-digit {with d = 0 no static figure is printed} -body {

@@ -191,3 +191,50 @@ The whole CI run on a fresh clone of aba1a37, whose sources differ from 4eac08e 
 ## Result on commit 585548b
 
 The whole CI run on a fresh clone of 585548b (a sweep make file and the pending list's text changed after aba1a37), empty HOME, 8 cores, no other job on the machine: 2,064 s of wall time (34.4 minutes) and 13,787 s of CPU time (229 CPU minutes), with values.csv of both configurations the same line for line as on aba1a37. Its bench families: model 52.9, codes 51.7, agreement 31.0, overrange 22.1, the stage's settling deck 19.4, current 17.4, settling 13.8, stability 10.4, thresholds 10.0, phases 8.7 minutes. Four runs of the same decks thus took 229 to 251 CPU minutes.
+
+## Settling decks with a paused wake-up clock
+
+The settling deck and the stage's settling deck keep the power-up from zero and the 1 us to the release, but the clock stops low after the two edges that load the reset state and runs again from edge 23, which registers the release (benches/paused_wakeup.inc). Edges 3 to 22 are left out. Reset holds every switch of the array and the CMFB's wake-up switches still, so those edges only pump the ladder taps through the comparators' kickback and the CMFB's refresh switches. The 20 edges left out are an even number, so the CMFB divider reaches the phase-2 edge in the state of the full wake-up. Without the clock edges the wake-up runs at the 0.5 ns step limit, about 83 points a period against about 335.
+
+### Old and new decks
+
+Both decks were run with `signoff sim signoff/adc.toml settling --corner C --out build/runs/NAME -j 1` and `signoff sim signoff/residue_stage.toml stage_settling --corner C --out build/runs/NAME -j 1`, old and new on the circuits of commit 9f0cf16, at most three of these simulations at a time, while other jobs shared the 8 cores. A run at a corner also runs that corner at 85 C, and ss_cold at 85 C is the row settling_slow_hot. ss_cold at 50 C was run with `--at temp=50`. CPU time is that of each ngspice run alone, from /usr/bin/time around ngspice. No log holds "Transient op" or any source or gmin stepping, since both decks still start with uic.
+
+| run | error_mv old, new | final_mv old, new | cm_departure_mv old, new | common_final_mv old, new | CPU old, new |
+|---|---|---|---|---|---|
+| tt | 0.0093, 0.0097 | 399.619, 399.620 | 66.391, 66.294 | 536.995, 538.050 | 135.3 s, 56.0 s |
+| tt at 85 C | 0.0153, 0.0143 | 399.526, 399.526 | 52.687, 52.527 | 529.519, 530.634 | 126.2 s, 55.0 s |
+| ss_cold | 0.2259, 0.2251 | 399.500, 399.501 | 68.058, 67.882 | 532.722, 533.282 | 137.1 s, 62.0 s |
+| ss_cold at 85 C | 0.2116, 0.2102 | 399.321, 399.321 | 45.760, 45.633 | 523.989, 524.839 | 129.1 s, 59.1 s |
+| ss_cold at 50 C | 0.4072, 0.4068 | 399.378, 399.379 | 40.945, 40.894 | 534.144, 534.799 | 146.2 s, 53.2 s |
+| ff_hot | 0.1048, 0.1026 | 399.608, 399.608 | 63.475, 63.208 | 524.183, 525.478 | 134.7 s, 55.2 s |
+| ff_hot at 85 C (the same point) | 0.1048, 0.1026 | 399.608, 399.608 | 63.475, 63.208 | 524.183, 525.478 | 135.3 s, 58.3 s |
+
+| stage run | settle_error_mv old, new | static_error_mv old, new | final_mv old, new | CPU old, new |
+|---|---|---|---|---|
+| tt | 0.0031, 0.0029 | 0.5117, 0.5155 | 399.585, 399.586 | 266.4 s, 109.8 s |
+| ss_cold | 0.3506, 0.3485 | 0.5355, 0.5328 | 399.530, 399.532 | 276.4 s, 116.9 s |
+| ff_hot | 0.0570, 0.0551 | 0.5749, 0.5727 | 399.555, 399.555 | 238.3 s, 131.4 s |
+| ff_hot, the two run folders' decks again side by side | 0.0570, 0.0551 | 0.5749, 0.5727 | | 271.4 s, 116.4 s |
+| tt, layout fault layout_dac_beside_summing | 0.0075, 0.0071 | 1.3552, 1.3590 | 398.741, 398.743 | 282.1 s, 127.2 s |
+
+The layout fault was run in a scratch copy of the tree with tests/faults/layout_dac_beside_summing.patch applied and `make layout` made there, so static_error_mv still fails its 0.8 mV row with the new deck.
+
+We take the new decks' figures as the same as the old ones within 0.005 mV for error_mv and settle_error_mv, 0.01 mV for final_mv and static_error_mv, 0.5 mV for cm_departure_mv and 2 mV for common_final_mv. Every run is within them: the largest differences are 0.0022 mV (error_mv, ff_hot), 0.001 mV (final_mv), 0.0038 mV (static_error_mv, tt), 0.27 mV (cm_departure_mv, ff_hot) and 1.3 mV (common_final_mv, ff_hot). The common mode at rest is set by vcm - vbcm on the CMFB's sense capacitors at the release, and in the full wake-up vcm moves by about 2 mV from one edge to the next (0.5485 V at 934 ns and 0.5465 V at 959 ns at tt). With fewer edges before the release it sits 0.6 to 1.3 mV higher at every corner, and the departure within 30 ns is 0.05 to 0.27 mV smaller. The new runs take 41 to 46% of the old CPU time in the settling deck and 41 to 55% in the stage's. The 55% was the stage at ff_hot, whose old run was the fastest of the three old stage runs, and the same two decks run again side by side took 43%. Both decks read above the 0.4 mV of the settling rows at ss_cold and 50 C (0.4072 and 0.4068 mV), a point that no row judges.
+
+### Tried and dropped
+
+Hand runs by ngspice of the decks that signoff wrote in the old run folders, changed as named, at tt unless named.
+
+- Starting from the operating point: the supply at {vdd} from the start, no uic, and four or six clocks of reset before the release. Without help the operating point failed direct Newton, gmin stepping and source stepping, and ngspice fell back to its transient operating point. With `.ic` on the phase generator's eight hold nodes, its wake-up latch and the CMFB divider (the values of the reset state, and the divider's state chosen to give the full wake-up's phase at the edge) it converged by dynamic gmin stepping. The figures then moved: error_mv 0.0755 and 0.0756 against 0.0093, final_mv 399.736 against 399.619, common_final_mv 540.36 and 540.12 against 537.00, cm_departure_mv 66.81 and 66.83 against 66.39, in 50 s and 63 s of CPU. The operating point puts vcmi at 0.390 V, while the full wake-up leaves it at 0.444 V at the release and still falling, so at the phase-2 edge it sat at 0.357 V against 0.393 V. vcmi's replica diode has its 120 kohm rppd source resistor in series, and in reset vcmi carries its 1 pF of decoupling, the summing nodes with C1 and C2 and the load capacitors' summing plates, so it decays from the power-up with a time constant of about 0.6 us (0.113 V above its operating point at 500 ns and 0.058 V at 900 ns). The state that the old deck judges thus depends on the power-up, and an operating point cannot give it.
+- The paused clock with other edges kept, in the settling deck at tt:
+
+| edges kept | error_mv | final_mv | common_final_mv | cm_departure_mv | CPU |
+|---|---|---|---|---|---|
+| all 27 (old deck) | 0.0093 | 399.619 | 536.995 | 66.391 | 135.3 s |
+| 1, 2 and 19 to 27 | 0.0093 | 399.619 | 537.473 | 66.334 | 77.4 s |
+| 1, 2 and 21 to 27 | 0.0094 | 399.619 | 537.764 | 66.314 | 69.1 s |
+| 1 and 22 to 27 | 0.0095 | 399.619 | 537.969 | 66.287 | 57.9 s |
+| 1, 2 and 23 to 27 (the decks) | 0.0097 | 399.620 | 538.050 | 66.294 | 53.6 s |
+
+- Where the paused decks spend their time, from `rusage` at stops in a hand run at tt: the settling deck 12.8 s up to 104 ns (the supply ramp and two edges), 14.0 s in the pause, 20.5 s from edge 23 to the phase-2 edge and 9.1 s in the long phase, and the stage's deck 22.3, 32.0, 36.3 and 18.2 s. The pause runs at the 0.5 ns step limit. A larger limit would shorten it, but a `tran` has one largest step for its whole run, and a 2 ns limit moved the settling figure before (above).
