@@ -99,7 +99,7 @@ Two commands cover normal use:
 
 | command | what it does |
 |---|---|
-| `make demo` | converts a zero input and eight inputs from -95% to +95% of full scale with the transistor-level converter at the typical corner (6 to 10 minutes: on 2026-12-24 make demo took 356 s with its views built, and 576 s on a fresh clone with another simulation beside it) and prints each code against the ideal one |
+| `make demo` | converts a zero input and eight inputs from -95% to +95% of full scale with the transistor-level converter at the typical corner, and the same inputs with the model, whose parameters come from its block decks at that corner, and prints each code and the model's against the ideal one (7 to 11 minutes: on 2026-12-25 the codes bench at tt took 8.3 minutes, 46 s of it the model, with other simulations on the machine) |
 | `make test` | runs what CI runs: the measurement scripts' tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
 `make sim BENCH=settling CORNER=ss_cold` runs one bench at one corner while designing.
@@ -108,7 +108,7 @@ Two commands cover normal use:
 
 The datasheet, doc/datasheet.md, is kept with three more targets, all outside CI: `make records` runs the model's long records (INL and DNL at 64 hits per code, a 16,384-point spectrum) with the parameters of the worst model run of the last `make signoff` into doc/model-records.md, `make plots` draws the datasheet's plots from them with gnuplot, and `make datasheet RUN="..."` writes the results of the last `make signoff` into the datasheet's table.
 
-Two longer sweeps run outside CI and write generated pages to doc/, failures too. `make crossings` runs every bench that has corners (the blocks', the whole converter's and the model's) at five points of the supply, temperature and passive ranges that the corners miss, each at the crossing's own temperature and supply, into doc/crossings.md. `make mismatch` runs the eight codes with three seeds at tt and the phase timing with five seeds at every corner into doc/mismatch.md. Both pages were made on commit 5ecf110, whose circuits and layout are those of the design now. Every row held at every crossing but these, each listed in signoff/pending. At ff, 85 C, 1.08 V the output reaches only +/-0.383 V, so the full-swing gain is not measured (dc_gain_full_fast_hot_low), and the gain within 0.2 V read 65.52 dB at the stability bench's mismatch sample 1 against 66 dB, for the same lack of room in the output stacks (doc/failures/ota-range-fast-hot-low.md); the eight codes read 1.57 LSB there and the model's INL 0.70 LSB. At ff, -40 C, 1.32 V the output common mode departs 110.5 mV in the settling step against the own row's 100 mV, a budget set by the PMOS room at 1.08 V. At ff, 85 C, 1.32 V with wcs passives the eight-code deck, and with it the agreement bench, stopped with a timestep too small at 4.71 us under the decks' trtol 4; run by hand with trtol 1 it gave all nine codes, 0.571 LSB. With mismatch, sample 1 of the eight codes at tt stopped the same way at 3.79 us (by hand with trtol 1: 0.571 LSB), while samples 2 and 3 read 0.600 LSB (doc/failures/codes-timestep-too-small.md), and the least non-overlap is 1.180 ns at ff_hot (row: 1 ns).
+Two longer sweeps run outside CI and write generated pages to doc/, failures too. `make crossings` runs every bench that has corners (the blocks', the whole converter's and the model's) at five points of the supply, temperature and passive ranges that the corners miss, each at the crossing's own temperature and supply, into doc/crossings.md. `make mismatch` runs the eight codes with three seeds at tt and the phase timing with five seeds at every corner into doc/mismatch.md. Both pages were made on commit 5ecf110, whose circuits and layout are those of the design now. Since then the agreement bench has been folded into the codes bench and the two settling decks pause their wake-up clock, with the same figures within the tolerances recorded in doc/failures/ci-wall-time.md; the sweeps were not run again with the new decks. Every row held at every crossing but these, each listed in signoff/pending. At ff, 85 C, 1.08 V the output reaches only +/-0.383 V, so the full-swing gain is not measured (dc_gain_full_fast_hot_low), and the gain within 0.2 V read 65.52 dB at the stability bench's mismatch sample 1 against 66 dB, for the same lack of room in the output stacks (doc/failures/ota-range-fast-hot-low.md); the eight codes read 1.57 LSB there and the model's INL 0.70 LSB. At ff, -40 C, 1.32 V the output common mode departs 110.5 mV in the settling step against the own row's 100 mV, a budget set by the PMOS room at 1.08 V. At ff, 85 C, 1.32 V with wcs passives the eight-code deck, and with it the agreement bench, stopped with a timestep too small at 4.71 us under the decks' trtol 4; run by hand with trtol 1 it gave all nine codes, 0.571 LSB. With mismatch, sample 1 of the eight codes at tt stopped the same way at 3.79 us (by hand with trtol 1: 0.571 LSB), while samples 2 and 3 read 0.600 LSB (doc/failures/codes-timestep-too-small.md), and the least non-overlap is 1.180 ns at ff_hot (row: 1 ns).
 
 After the supply comes up, rst_n must be held low for the 1 us wake-up (24 clocks at 24 MHz, 36 at 36 MHz), in which the bias starts and the CMFB's sense capacitors are held between vcm and vbcm. The first conversion starts on the third rising clock edge after rst_n is released, and its code is valid (with `valid` high for one clock) at the start of the next conversion.
 
