@@ -38,11 +38,16 @@ Xsequencer clk rst_n hi lo sample_next amplify_next swap_next
 
 .save v(vdd) v(clk) v(rst_n) v(xcore.wk) v(hi) v(lo) v(sample_next) v(amplify_next) v(swap_next) v(xcore.cmp_clk) v(xcore.cm1) v(xcore.cm2) v(xcore.pse) v(xcore.pd2e) v(xcore.pd3e) v(xcore.pl2e) v(xcore.pl3e) v(xcore.ps) v(xcore.ps_b) v(xcore.pa) v(xcore.pa_b) v(xcore.pd2) v(xcore.pd2_b) v(xcore.pd3) v(xcore.pd3_b) v(xcore.pl2) v(xcore.pl2_b) v(xcore.pl3) v(xcore.pl3_b) v(xcore.dp) v(xcore.dp_b) v(xcore.dn) v(xcore.dn_b) v(xcore.dz) v(xcore.dz_b)
 
+* INTEGRATION
+* Trapezoidal in place of the configuration's gear. At the truncation
+* tolerance of 1 that d_cosim imposes, trap takes about two thirds of gear's
+* time points at the edges, with the figures within 5 ps of gear's.
+.option method=trap
+
 .control
-* A largest step of 0.2 ns: the edges themselves are resolved by the
-* truncation-error control, and against 0.05 ns the figures at tt moved by
-* 2 ps at most while the run took two thirds of the time.
-tran 0.01n 890n 0 0.2n uic
+* Between the edges the steps sit at the limit, and 2 ns takes most of
+* them out.
+tran 0.01n 890n 0 2n uic
 
 * Threshold from the settled supply: the deck powers up from zero, so the
 * first sample of v(vdd) is 0 V.

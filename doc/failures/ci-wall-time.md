@@ -191,3 +191,61 @@ The whole CI run on a fresh clone of aba1a37, whose sources differ from 4eac08e 
 ## Result on commit 585548b
 
 The whole CI run on a fresh clone of 585548b (a sweep make file and the pending list's text changed after aba1a37), empty HOME, 8 cores, no other job on the machine: 2,064 s of wall time (34.4 minutes) and 13,787 s of CPU time (229 CPU minutes), with values.csv of both configurations the same line for line as on aba1a37. Its bench families: model 52.9, codes 51.7, agreement 31.0, overrange 22.1, the stage's settling deck 19.4, current 17.4, settling 13.8, stability 10.4, thresholds 10.0, phases 8.7 minutes. Four runs of the same decks thus took 229 to 251 CPU minutes.
+
+## Phase deck: trapezoidal integration and a 2 ns step limit
+
+The phase deck now integrates with the trapezoidal rule (`.option method=trap` in the deck, in place of the configuration's gear) and takes steps of 2 ns at most instead of 0.2 ns. Everything else is as before: the power-up from zero, the release at 2.5 clocks, the twenty judged edges, trtol 1 (the value ngspice imposes with d_cosim) and reltol 1e-3.
+
+We ran both decks on the circuits of commit 9f0cf16 with `signoff sim signoff/adc.toml phases --corner C --out build/runs/NAME -j 1` for C = tt, ss_cold and ff_hot. Each of these runs the deck at the corner and again at -40 C, so the row points at ff_hot and -40 C come with the ff_hot run, and tt and ss_cold at -40 C come on top (ss_cold is already at -40 C, so its two runs are the same). Every ngspice run was timed with /usr/bin/time (user plus system), two runs at a time on the 8 shared cores. The old deck is that of 9f0cf16.
+
+Figures in ns, in the order non-overlap, early lead, close delay, comparator reset lag, CMFB lag. Both decks read 0 timing errors at every point.
+
+| point | old figures | new figures | old CPU | new CPU | new/old |
+|---|---|---|---|---|---|
+| tt | 1.3282, 0.5217, 2.3737, 0.1811, 0.4533 | 1.3320, 0.5229, 2.3741, 0.1825, 0.4542 | 125.0 s | 81.3 s | 0.65 |
+| tt, -40 C | 1.3112, 0.4713, 2.2676, 0.1373, 0.4064 | 1.3118, 0.4707, 2.2679, 0.1375, 0.4065 | 126.1 s | 84.3 s | 0.67 |
+| ss_cold | 1.6992, 0.6928, 3.2093, 0.1554, 0.5899 | 1.6975, 0.6927, 3.2079, 0.1568, 0.5914 | 131.6 s | 83.8 s | 0.64 |
+| ss_cold, -40 C | the same as ss_cold | the same as ss_cold | 131.2 s | 77.8 s | 0.59 |
+| ff_hot | 1.1998, 0.4381, 2.0414, 0.1854, 0.3872 | 1.2046, 0.4382, 2.0434, 0.1860, 0.3878 | 134.3 s | 82.0 s | 0.61 |
+| ff_hot, -40 C | 1.0906, 0.3550, 1.8166, 0.1205, 0.3079 | 1.0936, 0.3554, 1.8180, 0.1203, 0.3077 | 126.8 s | 91.0 s | 0.72 |
+
+The tolerance is 5 ps on every time figure, the same number of timing errors, and the same control transitions at every judged edge. Every point met it. The largest change is 4.8 ps (non-overlap at ff_hot), and at -40 C on ff_hot, where the non-overlap row has 91 ps of margin, 3.0 ps. Both decks measured the same number of crossings at every point (253 to 285), so the digits and every transition are the same, and single crossings moved by 14.6 ps at most. Those are later closings at ss_cold, 3.3 to 3.5 ns after their edge, behind the first closing that sets the figures.
+
+The planted fault (closing_cap_wrong_node.patch on a scratch copy, `--corner tt`) still fails non-overlap: 0.5606 ns with the new deck against 0.5605 ns with the old, and 0.5831 against 0.5830 ns at -40 C, in 73.3 and 74.4 s against 114.6 and 104.5 s.
+
+The deck takes 59 to 72% of its old CPU time, not half.
+
+### Where the time goes
+
+Hand runs at tt by ngspice alone with `rusage all`, on the deck that signoff wrote in the run folder. Device evaluation (PSP) is about 70% of the CPU, so the time follows the Newton iterations and the number of transistors.
+
+| deck at tt | Newton iterations | accepted points | rejected points |
+|---|---|---|---|
+| old (gear, 0.2 ns) | 41,348 | 10,130 | 2,647 |
+| new (trap, 2 ns) | 26,407 | 5,034 | 1,838 |
+
+Accepted points over the 21 periods, by position after the rising edge:
+
+| window | old | new |
+|---|---|---|
+| -0.5 to 4 ns (early and bottom-plate openings, closings, done) | 4,260 | 2,870 |
+| 20.5 to 23.5 ns (falling edge, comparator decision, input latches) | 2,177 | 1,517 |
+| rest of the period | 3,692 | 646 |
+
+The power-up and the first two clocks (0 to 83 ns) take 3,047 of the old deck's iterations (7%). Between the edges the old deck ran at its 0.2 ns limit at about 2.1 iterations a point, and at the edges about 3.7. With the quiet part gone, what remains is the edges themselves, and there the steps are set by the truncation error of the phase generator's gates at trtol 1.
+
+### Tried and dropped
+
+At tt, by hand, against the old deck's figures above unless named:
+
+- Start from an operating point with the supply at vdd, rst_n low and the clock low (no `uic`). The operating point failed in gmin and in source stepping and ngspice fell back to its transient op ("Transient op" in the log), which alone cost about 20,000 iterations (61,280 in all, 243 s). Worse, the digits change: the old deck's converter has had only 2.5 clocks of reset, not its 1 us wake-up, so from d4 on its digits are those of a converter that has not settled (0, +1, 0, +1, +1, +1, +1 where the settled one decides +1, 0, -1, 0, +1, -1, 0). Started from the transient op's solution, the converter decides its own digits, the transition at the start of sampling that sets the least gap (pa opening, dz_b closing at edge 17) no longer occurs, and the non-overlap read 1.3627 against 1.3282 ns. No start other than the power-up gives the old deck's digits, and the power-up costs only 7% of the run.
+- The OTA and CMFB replaced by 2 kohm to vcm (a diagnostic, not a candidate): 40,012 iterations, about the same points, and 18 to 27% less CPU per iteration (two runs), but the digits from d4 on change again (non-overlap 1.3622 ns). These blocks do not set the steps, but they set the digits through the residues. Leaving out only their 469 extracted capacitors kept the digits and moved non-overlap by 7.5 ps (1.3207 ns) and the CMFB lag by 6.9 ps, with no time saved.
+- `.option chgtol=1e-13`: 26,699 iterations, but the close delay moved by 63 ps (2.3109 ns) and non-overlap by 59 ps (1.2697 ns). The charge floor of the truncation test is what holds the steps at the edges, and the RC of the closing delay follows it.
+- `.option vntol=1e-4`: 40,465 iterations, and `.option abstol=1e-9` 40,267, figures within 0.7 ps. Neither tolerance limits the Newton iterations. With trap and 2 ns, abstol 1e-9 saved 2% (25,919).
+- `.option cshunt=1e-16` with trap and 2 ns: 26,318 iterations, close delay 18 ps later.
+- `.options klu`: 41,333 iterations in the same CPU time. `.option maxord=3`: the same run point for point, since ngspice raises the order to 2 at most.
+- Gear with 1 ns: 35,422 iterations (the earlier trial again), figures within 1.9 ps. Trap with 0.2 ns: 33,880 iterations, figures within 3.4 ps. Trap with 1 ns and 5 ns: 27,145 and 26,544 iterations, so 2 ns is at the floor.
+- A clock from a behavioral source with tanh edges instead of the PULSE source's 100 ps ramps, to take out its breakpoints: 29,287 iterations and 5 timing errors.
+- A reference with a tighter truncation tolerance (`set xtrtol=0.5` or `0.25`) stopped with a timestep too small at the first time point, with gear and with trap, so we have no tighter run to place either deck against. The deck keeps the figures of gear at trtol 1 as its reference.
+
+Half of the old CPU time would need about 20,000 iterations at tt, or fewer transistors per iteration. The iterations left are at the edges, and any looser truncation test moves the edges by tens of picoseconds, while the analog blocks that could be left out decide the digits that the figures depend on.
