@@ -1,19 +1,21 @@
 supply current of the whole converter
 * The sequencer is the Yosys netlist in kit cells, on the same supply as
 * the analog core. The current is averaged over the second conversion after
-* the wake-up: at tt it read 0.67141 mA there and 0.67090 mA over the third
-* in one run, so the deck stops a conversion earlier.
+* release: at tt it read 0.66328 mA there and 0.66337 mA over the third in
+* one run, against 0.66390 mA after the 1 us power-up from zero.
 
 .param tper=41.6667n
-.include wakeup.inc
+.param nreset=4
+.param trelease={(nreset-1.5)*tper}
+.param tstart={(nreset+1)*tper}
 .param tframe={12*tper}
 .csparam tstart={tstart}
 .csparam tframe={tframe}
+.csparam trelease={trelease}
+.csparam vdd={vdd}
 
 * SUPPLY AND REFERENCE
-* Power-up from zero: no operating point is solved, so no latch starts
-* metastable and the bias must start by itself.
-Vdd vdd 0 PWL(0 0 50n {vdd})
+Vdd vdd 0 {vdd}
 Vrefp refp_src 0 0.75
 Vrefn refn_src 0 0.35
 Rrefp refp_src refp 50
@@ -41,6 +43,27 @@ Xsequencer clk rst_n hi lo sample_next amplify_next swap_next
 .include ../circuits/adc_core.spice
 .include sequencer_cells.inc
 
+* START FROM THE OPERATING POINT
+* The deck solves the operating point with reset held and the clock low,
+* which is the state of the wake-up, instead of powering up from zero, and
+* clocks two edges of reset before release. The operating point leaves
+* every latch that no input drives (the phase holds, wake, the CMFB
+* divider, the comparators) at whatever level Newton finds, often
+* metastable, so they are held at their reset levels while it is solved.
+* The first load pulse then reloads every hold from its decode, and the
+* divider must be at a logic level at release, or no figure is printed.
+.ic v(xcore.xphases.wake)={vdd} v(xcore.xphases.toggle)=0
++ v(xcore.xphases.sample_x)={vdd} v(xcore.xphases.amplify_x)={vdd} v(xcore.xphases.f2_x)={vdd}
++ v(xcore.xphases.g2_x)={vdd} v(xcore.xphases.g3_x)=0 v(xcore.xphases.lp_x)={vdd}
++ v(xcore.xphases.ln_x)={vdd} v(xcore.xphases.lz_x)=0
++ v(xcore.xhi.xp)={vdd} v(xcore.xhi.xm)=0 v(xcore.xhi.hold)={vdd} v(xcore.xhi.held)=0
++ v(xcore.xlo.xp)={vdd} v(xcore.xlo.xm)=0 v(xcore.xlo.hold)={vdd} v(xcore.xlo.held)=0
+
+* Without a shunt on every node the operating point fails gmin and source
+* stepping and silently becomes a transient one. 1e11 ohm on each of the
+* converter's nodes draws well under 0.1 uA in all.
+.options rshunt=1e11
+
 * OUTPUT LOADS
 Cc0 code0 0 10f
 Cc1 code1 0 10f
@@ -54,15 +77,29 @@ Cc8 code8 0 10f
 Cc9 code9 0 10f
 Cv valid 0 10f
 
-.save i(vdd) v(valid)
+.save i(vdd) v(valid) v(xcore.xphases.toggle)
 
 .control
 let tstop = tstart + 2*tframe
-tran 0.1n $&tstop 0 0.5n uic
+tran 0.1n $&tstop 0 0.5n
 let from = tstart + tframe
 let to = tstart + 2*tframe
+* A failed measure keeps its last value, so each starts at a sentinel.
+let divider = vdd/2
+let supply = 1
+meas tran divider find v(xcore.xphases.toggle) at=$&trelease
 meas tran supply avg i(vdd) from=$&from to=$&to
-let supply_ma = -1000*supply
-echo "supply_ma = $&supply_ma"
+let low = 0.1*vdd
+let high = 0.9*vdd
+if (divider > low) & (divider < high)
+  echo "CMFB divider not at a logic level at release"
+else
+  if supply < 0
+    let supply_ma = -1000*supply
+    echo "supply_ma = $&supply_ma"
+  else
+    echo "no supply current"
+  end
+end
 .endc
 .end
