@@ -1,8 +1,11 @@
 supply current of the whole converter
 * The sequencer is the Yosys netlist in kit cells, on the same supply as
-* the analog core. The current is averaged over the second conversion after
-* release: at tt it read 0.66328 mA there and 0.66337 mA over the third in
-* one run, against 0.66390 mA after the 1 us power-up from zero.
+* the analog core. The current is averaged over twelve clocks from the
+* middle of the first conversion after release to the middle of the
+* second, which the converter repeats while its input stands still: at tt
+* that window read 0.66317 mA, the second conversion 0.66328 mA and the
+* third 0.66337 mA in one run, against 0.66390 mA over the second after
+* the 1 us power-up from zero.
 
 .param tper=41.6667n
 .param nreset=4
@@ -44,14 +47,14 @@ Xsequencer clk rst_n hi lo sample_next amplify_next swap_next
 .include sequencer_cells.inc
 
 * START FROM THE OPERATING POINT
-* The deck solves the operating point with reset held and the clock low,
-* which is the state of the wake-up, instead of powering up from zero, and
-* clocks two edges of reset before release. The operating point leaves
-* every latch that no input drives (the phase holds, wake, the CMFB
-* divider, the comparators) at whatever level Newton finds, often
-* metastable, so they are held at their reset levels while it is solved.
-* The first load pulse then reloads every hold from its decode, and the
-* divider must be at a logic level at release, or no figure is printed.
+* The operating point is solved with reset held and the clock low, the
+* state of the wake-up, instead of a power-up from zero, and two clocks of
+* reset follow before release. The latches that no input drives (phase
+* holds, wake, CMFB divider, comparators) are held at their reset levels
+* while it is solved, because Newton leaves them anywhere: without this
+* every hold came out at 0, with all three DAC levels on. The first load
+* pulse reloads every hold from its decode, and the divider must be at a
+* logic level at release, or no figure is printed.
 .ic v(xcore.xphases.wake)={vdd} v(xcore.xphases.toggle)=0
 + v(xcore.xphases.sample_x)={vdd} v(xcore.xphases.amplify_x)={vdd} v(xcore.xphases.f2_x)={vdd}
 + v(xcore.xphases.g2_x)={vdd} v(xcore.xphases.g3_x)=0 v(xcore.xphases.lp_x)={vdd}
@@ -80,10 +83,10 @@ Cv valid 0 10f
 .save i(vdd) v(valid) v(xcore.xphases.toggle)
 
 .control
-let tstop = tstart + 2*tframe
+let tstop = tstart + 1.5*tframe
 tran 0.1n $&tstop 0 0.5n
-let from = tstart + tframe
-let to = tstart + 2*tframe
+let from = tstart + 0.5*tframe
+let to = tstart + 1.5*tframe
 * A failed measure keeps its last value, so each starts at a sentinel.
 let divider = vdd/2
 let supply = 1

@@ -78,12 +78,12 @@ test steady {a steady 500 uA reads 0.5 mA} -body {
     figure {0 500 3 500}
 } -result 0.5000
 
-test second-conversion {900 uA over the first conversion and 100 uA after the second leave the second's 500 uA} -body {
-    figure {0 900 0.999 900 1 500 2 500 2.001 100 3 100}
+test window {900 uA up to the middle of the first conversion and 100 uA from the middle of the second leave the 500 uA between} -body {
+    figure {0 900 0.499 900 0.5 500 1.5 500 1.501 100 3 100}
 } -result 0.5000
 
-test ramp {a current that rises from 400 to 600 uA over the second conversion reads its mean} -body {
-    figure {0 400 1 400 2 600 3 600}
+test ramp {a current that rises from 400 to 600 uA over the window reads its mean} -body {
+    figure {0 400 0.5 400 1.5 600 3 600}
 } -result 0.5000
 
 # DIVIDER

@@ -197,3 +197,41 @@ The whole CI run on a fresh clone of 585548b (a sweep make file and the pending 
 The agreement bench ran the eight-code deck a second time at each corner before it ran the model, 31.0 CPU minutes of the run on 585548b. The codes bench is now a command bench (benches/codes.tcl) that runs the eight-code deck once, takes the code errors from its log with benches/codes_post.tcl as before, and then runs the model's block decks and the model on the same inputs, so it prints error_lsb and difference_lsb from one transistor run. The model is not run beside the 36 MHz run of the stretch row, since the model's settling deck runs at 24 MHz; the bench says so in its log. A row's parameter (fclk) is set again at the end of a block deck, after the deck's own default, because the header that signoff writes for a command bench sets it first.
 
 `signoff sim signoff/adc.toml codes --corner tt -j 2` on 040c296 (extracted ota, cmfb and array) gave the same figures as the codes and agreement benches of the whole run on 585548b: error_lsb 0.5709 LSB at 24 MHz and 1.5709 LSB at 36 MHz, difference_lsb 1 LSB. The eight-code deck took 7.5 minutes of wall time and the model's block decks and record 46 s, with up to seven other simulations on the machine's 8 cores.
+
+## The supply-current deck from its operating point
+
+The supply-current deck powered the whole converter up from zero, ran the 1 us wake-up and two conversions, and averaged over the second (2.04 us of simulated time, half of it the wake-up). It now solves the operating point with reset held and the clock low, which is the state of the wake-up, and runs two clocks of reset before release (`nreset` = 4 in the deck: release at 2.5 clocks, the first conversion at the fifth edge, as in model_settling.sp). The release itself is as before: the phase generator registers it at the next edge, the sequencer's synchroniser takes two. The current is averaged over the twelve clocks from the middle of the first conversion to the middle of the second, and the deck stops at 0.96 us.
+
+- The operating point cannot settle the latches that no input drives (the phase holds, wake, the CMFB divider, the comparators). They are held at their reset levels by `.ic` while it is solved, and the first load pulse reloads every hold from its decode. The deck prints no figure if the divider is not at a logic level at release.
+- Without `.options rshunt=1e11` the operating point fails (see below). On every node it draws under 0.1 uA in all.
+- The ladder taps, vcmi and the CMFB sense capacitors are charged in the operating point itself.
+- tests/current_bench.test runs the deck on a stub core with a known supply current. It checks the averaging window and the missing figure when the divider is undefined.
+
+Hand runs on 2026-12-25 on commit 33e3822 (circuits and every other deck unchanged since), each with `/usr/bin/time signoff sim signoff/adc.toml current --corner CORNER --out build/runs/NAME -j 1`, at most two runs at a time on the 8 shared cores. The old deck is the one committed on 33e3822. "Second conversion" is the new start with the old window (commit 9a78337), and "window" the deck as it is now. CPU time is the user time of the whole `signoff sim` command. Every new run's log shows the operating point solved by dynamic gmin stepping, with no transient operating point.
+
+| corner | old deck | second conversion | window | old CPU | second conversion CPU | window CPU |
+|---|---|---|---|---|---|---|
+| tt | 0.663899 mA | 0.663252 mA | 0.663130 mA | 803 s | 520 s | 381 s |
+| ss_cold | 0.481768 mA | 0.481504 mA | 0.481388 mA | 885 s | 578 s | 414 s |
+| ff_hot | 0.890405 mA | 0.889676 mA | 0.889246 mA | 768 s | 468 s | 401 s |
+
+We take the new figure as the same supply current within 0.5% of the old one, against a margin of 34% at tt to the 1.0 mA limit. The second-conversion deck reads within 0.10% of the old one at every corner in 61 to 65% of its CPU time, since its time per simulated microsecond is the same and it still runs 1.21 us. The window saves another quarter of a microsecond and reads within 0.13% of the old deck at every corner (-0.12% at tt, -0.08% at ss_cold, -0.13% at ff_hot) in 47 to 52% of its CPU time.
+
+One run at tt of the new start with three conversions (1.71 us, 740 s) gave the steadiness:
+
+| average over | supply current | vcmi at its start |
+|---|---|---|
+| first conversion | 0.659662 mA | 0.351 V |
+| middle of the first to the middle of the second | 0.663166 mA | 0.366 V |
+| second conversion | 0.663282 mA | 0.376 V |
+| middle of the second to the middle of the third | 0.663253 mA | |
+| third conversion | 0.663372 mA | 0.385 V |
+
+vcmi is 0.390 V in the operating point and at release, falls to 0.351 V at the start of the first conversion, and is back at 0.389 V at the end of the third. The first conversion reads 0.54% under the second, so it is not a steady one. From its middle on, every twelve-clock average is within 0.04% of the others.
+
+## Tried and dropped for the supply-current deck
+
+- The operating point with no help at tt: direct Newton, dynamic and true gmin stepping and source stepping all failed, and ngspice fell back to its transient operating point. That left every phase hold at 0 (sample off, amplify and all three DAC levels on, wake low), with refp drawing 0.628 mA through the DAC switches into refn. No figure was taken from that start.
+- `.nodeset` on the holds, wake, the divider, the comparators and the bias core: the solved point kept every hold at 0 as before, with or without rshunt. `.ic` does hold them, in the operating point of `tran` (not in `op`).
+- `.options itl1=500` alone, and `rshunt=1e12`: the operating point still failed into the transient one. With `rshunt=1e11` `op` alone converged by dynamic gmin stepping in 371 iterations at tt, 554 at ss_cold and 542 at ff_hot (about 15 s each).
+- Averaging over the first conversion after release (stop at 0.71 us, 279 s of ngspice's elapsed time at tt): 0.659626 mA, 0.65% under the old figure. That run was to print its CPU time at the end of each conversion with `stop when` and `resume`, but every resume stopped again at the end of the first conversion, and the run ended there.
