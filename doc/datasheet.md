@@ -145,7 +145,7 @@ The drawn residue stage, with the OTA left of the capacitor array and the CMFB i
 
 In the run above every row was met except this one, which signoff/pending lists with its reason:
 
-- dc_gain_full_fast_hot_low: not measured, because at ff, 85 C and 1.08 V the output reaches only +/-0.383 V differential. The gain within +/-0.2 V holds 66.56 dB there. The four saturation voltages of the output stacks add to 0.682 V at that point, so a 0.4 V swing of each output would need 1.082 V of the 1.08 V supply, and the four attempts recorded under the row's out_of_reach in signoff/adc.toml (a flatter bias, wider PMOS cascodes, less branch current and vbpc raised at ff) did not reach 60 dB without breaking another row.
+- dc_gain_full_fast_hot_low: not measured, because at ff, 85 C and 1.08 V the output reaches only +/-0.383 V differential. The gain within +/-0.2 V holds 66.56 dB there. The four saturation voltages of the output stacks add to 0.682 V at that point, so a 0.4 V swing of each output would need 1.082 V of the 1.08 V supply, and the four attempts recorded under the row's out_of_reach in signoff/adc.toml (a flatter bias, wider PMOS cascodes, less branch current and vbpc raised at ff) none reached 60 dB at full swing, and the one that came nearest (59.8 dB with less branch current) broke settling at both slow points.
 
 The sweeps outside CI (doc/crossings.md and doc/mismatch.md, on commit 5ecf110) found four more, also listed in signoff/pending: at ff, 85 C, 1.08 V the gain within +/-0.2 V read 65.52 dB at one mismatch sample against 66 dB; at ff, -40 C, 1.32 V the output common mode departed 110.5 mV against the own budget of 100 mV; and two eight-code runs (ff, 85 C, 1.32 V with wcs passives, and one mismatch sample at tt) stopped with a timestep too small under the decks' raised truncation tolerance, and both, run again by hand with ngspice's own tolerance, gave all nine codes, 0.571 LSB.
 
