@@ -38,32 +38,32 @@ A real-number SystemVerilog model of the converter (model/adc_model.sv) runs the
 
 ## Results
 
-The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit 585548b on 2026-12-25, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml side by side at tt, ss_cold and ff_hot on 8 cores, with no other job on the machine. signoff/adc.toml ended SIGNOFF OPEN with only its pending row open, signoff/residue_stage.toml ended SIGNOFF PASS, 348 unit tests passed, all five planted faults were caught, and every figure was the same as in the runs on 48ae464, 4eac08e and aba1a37, whose circuits are the same. The whole run took 2,064 s of wall time (34.4 minutes) and 13,787 s of CPU time (229 CPU minutes), both printed by .ci/run. That misses the 30-minute aim on 8 cores and the 200 CPU minutes that a two-core machine allows. The bench families took, from the times of their run folders: model 52.9 (41 runs), codes 51.7, agreement 31.0, overrange 22.1, the stage's settling deck 19.4, current 17.4, settling 13.8, stability 10.4, thresholds 10.0 and phases 8.7 minutes (doc/failures/ci-wall-time.md). The ota, cmfb and array are simulated from their extracted layouts (capacitance only) with parallel fingers merged and dummies left out (`make extracted`), and bias, comparators and phase generator from their schematics. The model's figures come from the real-number model with its parameters from block decks at the same corner and sample. The worst value over the corners is shown; doc/datasheet.md has every row at every corner.
+The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit 0f4a41d on 2026-12-25, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml side by side at tt, ss_cold and ff_hot on 8 cores, with no other job on the machine. signoff/adc.toml ended SIGNOFF OPEN with only its pending row open, signoff/residue_stage.toml ended SIGNOFF PASS, 366 unit tests passed and all five planted faults were caught. The whole run took 1,475 s of wall time (24.6 minutes) and 9,880 s of CPU time (164 CPU minutes), both printed by .ci/run, against 2,064 s and 229 CPU minutes in the run on 585548b. The eight-code deck now runs once at each corner with the model beside it, the two settling decks pause their wake-up clock, the phase deck integrates with the trapezoidal rule, and the supply-current deck starts from its operating point; the decks that changed give the figures of the old ones within the tolerances recorded in doc/failures/ci-wall-time.md, and every other figure is the same as on 585548b. The bench families took, from the times of their run folders: model 50.2 (41 runs), codes 42.7 (four eight-code runs, three with the model beside them), overrange 20.4, stability 12.1, thresholds 8.9, the stage's settling deck 8.9 and 8.5 more for its layout fault, current 8.6, phases 6.2 and 3.9 more for its fault, and settling 5.4 minutes. The ota, cmfb and array are simulated from their extracted layouts (capacitance only) with parallel fingers merged and dummies left out (`make extracted`), and bias, comparators and phase generator from their schematics. The model's figures come from the real-number model with its parameters from block decks at the same corner and sample. The worst value over the corners is shown; doc/datasheet.md has every row at every corner.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
-| settling (full-scale residue step, 30 ns) | at most 0.4 mV | 0.226 mV | ss_cold | met (extracted); 0.009 mV at tt |
-| settling_slow_hot (ss, 85 C, 1.08 V) | at most 0.4 mV | 0.212 mV | ss_cold at 85 C | met |
-| cm_departure (own: output common mode's departure within 30 ns) | at most 100 mV | 68.1 mV | ss_cold | met |
+| settling (full-scale residue step, 30 ns) | at most 0.4 mV | 0.225 mV | ss_cold | met (extracted); 0.010 mV at tt |
+| settling_slow_hot (ss, 85 C, 1.08 V) | at most 0.4 mV | 0.210 mV | ss_cold at 85 C | met |
+| cm_departure (own: output common mode's departure within 30 ns) | at most 100 mV | 67.9 mV | ss_cold | met |
 | phase_margin | at least 60 deg | 80.5 deg | ff_hot | met |
 | cm_phase_margin | at least 45 deg | 71.5 deg | ss_cold | met |
 | dc_gain (5 mismatch samples at every corner), dc_gain_full | 66 dB, 60 dB | 69.3 dB, 67.9 dB | ss_cold sample 1, ff_hot | met |
 | dc_gain_slow_hot, dc_gain_full_slow_hot (ss, 85 C, 1.08 V) | 66 dB, 60 dB | 68.6 dB, 64.0 dB | ss_cold at 85 C | met |
 | dc_gain_fast_hot_low (ff, 85 C, 1.08 V) | at least 66 dB | 66.56 dB | ff_hot at 85 C, 1.08 V | met |
-| dc_gain_full_fast_hot_low (ff, 85 C, 1.08 V) | at least 60 dB | none: the output reaches only +/-0.383 V | ff_hot at 85 C, 1.08 V | missed |
+| dc_gain_full_fast_hot_low (ff, 85 C, 1.08 V) | at least 60 dB | none: the output reaches only +/-0.383 V | ff_hot at 85 C, 1.08 V | missed, out of reach (four attempts recorded) |
 | booster_phase_margin | at least 45 deg | 61.4 deg | ss_cold | met |
 | noise, noise_margin (estimate at 85 C) | 250 uV, 225 uV | 207.7 uV | ff_hot | met |
 | noise_low_supply (ff, 85 C, 1.08 V, estimate) | at most 225 uV | 212.3 uV | ff_hot at 1.08 V | met |
 | startup | at most 5 us | 0.35 us | tt, 1 us ramp | met |
 | codes_typical, codes_corners | 2 LSB, 4 LSB | 0.57 LSB | every corner | met |
-| supply_current at 2 MS/s | at most 1.0 mA | 0.664 mA | tt | met |
+| supply_current at 2 MS/s | at most 1.0 mA | 0.663 mA | tt | met |
 | fast_clock, 36 MHz (stretch) | at most 2 LSB | 1.57 LSB | tt | met |
 | inl (model, 10 samples at every corner) | at most 1.5 LSB | 0.708 LSB | ff_hot sample 10 | met |
 | dnl (model) | at most 0.75 LSB | 0.412 LSB | ff_hot sample 10 | met |
 | missing_codes (model) | 0 codes | 0 | every sample | met |
 | inl_fast_hot_low, dnl_fast_hot_low, missing_codes_fast_hot_low (model, ff, 85 C, 1.08 V, 10 samples) | 1.5 LSB, 0.75 LSB, 0 codes | 0.942 LSB, 0.471 LSB, 0 | sample 10 | met |
 | sndr near Nyquist (model, stretch) | at least 57 dB | 59.0 dB | ff_hot sample 10 | met |
-| agreement (model against the transistor eight codes) | at most 1.5 LSB | 1 LSB | every corner | met |
+| agreement (model against the transistor eight codes of the same codes run) | at most 1.5 LSB | 1 LSB | every corner | met |
 | sequencer_bench, sequencer_reset | 0 failures, 0 outputs | 0, 0 | Icarus | met |
 | flow_routing, flow_setup, flow_hold (36 MHz, 5% derate, slow and fast) | 0, 0 ns, 0 ns | 0, 8.63 ns, 0.114 ns | routed sequencer | met |
 
@@ -74,20 +74,20 @@ The project's own rows:
 | switch_resistance (extracted array) | at most 2 kohm | 1.76 kohm | ss_cold | met |
 | threshold_hi, threshold_lo (10 mismatch samples at every corner) | 50 to 150 mV, -150 to -50 mV | 130.7 mV, -121.7 mV | ff_hot sample 1, tt sample 8 | met |
 | decisions (10 samples at every corner) | 0 errors | 0 | | met |
-| non_overlap, early_lead, close_delay | 1, 0.3, 1 ns | 1.200, 0.438, 2.04 ns | ff_hot | met |
-| non_overlap_cold, early_lead_cold (ff, -40 C) | 1, 0.3 ns | 1.091, 0.355 ns | ff_hot at -40 C | met |
-| phase_errors, comparator_reset_lag, cmfb_toggle_lag | 0, 0.1, 0.1 ns | 0, 0.121, 0.387 ns | | met |
+| non_overlap, early_lead, close_delay | 1, 0.3, 1 ns | 1.205, 0.438, 2.04 ns | ff_hot | met |
+| non_overlap_cold, early_lead_cold (ff, -40 C) | 1, 0.3 ns | 1.094, 0.355 ns | ff_hot at -40 C | met |
+| phase_errors, comparator_reset_lag, cmfb_toggle_lag | 0, 0.1, 0.1 ns | 0, 0.120, 0.388 ns | | met |
 | bias_current | 30 to 120 uA | 55.8 to 107.0 uA | | met |
 | overrange (reset in mid-conversion) | 0 wrong codes | 0 | every corner | met |
 | inl_nominal (model without mismatch, tt) | at most 1.5 LSB | 0.245 LSB | tt | met |
-| stage_settling_error (extracted stage) | at most 0.4 mV | 0.351 mV | ss_cold | met; 0.003 mV at tt |
-| stage_static_error (extracted stage) | at most 0.8 mV | 0.575 mV | ff_hot | met |
+| stage_settling_error (extracted stage) | at most 0.4 mV | 0.349 mV | ss_cold | met; 0.003 mV at tt |
+| stage_static_error (extracted stage) | at most 0.8 mV | 0.573 mV | ff_hot | met |
 | stage_area | at most 32,000 um2 | 31,273 um2 | | met |
 | residue_stage drc, lvs | 0 errors, match | 0, match | | met |
 
-All five planted faults were caught in that run: the bias core's wide device drawn one zero narrow (inl_nominal, 40.4 LSB), the phase generator's closing-delay capacitor on the wrong end of its resistor (non_overlap, 0.49 to 0.78 ns against 1 ns), hi and lo exchanged in the sequencer's digit decode (sequencer_bench), the minimum-length array switches, which `make extracted` refuses because the drawn array no longer matches its schematic, and a DAC control routed beside one summing node (stage_static_error, 1.23 to 1.61 mV against 0.8 mV). The model's own rows at ff, 85 C and 1.08 V (inl_fast_hot_low, dnl_fast_hot_low, missing_codes_fast_hot_low) read 0.942 LSB, 0.471 LSB and 0 codes over ten samples (met).
+All five planted faults were caught in that run: the bias core's wide device drawn one zero narrow (inl_nominal, 40.4 LSB), the phase generator's closing-delay capacitor on the wrong end of its resistor (non_overlap, 0.49 to 0.77 ns against 1 ns), hi and lo exchanged in the sequencer's digit decode (sequencer_bench), the minimum-length array switches, which `make extracted` refuses because the drawn array no longer matches its schematic, and a DAC control routed beside one summing node (stage_static_error, 1.23 to 1.61 mV against 0.8 mV). The model's own rows at ff, 85 C and 1.08 V (inl_fast_hot_low, dnl_fast_hot_low, missing_codes_fast_hot_low) read 0.942 LSB, 0.471 LSB and 0 codes over ten samples (met).
 
-The step at ss_cold now settles because the bias current is flatter over temperature: three quarters of the bias core's resistor are rsil, whose positive temperature coefficient cancels most of the core's PTAT rise, so the bias draws 55.8 uA at ss_cold and 107.0 uA at ff_hot against 49.3 and 117.6 uA before, and the vbnc replica sits lower, which gives the NMOS cascodes room in the step. The OTA's sizes did not change. The attempts, including faster boosters and a folding branch of half the tail, are in doc/failures/ota-settling-headroom-cold.md. The full-swing gain at ff, 85 C, 1.08 V stays open: an operating point there puts the four saturation voltages of the output stacks at 0.682 V together, so a 0.4 V swing of each output would need 1.082 V of the 1.08 V supply before any margin. Raising vbpc there (attempts 18 and 19) and more booster gain (attempt 20) did not reach it, and wider devices or less current break the area bound or the slow corners' settling (doc/failures/ota-range-fast-hot-low.md).
+The step at ss_cold now settles because the bias current is flatter over temperature: three quarters of the bias core's resistor are rsil, whose positive temperature coefficient cancels most of the core's PTAT rise, so the bias draws 55.8 uA at ss_cold and 107.0 uA at ff_hot against 49.3 and 117.6 uA before, and the vbnc replica sits lower, which gives the NMOS cascodes room in the step. The OTA's sizes did not change. The attempts, including faster boosters and a folding branch of half the tail, are in doc/failures/ota-settling-headroom-cold.md. The full-swing gain at ff, 85 C, 1.08 V stays open: an operating point there puts the four saturation voltages of the output stacks at 0.682 V together, so a 0.4 V swing of each output would need 1.082 V of the 1.08 V supply before any margin. Raising vbpc there (attempts 18 and 19) and more booster gain (attempt 20) did not reach it, and wider devices or less current break the area bound or the slow corners' settling (doc/failures/ota-range-fast-hot-low.md). The row is therefore out of reach: it stays printed as missed and listed in signoff/pending, with one record per attempt under its out_of_reach in signoff/adc.toml (doc/failures/ota-range-attempts).
 
 The model's long records (`make records` on the model runs of the whole CI run on aba1a37, doc/model-records.md, the same figures as on 48ae464 and 4eac08e) give INL 0.912 LSB and DNL 0.438 LSB at 64 hits per code and SNDR 58.25 dB over 16,384 conversions, with the parameters of its worst run (ff, 85 C, 1.08 V, sample 10), and `make plots` drew the datasheet's plots from them.
 
