@@ -297,3 +297,19 @@ run that covers it.
        unpatched (``signoff sim signoff/adc.toml phases``, schematic phase
        generator, doc/failures/phase_generator-fault-choice.md).
      - Row non_overlap, which catches the fault closing_cap_wrong_node.
+   * - C12
+     - A whole CI run took 229 CPU minutes on 585548b, about 115 minutes
+       of simulation on two cores before the idle time of the longest runs,
+       against CI's 120 minutes. The agreement bench ran the eight-code
+       transistor run a second time at each corner, and the short decks
+       spent most of their time in the wake-up.
+     - Serious
+     - The codes bench runs the eight-code deck once at each corner and
+       the model beside it, and the locked agreement row reads
+       codes.difference_lsb. The two settling decks pause the wake-up clock
+       between the reset state and the release, the phase deck integrates
+       with the trapezoidal rule, and the supply-current deck starts from
+       its operating point, each with the old figures within a stated
+       tolerance (doc/failures/ci-wall-time.md). The whole run on 0f4a41d
+       took 164 CPU minutes and 1,475 s on 8 cores.
+     - The CPU and wall time that .ci/run prints, recorded in the README.
