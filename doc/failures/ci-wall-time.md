@@ -340,3 +340,7 @@ vcmi is 0.390 V in the operating point and at release, falls to 0.351 V at the s
 - `.nodeset` on the holds, wake, the divider, the comparators and the bias core: the solved point kept every hold at 0 as before, with or without rshunt. `.ic` does hold them, in the operating point of `tran` (not in `op`).
 - `.options itl1=500` alone, and `rshunt=1e12`: the operating point still failed into the transient one. With `rshunt=1e11` `op` alone converged by dynamic gmin stepping in 371 iterations at tt, 554 at ss_cold and 542 at ff_hot (about 15 s each).
 - Averaging over the first conversion after release (stop at 0.71 us, 279 s of ngspice's elapsed time at tt): 0.659626 mA, 0.65% under the old figure. That run was to print its CPU time at the end of each conversion with `stop when` and `resume`, but every resume stopped again at the end of the first conversion, and the run ended there.
+
+## Result on commit 0f4a41d
+
+The whole CI run on a fresh clone of 0f4a41d (empty HOME, 8 cores, no other job on the machine), with the codes bench, the paused settling decks, the phase deck on trap and the supply-current deck from its operating point, took 1,475 s of wall time (24.6 minutes) and 9,880 s of CPU time (164 CPU minutes), against 2,064 s and 229 CPU minutes on 585548b. The spec check of signoff/adc.toml took 1,231 s and its faults 161 s; the stage's spec check 199 s and its layout fault 194 s. The bench families, from the times of their run folders (first to last file written, links left out): model 50.2 (41 runs), codes 42.7 (4 runs), overrange 20.4, stability 12.1, thresholds 8.9, the stage's settling deck 8.9 and its layout fault 8.5, current 8.6, phases 6.2 and its fault 3.9, settling 5.4 minutes. Every row met on 585548b was met, with the changed decks' figures within the tolerances above.
