@@ -310,6 +310,7 @@ run that covers it.
        between the reset state and the release, the phase deck integrates
        with the trapezoidal rule, and the supply-current deck starts from
        its operating point, each with the old figures within a stated
-       tolerance (doc/failures/ci-wall-time.md). The whole run on 0f4a41d
-       took 164 CPU minutes and 1,475 s on 8 cores.
+       tolerance (doc/failures/ci-wall-time.md). The whole runs on 0f4a41d
+       and 986d68a took 164 and 132 CPU minutes, and 1,475 s and 1,184 s
+       on 8 cores.
      - The CPU and wall time that .ci/run prints, recorded in the README.

@@ -38,7 +38,7 @@ A real-number SystemVerilog model of the converter (model/adc_model.sv) runs the
 
 ## Results
 
-The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit 0f4a41d on 2026-12-25, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml side by side at tt, ss_cold and ff_hot on 8 cores, with no other job on the machine. signoff/adc.toml ended SIGNOFF OPEN with only its pending row open, signoff/residue_stage.toml ended SIGNOFF PASS, 366 unit tests passed and all five planted faults were caught. The whole run took 1,475 s of wall time (24.6 minutes) and 9,880 s of CPU time (164 CPU minutes), both printed by .ci/run, against 2,064 s and 229 CPU minutes in the run on 585548b. The eight-code deck now runs once at each corner with the model beside it, the two settling decks pause their wake-up clock, the phase deck integrates with the trapezoidal rule, and the supply-current deck starts from its operating point. The decks that changed give the figures of the old ones within the tolerances recorded in doc/failures/ci-wall-time.md, and every other figure is the same as on 585548b. The bench families took, from the times of their run folders: model 50.2 (41 runs), codes 42.7 (four eight-code runs, three with the model beside them), overrange 20.4, stability 12.1, thresholds 8.9, the stage's settling deck 8.9 and 8.5 more for its layout fault, current 8.6, phases 6.2 and 3.9 more for its fault, and settling 5.4 minutes. The ota, cmfb and array are simulated from their extracted layouts (capacitance only) with parallel fingers merged and dummies left out (`make extracted`), and bias, comparators and phase generator from their schematics. The model's figures come from the real-number model with its parameters from block decks at the same corner and sample. The worst value over the corners is shown; doc/datasheet.md has every row at every corner.
+The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit 986d68a on 2026-12-25, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml side by side at tt, ss_cold and ff_hot on 8 cores, with no other job on the machine. signoff/adc.toml ended SIGNOFF OPEN with only its pending row open, signoff/residue_stage.toml ended SIGNOFF PASS, 366 unit tests passed and all five planted faults were caught. The whole run took 1,184 s of wall time (19.7 minutes) and 7,968 s of CPU time (132 CPU minutes), both printed by .ci/run. The run before it, on 0f4a41d with the same decks and circuits and the same figures, took 1,475 s and 164 CPU minutes, and the run on 585548b 2,064 s and 229 CPU minutes. The eight-code deck now runs once at each corner with the model beside it, the two settling decks pause their wake-up clock, the phase deck integrates with the trapezoidal rule, and the supply-current deck starts from its operating point. The decks that changed give the figures of the old ones within the tolerances recorded in doc/failures/ci-wall-time.md, and every other figure is the same as on 585548b. The bench families took, from the times of their run folders: model 41.5 (41 runs), codes 34.9 (four eight-code runs, three with the model beside them), overrange 15.4, stability 8.8, thresholds 7.6, current 7.5, the stage's settling deck 7.3 and 7.6 more for its layout fault, phases 4.4 and 3.3 more for its fault, and settling 4.1 minutes. The ota, cmfb and array are simulated from their extracted layouts (capacitance only) with parallel fingers merged and dummies left out (`make extracted`), and bias, comparators and phase generator from their schematics. The model's figures come from the real-number model with its parameters from block decks at the same corner and sample. The worst value over the corners is shown; doc/datasheet.md has every row at every corner.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|

@@ -344,3 +344,7 @@ vcmi is 0.390 V in the operating point and at release, falls to 0.351 V at the s
 ## Result on commit 0f4a41d
 
 The whole CI run on a fresh clone of 0f4a41d (empty HOME, 8 cores, no other job on the machine), with the codes bench, the paused settling decks, the phase deck on trap and the supply-current deck from its operating point, took 1,475 s of wall time (24.6 minutes) and 9,880 s of CPU time (164 CPU minutes), against 2,064 s and 229 CPU minutes on 585548b. The spec check of signoff/adc.toml took 1,231 s and its faults 161 s; the stage's spec check 199 s and its layout fault 194 s. The bench families, from the times of their run folders (first to last file written, links left out): model 50.2 (41 runs), codes 42.7 (4 runs), overrange 20.4, stability 12.1, thresholds 8.9, the stage's settling deck 8.9 and its layout fault 8.5, current 8.6, phases 6.2 and its fault 3.9, settling 5.4 minutes. Every row met on 585548b was met, with the changed decks' figures within the tolerances above.
+
+## Result on commit 986d68a
+
+The whole CI run on a fresh clone of 986d68a, whose sources differ from 0f4a41d in the out_of_reach records of dc_gain_full_fast_hot_low and in docs, ran on the same 8 cores with no other job on the machine: 1,184 s of wall time (19.7 minutes) and 7,968 s of CPU time (132 CPU minutes), with every figure and fault reading the same as on 0f4a41d (the datasheet made from both runs differs only in its header line). The spec check of signoff/adc.toml took 986 s and its faults 135 s, the stage's spec check 164 s and its layout fault 182 s. Its bench families: model 41.5, codes 34.9, overrange 15.4, stability 8.8, thresholds 7.6, current 7.5, the stage's settling deck 7.3 and its layout fault 7.6, phases 4.4 and its fault 3.3, settling 4.1 minutes. Every family ran 15 to 30% faster than on 0f4a41d with the same decks, so the two runs spread as far as the earlier runs of one set of decks did (229 to 251 CPU minutes), and the cause was not traced.
