@@ -347,4 +347,4 @@ The whole CI run on a fresh clone of 0f4a41d (empty HOME, 8 cores, no other job 
 
 ## Result on commit 986d68a
 
-The whole CI run on a fresh clone of 986d68a, whose sources differ from 0f4a41d in the out_of_reach records of dc_gain_full_fast_hot_low and in docs, ran on the same 8 cores with no other job on the machine: 1,184 s of wall time (19.7 minutes) and 7,968 s of CPU time (132 CPU minutes), with every figure and fault reading the same as on 0f4a41d (the datasheet made from both runs differs only in its header line). The spec check of signoff/adc.toml took 986 s and its faults 135 s, the stage's spec check 164 s and its layout fault 182 s. Its bench families: model 41.5, codes 34.9, overrange 15.4, stability 8.8, thresholds 7.6, current 7.5, the stage's settling deck 7.3 and its layout fault 7.6, phases 4.4 and its fault 3.3, settling 4.1 minutes. Every family ran 15 to 30% faster than on 0f4a41d with the same decks, so the two runs spread as far as the earlier runs of one set of decks did (229 to 251 CPU minutes), and the cause was not traced.
+The whole CI run on a fresh clone of 986d68a, whose sources differ from 0f4a41d in the out_of_reach records of dc_gain_full_fast_hot_low and in docs, ran on the same 8 cores with no other job on the machine: 1,184 s of wall time (19.7 minutes) and 7,968 s of CPU time (132 CPU minutes), with every figure and fault reading the same as on 0f4a41d (the datasheet made from both runs differs only in its header line). The spec check of signoff/adc.toml took 986 s and its faults 135 s, the stage's spec check 164 s and its layout fault 182 s. Its bench families: model 41.5, codes 34.9, overrange 15.4, stability 8.8, thresholds 7.6, current 7.5, the stage's settling deck 7.3 and its layout fault 7.6, phases 4.4 and its fault 3.3, settling 4.1 minutes. Every family ran 15 to 30% faster than on 0f4a41d with the same decks, a wider spread than the earlier runs of one set of decks showed (229 to 251 CPU minutes). Its cause was not traced.
