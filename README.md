@@ -99,7 +99,7 @@ Two commands cover normal use:
 
 | command | what it does |
 |---|---|
-| `make demo` | converts a zero input and eight inputs from -95% to +95% of full scale with the transistor-level converter at the typical corner, and the same inputs with the model, whose parameters come from its block decks at that corner, and prints each code and the model's against the ideal one (7 to 11 minutes: on 2026-12-25 the codes bench at tt took 8.3 minutes, 46 s of it the model, with other simulations on the machine) |
+| `make demo` | converts a zero input and eight inputs from -95% to +95% of full scale with the transistor-level converter at the typical corner, and the same inputs with the model, whose parameters come from its block decks at that corner, and prints each code and the model's against the ideal one (7 to 11 minutes: on 2026-12-25 make demo took 437 s with its views built and no other job on the machine, and the codes bench at tt 8.3 minutes, 46 s of it the model, with other simulations beside it) |
 | `make test` | runs what CI runs: the measurement scripts' tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
 `make sim BENCH=settling CORNER=ss_cold` runs one bench at one corner while designing.
