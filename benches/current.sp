@@ -63,8 +63,8 @@ Xsequencer clk rst_n hi lo sample_next amplify_next swap_next
 + v(xcore.xlo.xp)={vdd} v(xcore.xlo.xm)=0 v(xcore.xlo.hold)={vdd} v(xcore.xlo.held)=0
 
 * Without a shunt on every node the operating point fails gmin and source
-* stepping and silently becomes a transient one. 1e11 ohm on each of the
-* converter's nodes draws well under 0.1 uA in all.
+* stepping and silently becomes a transient one. 1e11 ohm draws at most
+* 13 pA from a node at 1.32 V, against 0.66 mA of supply current.
 .options rshunt=1e11
 
 * OUTPUT LOADS
