@@ -60,42 +60,74 @@ Xcore vinp vinm refp refn vcm clk rst_n sample_next amplify_next swap_next hi lo
 
 .control
 let tstop = tedge + tlong - 1n
-tran 0.1n $&tstop 0 0.5n uic
-let residue = v(xcore.outp) - v(xcore.outm)
-let common = (v(xcore.outp) + v(xcore.outm))/2
-let t30 = tedge + 30n
-let tfinal = tedge + tlong - 5n
+
+* CMFB STATES
+* One run with two clock edges before the pause and one with three, so a
+* divide-by-two that runs from power-up meets phase 2 in each of its
+* states. The figures are the worst of the two runs.
+set error_worst = -1
+set departure_worst = -1
+set final_worst = 0
+set common_worst_run = 0
+set runs = 0
+foreach edges 2 3
+  alterparam nfirst = $edges
+  reset
+  tran 0.1n $&tstop 0 0.5n uic
+  let residue = v(xcore.outp) - v(xcore.outm)
+  let common = (v(xcore.outp) + v(xcore.outm))/2
+  let t30 = tedge + 30n
+  let tfinal = tedge + tlong - 5n
 * A failed measure keeps its last value, so each starts at a sentinel.
-let early = -100
-let final = -100
-let common_final = -100
-let common_worst = -100
-meas tran early find residue at=$&t30
-meas tran final find residue at=$&tfinal
-meas tran common_final find common at=$&tfinal
-if early > -10
-  if final > -10
-    let error_mv = 1000*abs(early - final)
-    let final_mv = 1000*final
-    echo "final_mv = $&final_mv"
-    echo "error_mv = $&error_mv"
+  let early = -100
+  let final = -100
+  let common_final = -100
+  let common_worst = -100
+  meas tran early find residue at=$&t30
+  meas tran final find residue at=$&tfinal
+  meas tran common_final find common at=$&tfinal
+  if early > -10
+    if final > -10
+      let error_mv = 1000*abs(early - final)
+      let final_mv = 1000*final
 * OUTPUT COMMON MODE
 * Its largest departure from the final level between the edge and 30 ns.
-    let departure = abs(common - common_final)
-    meas tran common_worst max departure from=$&tedge to=$&t30
-    if common_worst > -10
-      let common_final_mv = 1000*common_final
-      let cm_departure_mv = 1000*common_worst
-      echo "common_final_mv = $&common_final_mv"
-      echo "cm_departure_mv = $&cm_departure_mv"
+      let departure = abs(common - common_final)
+      meas tran common_worst max departure from=$&tedge to=$&t30
+      if common_worst > -10
+        let common_final_mv = 1000*common_final
+        let cm_departure_mv = 1000*common_worst
+        echo "$edges edges before the pause: error $&error_mv mV, final $&final_mv mV, common mode $&common_final_mv mV, departure $&cm_departure_mv mV"
+        let runs = $runs + 1
+        set runs = "$&runs"
+        if error_mv > $error_worst
+          set error_worst = "$&error_mv"
+          set final_worst = "$&final_mv"
+          set common_worst_run = "$&common_final_mv"
+        end
+        if cm_departure_mv > $departure_worst
+          set departure_worst = "$&cm_departure_mv"
+        end
+      else
+        echo "$edges edges before the pause: no output common mode within 30 ns of the edge"
+      end
     else
-      echo "no output common mode within 30 ns of the edge"
+      echo "$edges edges before the pause: no final residue"
     end
   else
-    echo "no final residue"
+    echo "$edges edges before the pause: no residue 30 ns after the edge"
   end
+end
+
+* FIGURES
+* Only when both runs gave every measure.
+if $runs = 2
+  echo "final_mv = $final_worst"
+  echo "error_mv = $error_worst"
+  echo "common_final_mv = $common_worst_run"
+  echo "cm_departure_mv = $departure_worst"
 else
-  echo "no residue 30 ns after the edge"
+  echo "no figures: a run gave no residue or common mode"
 end
 .endc
 .end

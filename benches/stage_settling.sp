@@ -74,66 +74,108 @@ Xphases clk sample_next amplify_next swap_next hi lo rst_n
 
 .control
 let tstop = tedge + tlong - 1n
-tran 0.1n $&tstop 0 0.5n uic
-let residue = v(outp) - v(outm)
-let vin = v(vinp) - v(vinm)
-let vref = v(refp) - v(refn)
-let t30 = tedge + 30n
-let tfinal = tedge + tlong - 5n
+
+* CMFB STATES
+* One run with two clock edges before the pause and one with three, so a
+* divide-by-two that runs from power-up meets phase 2 in each of its
+* states. The figures are the worst of the two runs.
+set settle_worst = -1
+set final_worst = 0
+set static_worst = -1
+set digit_worst = 0
+set vref_worst = 0
+set settled = 0
+set judged = 0
+foreach edges 2 3
+  alterparam nfirst = $edges
+  reset
+  tran 0.1n $&tstop 0 0.5n uic
+  let residue = v(outp) - v(outm)
+  let vin = v(vinp) - v(vinm)
+  let vref = v(refp) - v(refn)
+  let t30 = tedge + 30n
+  let tfinal = tedge + tlong - 5n
 * The input and the digit of phase 2 are read just before its edge.
-let tsample = tedge - 2n
+  let tsample = tedge - 2n
 
 * A failed measure keeps its last value, so every one starts at a sentinel.
-let early = -100
-let final = -100
-let vin_s = -100
-let vref_f = -100
-let hi_s = -100
-let lo_s = -100
-let vdd_s = -100
-meas tran early find residue at=$&t30
-meas tran final find residue at=$&tfinal
-meas tran vin_s find vin at=$&tsample
-meas tran vref_f find vref at=$&tfinal
-meas tran hi_s find v(hi) at=$&tsample
-meas tran lo_s find v(lo) at=$&tsample
-meas tran vdd_s find v(vdd) at=$&tsample
+  let early = -100
+  let final = -100
+  let vin_s = -100
+  let vref_f = -100
+  let hi_s = -100
+  let lo_s = -100
+  let vdd_s = -100
+  meas tran early find residue at=$&t30
+  meas tran final find residue at=$&tfinal
+  meas tran vin_s find vin at=$&tsample
+  meas tran vref_f find vref at=$&tfinal
+  meas tran hi_s find v(hi) at=$&tsample
+  meas tran lo_s find v(lo) at=$&tsample
+  meas tran vdd_s find v(vdd) at=$&tsample
 
-if early > -10
-  if final > -10
-    let settle_error_mv = 1000*abs(early - final)
-    let final_mv = 1000*final
-    echo "final_mv = $&final_mv"
-    echo "settle_error_mv = $&settle_error_mv"
+  if early > -10
+    if final > -10
+      let settle_error_mv = 1000*abs(early - final)
+      let final_mv = 1000*final
+      echo "$edges edges before the pause: settling error $&settle_error_mv mV, final $&final_mv mV"
+      let settled = $settled + 1
+      set settled = "$&settled"
+      if settle_error_mv > $settle_worst
+        set settle_worst = "$&settle_error_mv"
+        set final_worst = "$&final_mv"
+      end
+    else
+      echo "$edges edges before the pause: no final residue"
+    end
   else
-    echo "no final residue"
+    echo "$edges edges before the pause: no residue 30 ns after the edge"
   end
-else
-  echo "no residue 30 ns after the edge"
-end
 
 * STATIC ERROR
 * Withheld when a level is missing or no DAC level was switched (d = 0).
-let digit = 0
-if hi_s > vdd_s/2
-  let digit = digit + 1
-end
-if lo_s > vdd_s/2
-  let digit = digit - 1
-end
-if final > -10 and vin_s > -10 and vref_f > -10 and hi_s > -10 and lo_s > -10 and vdd_s > 0.5
-  if abs(digit) > 0.5
-    let ideal = 2*vin_s - digit*vref_f
-    let static_error_mv = 1000*abs(final - ideal)
-    let vref_mv = 1000*vref_f
-    echo "digit = $&digit"
-    echo "vref_mv = $&vref_mv"
-    echo "static_error_mv = $&static_error_mv"
-  else
-    echo "no DAC level switched: the comparators gave d = 0"
+  let digit = 0
+  if hi_s > vdd_s/2
+    let digit = digit + 1
   end
+  if lo_s > vdd_s/2
+    let digit = digit - 1
+  end
+  if final > -10 and vin_s > -10 and vref_f > -10 and hi_s > -10 and lo_s > -10 and vdd_s > 0.5
+    if abs(digit) > 0.5
+      let ideal = 2*vin_s - digit*vref_f
+      let static_error_mv = 1000*abs(final - ideal)
+      let vref_mv = 1000*vref_f
+      echo "$edges edges before the pause: digit $&digit, static error $&static_error_mv mV"
+      let judged = $judged + 1
+      set judged = "$&judged"
+      if static_error_mv > $static_worst
+        set static_worst = "$&static_error_mv"
+        set digit_worst = "$&digit"
+        set vref_worst = "$&vref_mv"
+      end
+    else
+      echo "$edges edges before the pause: no DAC level switched, the comparators gave d = 0"
+    end
+  else
+    echo "$edges edges before the pause: no static error, the input, the reference or the digit was not measured"
+  end
+end
+
+* FIGURES
+* Each only when both runs gave it.
+if $settled = 2
+  echo "final_mv = $final_worst"
+  echo "settle_error_mv = $settle_worst"
 else
-  echo "no static error: the input, the reference or the digit was not measured"
+  echo "no settling figure: a run gave no residue"
+end
+if $judged = 2
+  echo "digit = $digit_worst"
+  echo "vref_mv = $vref_worst"
+  echo "static_error_mv = $static_worst"
+else
+  echo "no static figure: a run gave no digit or no level"
 end
 .endc
 .end

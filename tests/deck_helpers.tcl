@@ -25,10 +25,12 @@ proc inline_includes {root deck} {
 
 # Runs a deck with the clock and reset written out, and returns the times
 # of the rising clock edges, the release of rst_n and the deck's tedge, all
-# in clock periods of 41.6667 ns.
-proc clock_edges {deck work} {
+# in clock periods of 41.6667 ns. A deck that runs more than one transient
+# is read in the plot named, or else in its last.
+proc clock_edges {deck work {plot ""}} {
     set data [file join $work clock.txt]
-    set probe ".save v(clk) v(rst_n)\n.control\nwrdata $data v(clk) v(rst_n)\necho \"tedge = \$&tedge\"\n.endc\n.end\n"
+    set select [expr {$plot eq "" ? "" : "setplot $plot\n"}]
+    set probe ".save v(clk) v(rst_n)\n.control\n${select}wrdata $data v(clk) v(rst_n)\necho \"tedge = \$&tedge\"\n.endc\n.end\n"
     set deck [string map [list "\n.end\n" "\n$probe"] $deck]
     set path [file join $work clock.sp]
     set channel [open $path w]

@@ -10,8 +10,11 @@ file mkdir $work
 # differential residue in V) with time constant tau, beginning delay ns
 # after the deck's own phase-2 edge {tedge}. Their common mode sits at
 # 0.55 V plus a piecewise-linear departure through the given points
-# (ns after the edge, V).
-proc stub {start final tau {delay 0} {outputs {outp outm}} {common {}}} {
+# (ns after the edge, V). The deck's run with three edges before the pause
+# takes tau3 in place of tau and the departure times scale3.
+proc stub {start final tau {delay 0} {outputs {outp outm}} {common {}} {tau3 ""} {scale3 1}} {
+    if {$tau3 eq ""} {set tau3 $tau}
+    set tau_of_run "{(nfirst > 2.5 ? $tau3 : $tau) * 1n}"
     set lines {}
     lappend lines ".subckt adc_core vinp vinm refp refn vcm clk rst_n sample_next amplify_next swap_next hi lo vdd vss"
     lappend lines "Vvcm vcm vss 0.55"
@@ -20,13 +23,13 @@ proc stub {start final tau {delay 0} {outputs {outp outm}} {common {}}} {
     }
     set level "0 0.55"
     foreach {time shift} $common {
-        append level " {tedge+${time}n} [expr {0.55 + $shift}]"
+        append level " {tedge+${time}n} {0.55 + $shift * (nfirst > 2.5 ? $scale3 : 1)}"
     }
     lappend lines "Vcommon common vss PWL($level)"
     foreach node $outputs sign {1 -1} {
         set from [expr {$sign * $start / 2.0}]
         set to [expr {$sign * $final / 2.0}]
-        lappend lines "V$node $node common EXP($from $to {tedge+${delay}n} ${tau}n {tedge+10u} ${tau}n)"
+        lappend lines "V$node $node common EXP($from $to {tedge+${delay}n} $tau_of_run {tedge+10u} $tau_of_run)"
     }
     lappend lines ".ends adc_core"
     join $lines "\n"
@@ -146,19 +149,42 @@ test common-new-level {a common mode that rises 30 mV at 5 ns and stays departs 
     list [near [dict get $figures cm_departure_mv] 30] [near [dict get $figures common_final_mv] 580]
 } -result {1 1}
 
+# CMFB STATES
+# The deck runs twice, with two and three edges before the pause, and
+# prints the worst of the two runs.
+test worst-second-run {tau of 5 ns, then 6 ns in the second run, reads the 6 ns error} -body {
+    near [figure error_mv 0 0.4 5 0 {outp outm} {} 6] [expected 0 0.4 6]
+} -result 1
+
+test worst-first-run {tau of 6 ns, then 5 ns in the second run, reads the 6 ns error} -body {
+    near [figure error_mv 0 0.4 6 0 {outp outm} {} 5] [expected 0 0.4 6]
+} -result 1
+
+test common-worst-second-run {a 20 mV bump, doubled in the second run, reads 40 mV} -body {
+    near [figure cm_departure_mv 0 0.4 5 0 {outp outm} {0 0 4 0 10 0.02 16 0} 5 2] 40
+} -result 1
+
+test common-worst-first-run {a 40 mV bump, halved in the second run, reads 40 mV} -body {
+    near [figure cm_departure_mv 0 0.4 5 0 {outp outm} {0 0 4 0 10 0.04 16 0} 5 0.5] 40
+} -result 1
+
 # CLOCK
-# The wake-up pauses the clock, and the divider of the CMFB phases reaches
-# phase 2 in the state of the full wake-up only if it toggles an odd number
-# of times up to the edge, as the 27 edges of 24 MHz do.
-test clock-parity {the clock rises an odd number of times up to the phase-2 edge} -body {
-    set clock [clock_edges [stub_deck 0 0.4 5] $::work]
-    set tedge [dict get $clock tedge]
-    set count 0
-    foreach edge [dict get $clock edges] {
-        if {$edge < $tedge + 0.1} {incr count}
+# A divide-by-two that runs from power-up meets phase 2 in one state after
+# an odd number of edges and in the other after an even number, as the 27
+# edges of 24 MHz and one more give.
+test clock-parity {the two runs rise an odd and an even number of times up to the phase-2 edge} -body {
+    set result {}
+    foreach plot {tran1 tran2} {
+        set clock [clock_edges [stub_deck 0 0.4 5] $::work $plot]
+        set tedge [dict get $clock tedge]
+        set count 0
+        foreach edge [dict get $clock edges] {
+            if {$edge < $tedge + 0.1} {incr count}
+        }
+        lappend result [expr {abs($tedge - 27) < 0.001}] [expr {$count % 2}]
     }
-    list [expr {abs($tedge - 27) < 0.001}] [expr {$count % 2}]
-} -result {1 1}
+    set result
+} -result {1 1 1 0}
 
 test clock-release {the release is registered at 24 MHz, four edges before phase 2} -body {
     set clock [clock_edges [stub_deck 0 0.4 5] $::work]

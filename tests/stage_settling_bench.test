@@ -10,8 +10,10 @@ file mkdir $work
 # The stage's outputs follow an exponential from start to final (the
 # differential residue in V) with a 5 ns time constant from the deck's
 # phase-2 edge {tedge}. The comparator inputs carry a fixed difference
-# compare, so the stub comparators give d = +1, -1 or 0.
-proc stub {final compare {outputs {outp outm}}} {
+# compare, so the stub comparators give d = +1, -1 or 0. The deck's run
+# with three edges before the pause takes final3 and tau3 (ns) instead.
+proc stub {final compare {outputs {outp outm}} {final3 ""} {tau3 5}} {
+    if {$final3 eq ""} {set final3 $final}
     set lines {}
     lappend lines ".subckt residue_stage vinp vinm outp outm cinp cinm refp refn vcm vcmi vbp vbpc vbn vbnc vbcm"
     lappend lines "+ ps ps_b pse pa pa_b pd2 pd2_b pd3 pd3_b pd2e pd3e pl2 pl2_b pl3 pl3_b pl2e pl3e"
@@ -20,8 +22,9 @@ proc stub {final compare {outputs {outp outm}}} {
         lappend lines "R$node $node vss 1e12"
     }
     foreach node $outputs sign {1 -1} {
-        set to [expr {0.55 + $sign * $final / 2.0}]
-        lappend lines "V$node $node vss EXP(0.55 $to {tedge} 5n {tedge+10u} 5n)"
+        set to "{0.55 + $sign * (nfirst > 2.5 ? $final3 : $final) / 2.0}"
+        set tau "{(nfirst > 2.5 ? $tau3 : 5) * 1n}"
+        lappend lines "V$node $node vss EXP(0.55 $to {tedge} $tau {tedge+10u} $tau)"
     }
     lappend lines "Vcinm cinm vss 0.55"
     lappend lines "Vcinp cinp vss [expr {0.55 + $compare}]"
@@ -121,18 +124,43 @@ test residue-sign {a residue of the wrong sign is 800 mV off} -body {
     near [figure static_error_mv -0.4 0.4] 800
 } -result 1
 
+# CMFB STATES
+# The deck runs twice, with two and three edges before the pause, and
+# prints the worst of the two runs.
+test static-worst-second-run {0.2 mV off, then 0.5 mV off in the second run, reads 0.5 mV} -body {
+    near [figure static_error_mv 0.4002 0.4 {outp outm} 0.4005] 0.5
+} -result 1
+
+test static-worst-first-run {0.5 mV off, then 0.2 mV off in the second run, reads 0.5 mV} -body {
+    near [figure static_error_mv 0.4005 0.4 {outp outm} 0.4002] 0.5
+} -result 1
+
+test settle-worst-second-run {5 ns, then 6 ns in the second run: the 6 ns error} -body {
+    near [figure settle_error_mv 0.4 0.4 {outp outm} 0.4 6] \
+        [expr {400 * (exp(-30.0 / 6) - exp(-295.0 / 6))}]
+} -result 1
+
+test settle-worst-first-run {5 ns, then 4 ns in the second run: the 5 ns error} -body {
+    set figures [run_bench 0.4 0.4 {outp outm} 0.4 4]
+    near [dict get $figures settle_error_mv] [settle_mv 0.4]
+} -result 1
+
 # CLOCK
-# As in the converter's deck: an odd number of edges up to phase 2 for the
-# CMFB divider, and the release registered four edges before it.
-test clock-parity {the clock rises an odd number of times up to the phase-2 edge} -body {
-    set clock [clock_edges [stub_deck 0.4 0.4] $::work]
-    set tedge [dict get $clock tedge]
-    set count 0
-    foreach edge [dict get $clock edges] {
-        if {$edge < $tedge + 0.1} {incr count}
+# As in the converter's deck: an odd and an even number of edges up to
+# phase 2 in the two runs, and the release registered four edges before it.
+test clock-parity {the two runs rise an odd and an even number of times up to the phase-2 edge} -body {
+    set result {}
+    foreach plot {tran1 tran2} {
+        set clock [clock_edges [stub_deck 0.4 0.4] $::work $plot]
+        set tedge [dict get $clock tedge]
+        set count 0
+        foreach edge [dict get $clock edges] {
+            if {$edge < $tedge + 0.1} {incr count}
+        }
+        lappend result [expr {abs($tedge - 27) < 0.001}] [expr {$count % 2}]
     }
-    list [expr {abs($tedge - 27) < 0.001}] [expr {$count % 2}]
-} -result {1 1}
+    set result
+} -result {1 1 1 0}
 
 test clock-release {the release is registered at 24 MHz, four edges before phase 2} -body {
     set clock [clock_edges [stub_deck 0.4 0.4] $::work]
