@@ -50,12 +50,12 @@ Xsequencer clk rst_n hi lo sample_next amplify_next swap_next
 * The operating point is solved with reset held and the clock low, the
 * state of the wake-up, instead of a power-up from zero, and two clocks of
 * reset follow before release. The latches that no input drives (phase
-* holds, wake, CMFB divider, comparators) are held at their reset levels
+* holds, wake, CMFB phase state, comparators) are held at their reset levels
 * while it is solved, because Newton leaves them anywhere: without this
 * every hold came out at 0, with all three DAC levels on. The first load
-* pulse reloads every hold from its decode, and the divider must be at a
-* logic level at release, or no figure is printed.
-.ic v(xcore.xphases.wake)={vdd} v(xcore.xphases.toggle)=0
+* pulse reloads every hold from its decode, and the CMFB phase state must
+* be at a logic level at release, or no figure is printed.
+.ic v(xcore.xphases.wake)={vdd} v(xcore.xphases.share)={vdd}
 + v(xcore.xphases.sample_x)={vdd} v(xcore.xphases.amplify_x)={vdd} v(xcore.xphases.f2_x)={vdd}
 + v(xcore.xphases.g2_x)={vdd} v(xcore.xphases.g3_x)=0 v(xcore.xphases.lp_x)={vdd}
 + v(xcore.xphases.ln_x)={vdd} v(xcore.xphases.lz_x)=0
@@ -80,7 +80,7 @@ Cc8 code8 0 10f
 Cc9 code9 0 10f
 Cv valid 0 10f
 
-.save i(vdd) v(valid) v(xcore.xphases.toggle)
+.save i(vdd) v(valid) v(xcore.xphases.share)
 
 .control
 let tstop = tstart + 1.5*tframe
@@ -88,14 +88,14 @@ tran 0.1n $&tstop 0 0.5n
 let from = tstart + 0.5*tframe
 let to = tstart + 1.5*tframe
 * A failed measure keeps its last value, so each starts at a sentinel.
-let divider = vdd/2
+let share = vdd/2
 let supply = 1
-meas tran divider find v(xcore.xphases.toggle) at=$&trelease
+meas tran share find v(xcore.xphases.share) at=$&trelease
 meas tran supply avg i(vdd) from=$&from to=$&to
 let low = 0.1*vdd
 let high = 0.9*vdd
-if (divider > low) & (divider < high)
-  echo "CMFB divider not at a logic level at release"
+if (share > low) & (share < high)
+  echo "CMFB phase state not at a logic level at release"
 else
   if supply < 0
     let supply_ma = -1000*supply

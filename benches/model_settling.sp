@@ -63,19 +63,24 @@ Vdz dz 0 PWL(0 {vdd} {t2} {vdd} {t2+100p} 0)
 Vdzb dz_b 0 PWL(0 0 {t2} 0 {t2+100p} {vdd})
 
 * WAKE-UP AND CMFB PHASES
-* The refresh capacitors sit on cm1 through the wake-up, and the phases
-* change at every edge up to the amplification: both open at 0.3 ns, the
-* new one closed at 0.8 ns.
+* The refresh capacitors sit on cm1 through the wake-up, share on cm2 in
+* the sampling phases after it and return to cm1 for the amplification.
+* At every edge the phase in use opens at 0.3 ns and the next one closes
+* at 0.8 ns.
 Vwk wk 0 PWL(0 {vdd} {tw} {vdd} {tw+100p} 0)
 Vwkb wk_b 0 PWL(0 0 {tw} 0 {tw+100p} {vdd})
-Vcm1 cm1 0 PWL(0 {vdd} {tper+0.3n} {vdd} {tper+0.4n} 0
-+ {3*tper+0.8n} 0 {3*tper+0.9n} {vdd} {4*tper+0.3n} {vdd} {4*tper+0.4n} 0)
-Vcm1b cm1_b 0 PWL(0 0 {tper+0.3n} 0 {tper+0.4n} {vdd}
-+ {3*tper+0.8n} {vdd} {3*tper+0.9n} 0 {4*tper+0.3n} 0 {4*tper+0.4n} {vdd})
-Vcm2 cm2 0 PWL(0 0 {tper+0.8n} 0 {tper+0.9n} {vdd} {2*tper+0.3n} {vdd} {2*tper+0.4n} 0
-+ {4*tper+0.8n} 0 {4*tper+0.9n} {vdd} {5*tper+0.3n} {vdd} {5*tper+0.4n} 0)
-Vcm2b cm2_b 0 PWL(0 {vdd} {tper+0.8n} {vdd} {tper+0.9n} 0 {2*tper+0.3n} 0 {2*tper+0.4n} {vdd}
-+ {4*tper+0.8n} {vdd} {4*tper+0.9n} 0 {5*tper+0.3n} 0 {5*tper+0.4n} {vdd})
+Vcm1 cm1 0 PWL(0 {vdd} {tper+0.3n} {vdd} {tper+0.4n} 0 {te+0.8n} 0 {te+0.9n} {vdd})
+Vcm1b cm1_b 0 PWL(0 0 {tper+0.3n} 0 {tper+0.4n} {vdd} {te+0.8n} {vdd} {te+0.9n} 0)
+Vcm2 cm2 0 PWL(0 0 {tper+0.8n} 0 {tper+0.9n} {vdd}
++ {2*tper+0.3n} {vdd} {2*tper+0.4n} 0 {2*tper+0.8n} 0 {2*tper+0.9n} {vdd}
++ {3*tper+0.3n} {vdd} {3*tper+0.4n} 0 {3*tper+0.8n} 0 {3*tper+0.9n} {vdd}
++ {4*tper+0.3n} {vdd} {4*tper+0.4n} 0 {4*tper+0.8n} 0 {4*tper+0.9n} {vdd}
++ {te+0.3n} {vdd} {te+0.4n} 0)
+Vcm2b cm2_b 0 PWL(0 {vdd} {tper+0.8n} {vdd} {tper+0.9n} 0
++ {2*tper+0.3n} 0 {2*tper+0.4n} {vdd} {2*tper+0.8n} {vdd} {2*tper+0.9n} 0
++ {3*tper+0.3n} 0 {3*tper+0.4n} {vdd} {3*tper+0.8n} {vdd} {3*tper+0.9n} 0
++ {4*tper+0.3n} 0 {4*tper+0.4n} {vdd} {4*tper+0.8n} {vdd} {4*tper+0.9n} 0
++ {te+0.3n} 0 {te+0.4n} {vdd})
 
 * COMPARATOR CLOCK
 * Evaluation from just after each falling edge, reset at the next edge.

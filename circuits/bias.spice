@@ -68,7 +68,7 @@ Xcnc1 vbnc vss cap_cmim w=9.1u l=9.1u
 * like the tail. A quarter of the earlier current pays for the wider core
 * and keeps the bias block within 120 uA at ff and 85 C; vcmi rises 7 mV.
 Xrcmi vdd cmis vss rppd w=1u l=460u
-Xdcmi vcmi vcmi cmis cmis sg13_lv_pmos w=1.25u l=0.25u ng=1 ad=0.3625p as=0.3625p pd=3.08u ps=3.08u
+Xdcmi vcmi vcmi cmis cmis sg13_lv_pmos w=1.75u l=0.25u ng=1 ad=0.5075p as=0.5075p pd=4.08u ps=4.08u
 Xscmi vcmi ng vss vss sg13_lv_nmos w=10u l=1u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
 Xccmi0 vcmi vss cap_cmim w=9.1u l=9.1u
 Xccmi1 vcmi vss cap_cmim w=9.1u l=9.1u

@@ -3,9 +3,11 @@
 * TAIL AND INPUT PAIR
 * tail 250 uA at tt, L 2u like every vbp device
 Xtail tail vbp vdd vdd sg13_lv_pmos w=800u l=2u ng=80 ad=116p as=118.9p pd=823.2u ps=843.78u
-* gm/Id 16, short L keeps the summing node light
-Xinp fm inp tail tail sg13_lv_pmos w=80u l=0.25u ng=16 ad=11.6p as=13.05p pd=84.64u ps=95.22u
-Xinm fp inm tail tail sg13_lv_pmos w=80u l=0.25u ng=16 ad=11.6p as=13.05p pd=84.64u ps=95.22u
+* Short L keeps the summing node light. Beside the drawn stage's 70 fF of
+* summing-node wiring, 112u settles faster than 80u: the gm gained
+* outweighs the gate added.
+Xinp fm inp tail tail sg13_lv_pmos w=112u l=0.25u ng=16 ad=16.24p as=18.27p pd=116.64u ps=131.22u
+Xinm fp inm tail tail sg13_lv_pmos w=112u l=0.25u ng=16 ad=16.24p as=18.27p pd=116.64u ps=131.22u
 
 * FOLDING SINKS
 * 210 uA at tt, half the tail and a 90 uA branch. The branch was 110 uA,

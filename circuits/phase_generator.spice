@@ -130,17 +130,18 @@ Xdrv_dz_b dz_b lz_g vdd vss sg13g2_inv_4
 Xpre_dz dz_p lz_g vdd vss sg13g2_inv_2
 Xdrv_dz dz dz_p vdd vss sg13g2_inv_4
 
-* CMFB DIVIDER
-* Toggles on the load pulse, inside the bottom window, which holds both
-* CMFB phases open meanwhile. No reset: either state will do.
-Xdiv_first toggle_n div_x div_y load_pulse_n load_pulse vdd vss phase_generator_latch
-Xdiv_next div_d div_y vdd vss sg13g2_inv_1
-Xdiv_second div_d toggle toggle_n load_pulse load_pulse_n vdd vss phase_generator_latch
+* CMFB PHASES
+* The refresh capacitors share onto the outputs (cm2) only in the two
+* sampling phases, where the outputs are shorted, and charge on vcm and
+* vbcm (cm1) in every amplification, so no residue step meets the share.
+* The state is taken by the load pulse, inside the bottom window, which
+* holds both CMFB phases open meanwhile.
+Xshare sample share share_n load_pulse load_pulse_n vdd vss phase_generator_latch
 
 * The wake-up parks the refresh capacitors on cm1, between vcm and vbcm,
 * because on cm2 they would be shorted across the tied outputs and vcmc.
-Xcm1_select cm1_select toggle_n wake_n vdd vss sg13g2_nand2_1
-Xcm2_select cm2_select toggle wake vdd vss sg13g2_nor2_1
+Xcm1_select cm1_select share wake_n vdd vss sg13g2_nand2_1
+Xcm2_select cm2_select share_n wake vdd vss sg13g2_nor2_1
 Xcm1n cm1_n cm1_select bottom_window_n vdd vss sg13g2_nand2_1
 Xcm2n cm2_n cm2_select bottom_window_n vdd vss sg13g2_nand2_1
 Xdrv_cm1 cm1 cm1_n vdd vss sg13g2_inv_4

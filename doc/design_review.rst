@@ -314,3 +314,9 @@ run that covers it.
        and 986d68a took 164 and 132 CPU minutes, and 1,475 s and 1,184 s
        on 8 cores.
      - The CPU and wall time that .ci/run prints, recorded in the README.
+   * - C15
+     - Drawn stage, ss, 85 C, 1.08 V: 0.772 mV with the CMFB divider
+       sharing in phase 2.
+     - Serious
+     - Sharing only while sampling, output spines apart, input pair 112u.
+     - Row stage_settling_slow_hot, two runs an edge apart.

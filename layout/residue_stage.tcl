@@ -351,7 +351,7 @@ set top_half 4.34                        ;# TopMetal1 over Vmim
 set frame_gap 1.0
 set frame_width 2.0
 set track_offset 2.5                     ;# TopMetal2 tracks from the column centre
-set bottom_offset 4.84                   ;# Metal4 bottom-plate lines
+set bottom_offset 4.0                    ;# Metal4 bottom-plate lines, 3 um from the next column's
 
 proc site_x {i} {global unit_pitch; return [expr {$i * $unit_pitch}]}
 proc site_y {j} {global unit_pitch; return [expr {$j * $unit_pitch}]}
@@ -784,8 +784,8 @@ proc ota_sizes {} {
         pcasp p 10 1    24 4  outp vbpc sp   pcasm {}
         brefm p 4  0.5  8  4  bdm  vbnc bsm  binm  {5<}
         binm  p 4  0.5  8  4  gbm  fm   bsm  brefm {}
-        inp   p 5  0.25 16 2  fm   inp  tail inm   {5}
-        inm   p 5  0.25 16 2  fp   inm  tail inp   {}
+        inp   p 7  0.25 16 2  fm   inp  tail inm   {5}
+        inm   p 7  0.25 16 2  fp   inm  tail inp   {}
         brefp p 4  0.5  8  4  bdp  vbnc bsp  binp  {5>}
         binp  p 4  0.5  8  4  gbp  fp   bsp  brefp {}
         btm   p 10 2    16 4  bsm  vbp  vdd  btp   {7< 7>}
@@ -1005,6 +1005,15 @@ proc ota_side {net} {
     return l
 }
 
+# Spines from the cell outwards. On the right the outputs stand apart,
+# each between nets of its own side or supplies, since a neighbour of the
+# other side adds to the differential load.
+proc spine_order {nets} {
+    set right {bdp bsp fp gbp sp outp tail vbp vdd outm vss}
+    set first [lmap net [lsort $nets] {expr {$net in $right ? [continue] : $net}}]
+    return [concat $first [lmap net $right {expr {$net in $nets ? $net : [continue]}}]]
+}
+
 # Nets of a channel: the M half of each pair on top and the P half
 # mirrored below, so that both halves have like neighbours. Under the
 # input pair this leaves one net between inm and inp, which then lie at
@@ -1219,7 +1228,7 @@ proc ota_cell {} {
     }
     set xl [expr {$left - 1.0}]
     set xr [expr {$right + 1.0}]
-    foreach net [lsort [dict keys $reach]] {
+    foreach net [spine_order [dict keys $reach]] {
         set stops [lsort -real -decreasing -index 0 [dict get $reach $net]]
         if {[llength $stops] < 2} {continue}
         set stops [lmap stop $stops {list [lindex $stop 1] $net}]
@@ -1622,13 +1631,12 @@ proc stage_cell {} {
     # OUTPUTS
     # Each output leaves the OTA's cascode row nearest the array's channel C
     # on its own track, turns down or up in the gap on Metal4 and runs into
-    # the array on that channel's track. Both carry on down the gap to their
-    # pins at the bottom.
+    # the array on that channel's track. The two turns stand 1.4 um apart,
+    # with the pins on them.
     lassign [leaf_box array] array_left array_bottom array_right array_top
-    set stage_bottom [expr {min($array_bottom, [lindex [leaf_box ota] 1])}]
     set y_array [lindex [leaf_track array C outp] 2]
     set chan [nearest_channel ota outp $y_array]
-    foreach net {outp outm} x [list [expr {$ota_right + 1.0}] [expr {$ota_right + 1.8}]] {
+    foreach net {outp outm} x [list [expr {$ota_right + 0.8}] [expr {$ota_right + 2.2}]] {
         lassign [leaf_track ota $chan $net] a b yo
         lassign [leaf_track array C $net] aa ab ya
         hwire m3 [expr {$b - 0.3}] [expr {$x + 0.3}] $yo 0.3
@@ -1636,8 +1644,8 @@ proc stage_cell {} {
         hwire m3 [expr {$x - 0.3}] [expr {$aa + 0.3}] $ya 0.3
         via3_at $x $ya
         if {max($yo, $ya) > $sum_bottom} {error "$net crosses the summing nodes in the gap"}
-        vwire m4 $x [expr {max($yo, $ya) + 0.15}] $stage_bottom 0.3
-        pin $net m4 $x [expr {$stage_bottom + 0.15}]
+        vwire m4 $x [expr {max($yo, $ya) + 0.15}] [expr {min($yo, $ya) - 0.15}] 0.3
+        pin $net m4 $x $ya
     }
 
     # SUPPLIES

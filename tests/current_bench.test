@@ -9,17 +9,17 @@ file mkdir $work
 # The core draws a known current from vdd: a PWL of {time uA} points, each
 # time counted in conversions from the deck's {tstart}. It holds the
 # latch nodes that the deck sets in its operating point, and its CMFB
-# divider either rests on vss or, through a divider of two resistors, at
+# phase state either rests on vss or, through two equal resistors, at
 # half the supply once the operating point lets it go.
-proc stub {current {divider low}} {
+proc stub {current {share low}} {
     set lines {}
     lappend lines ".subckt current_stub_phases vdd vss"
     foreach node {wake sample_x amplify_x f2_x g2_x g3_x lp_x ln_x lz_x} {
         lappend lines "R$node $node vss 1meg"
     }
-    lappend lines "Rtoggle toggle vss 1meg"
-    if {$divider eq "middle"} {
-        lappend lines "Rtoggle_up toggle vdd 1meg"
+    lappend lines "Rshare share vss 1meg"
+    if {$share eq "middle"} {
+        lappend lines "Rshare_up share vdd 1meg"
     }
     lappend lines ".ends current_stub_phases"
     lappend lines ".subckt current_stub_comparator vss"
@@ -86,8 +86,8 @@ test ramp {a current that rises from 400 to 600 uA over the window reads its mea
     figure {0 400 0.5 400 1.5 600 3 600}
 } -result 0.5000
 
-# DIVIDER
-test divider-undefined {a CMFB divider at half the supply at release gives no figure} -body {
+# CMFB PHASE STATE
+test share-undefined {a CMFB phase state at half the supply at release gives no figure} -body {
     figure {0 500 3 500} middle
 } -result {}
 

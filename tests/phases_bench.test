@@ -58,6 +58,14 @@ proc levels {edge} {
     return $result
 }
 
+# The CMFB phase in use from an edge: cm2 in sampling phases after the
+# wake-up, cm1 otherwise. At every edge the phase in use opens and the
+# next one, the same or the other, closes again.
+proc cmfb_phase {edge} {
+    lassign [state $edge] s
+    expr {$s && $edge >= 3 ? "cm2" : "cm1"}
+}
+
 # A PWL source from a start level and {time level} steps, times in ns.
 proc pwl {name node start steps} {
     set points [list 0 [expr {1.2 * $start}]]
@@ -98,7 +106,6 @@ proc stub {args} {
     set lo {}
     set cm1 {}
     set cm2 {}
-    set level 1
     for {set edge 1} {$edge <= 22} {incr edge} {
         set t [expr {$edge * $::period}]
         set reset [dict get $::nominal reset]
@@ -111,14 +118,8 @@ proc stub {args} {
         if {[dict exists $times "$edge cmfb"]} {set toggle [dict get $times "$edge cmfb"]}
         set fall [expr {$t + $toggle}]
         set rise [expr {$t + $toggle + [dict get $::nominal rise] - [dict get $::nominal toggle]}]
-        if {$level} {
-            lappend cm1 $fall 0
-            lappend cm2 $rise 1
-        } else {
-            lappend cm2 $fall 0
-            lappend cm1 $rise 1
-        }
-        set level [expr {!$level}]
+        lappend [cmfb_phase [expr {$edge - 1}]] $fall 0
+        lappend [cmfb_phase $edge] $rise 1
     }
     lappend lines [pwl cmp_clk cmp_clk 0 $clock]
     lappend lines [pwl hi hi [expr {[digit 1] > 0}] $hi] [pwl lo lo [expr {[digit 1] < 0}] $lo]
@@ -261,8 +262,8 @@ test worst-lead {leads of 0.2 ns at edge 3 and 0.1 ns at edge 20, then swapped} 
         [figures early_lead_ns times {3 pd2e 0.6 20 pl2e 0.5}]
 } -result {0.100 0.100}
 
-test worst-toggle {a CMFB toggle ahead of the summing side on cm1 or on cm2} -body {
-    list [figures cmfb_lag_ns times {7 cmfb 0.1}] [figures cmfb_lag_ns times {8 cmfb 0.1}]
+test worst-toggle {a CMFB opening ahead of the summing side on cm1 (edge 7) or on cm2 (edge 6)} -body {
+    list [figures cmfb_lag_ns times {7 cmfb 0.1}] [figures cmfb_lag_ns times {6 cmfb 0.1}]
 } -result {-0.150 -0.150}
 
 # BROKEN PATTERNS
