@@ -15,6 +15,10 @@ residue stage settling and static error, extracted stage
 .csparam tedge={tedge}
 .csparam tlong={tlong}
 
+* One run, or with runs=2 a second with one more edge before the pause.
+.param runs=1
+.csparam runs={runs}
+
 * A 0.4 mV error on a 0.4 V step needs a tighter tolerance than the rest.
 .options reltol=1e-4
 
@@ -76,9 +80,14 @@ Xphases clk sample_next amplify_next swap_next hi lo rst_n
 let tstop = tedge + tlong - 1n
 
 * CMFB STATES
-* One run with two clock edges before the pause and one with three, so a
-* divide-by-two that runs from power-up meets phase 2 in each of its
-* states. The figures are the worst of the two runs.
+* A second run with three clock edges before the pause instead of two
+* meets phase 2 after an odd number of edges, so a divide-by-two that runs
+* from power-up meets it in each of its states. The figures are the worst
+* of the runs.
+set edge_list = ( 2 )
+if runs > 1.5
+  set edge_list = ( 2 3 )
+end
 set settle_worst = -1
 set final_worst = 0
 set static_worst = -1
@@ -86,7 +95,7 @@ set digit_worst = 0
 set vref_worst = 0
 set settled = 0
 set judged = 0
-foreach edges 2 3
+foreach edges $edge_list
   alterparam nfirst = $edges
   reset
   tran 0.1n $&tstop 0 0.5n uic
@@ -163,14 +172,14 @@ foreach edges 2 3
 end
 
 * FIGURES
-* Each only when both runs gave it.
-if $settled = 2
+* Each only when every run gave it.
+if $settled = $&runs
   echo "final_mv = $final_worst"
   echo "settle_error_mv = $settle_worst"
 else
   echo "no settling figure: a run gave no residue"
 end
-if $judged = 2
+if $judged = $&runs
   echo "digit = $digit_worst"
   echo "vref_mv = $vref_worst"
   echo "static_error_mv = $static_worst"

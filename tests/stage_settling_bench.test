@@ -51,9 +51,12 @@ proc stub {final compare {outputs {outp outm}} {final3 ""} {tau3 5}} {
     join $lines "\n"
 }
 
+# The deck's own default is one run; tests of the pair set runs to 2.
+set runs 1
+
 proc stub_deck {args} {
     set deck [bench_deck $::root stage_settling.sp]
-    string map [list "\n.end\n" "\n[stub {*}$args]\n.param vdd=1.2\n.end\n"] $deck
+    string map [list "\n.end\n" "\n[stub {*}$args]\n.param vdd=1.2\n.param runs=$::runs\n.end\n"] $deck
 }
 
 proc run_bench {args} {
@@ -125,30 +128,44 @@ test residue-sign {a residue of the wrong sign is 800 mV off} -body {
 } -result 1
 
 # CMFB STATES
-# The deck runs twice, with two and three edges before the pause, and
-# prints the worst of the two runs.
-test static-worst-second-run {0.2 mV off, then 0.5 mV off in the second run, reads 0.5 mV} -body {
+# With runs=2 the deck runs a second time with three edges before the pause
+# instead of two, and prints the worst of the two runs.
+test one-run {by default only the run with two edges counts} -body {
+    near [figure static_error_mv 0.4002 0.4 {outp outm} 0.4005] 0.2
+} -result 1
+
+test static-worst-second-run {0.2 mV off, then 0.5 mV off in the second run, reads 0.5 mV} -setup {
+    set ::runs 2
+} -body {
     near [figure static_error_mv 0.4002 0.4 {outp outm} 0.4005] 0.5
-} -result 1
+} -cleanup {set ::runs 1} -result 1
 
-test static-worst-first-run {0.5 mV off, then 0.2 mV off in the second run, reads 0.5 mV} -body {
+test static-worst-first-run {0.5 mV off, then 0.2 mV off in the second run, reads 0.5 mV} -setup {
+    set ::runs 2
+} -body {
     near [figure static_error_mv 0.4005 0.4 {outp outm} 0.4002] 0.5
-} -result 1
+} -cleanup {set ::runs 1} -result 1
 
-test settle-worst-second-run {5 ns, then 6 ns in the second run: the 6 ns error} -body {
+test settle-worst-second-run {5 ns, then 6 ns in the second run: the 6 ns error} -setup {
+    set ::runs 2
+} -body {
     near [figure settle_error_mv 0.4 0.4 {outp outm} 0.4 6] \
         [expr {400 * (exp(-30.0 / 6) - exp(-295.0 / 6))}]
-} -result 1
+} -cleanup {set ::runs 1} -result 1
 
-test settle-worst-first-run {5 ns, then 4 ns in the second run: the 5 ns error} -body {
+test settle-worst-first-run {5 ns, then 4 ns in the second run: the 5 ns error} -setup {
+    set ::runs 2
+} -body {
     set figures [run_bench 0.4 0.4 {outp outm} 0.4 4]
     near [dict get $figures settle_error_mv] [settle_mv 0.4]
-} -result 1
+} -cleanup {set ::runs 1} -result 1
 
 # CLOCK
 # As in the converter's deck: an odd and an even number of edges up to
 # phase 2 in the two runs, and the release registered four edges before it.
-test clock-parity {the two runs rise an odd and an even number of times up to the phase-2 edge} -body {
+test clock-parity {the two runs rise an odd and an even number of times up to the phase-2 edge} -setup {
+    set ::runs 2
+} -body {
     set result {}
     foreach plot {tran1 tran2} {
         set clock [clock_edges [stub_deck 0.4 0.4] $::work $plot]
@@ -160,7 +177,7 @@ test clock-parity {the two runs rise an odd and an even number of times up to th
         lappend result [expr {abs($tedge - 27) < 0.001}] [expr {$count % 2}]
     }
     set result
-} -result {1 1 1 0}
+} -cleanup {set ::runs 1} -result {1 1 1 0}
 
 test clock-release {the release is registered at 24 MHz, four edges before phase 2} -body {
     set clock [clock_edges [stub_deck 0.4 0.4] $::work]
