@@ -62,9 +62,10 @@ Xcore vinp vinm refp refn vcm clk rst_n sample_next amplify_next swap_next hi lo
 let tstop = tedge + tlong - 1n
 
 * CMFB STATES
-* One run with two clock edges before the pause and one with three, so a
-* divide-by-two that runs from power-up meets phase 2 in each of its
-* states. The figures are the worst of the two runs.
+* One run with two clock edges before the pause and one with three, so
+* phase 2 comes after an even and after an odd number of edges, and a
+* phase state that alternated with the clock from power-up would meet
+* phase 2 in each of its states. The figures are the worst of the runs.
 set error_worst = -1
 set departure_worst = -1
 set final_worst = 0

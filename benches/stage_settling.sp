@@ -81,9 +81,9 @@ let tstop = tedge + tlong - 1n
 
 * CMFB STATES
 * A second run with three clock edges before the pause instead of two
-* meets phase 2 after an odd number of edges, so a divide-by-two that runs
-* from power-up meets it in each of its states. The figures are the worst
-* of the runs.
+* meets phase 2 after an odd number of edges, so a phase state that
+* alternated with the clock from power-up would meet phase 2 in each of
+* its states. The figures are the worst of the runs.
 set edge_list = ( 2 )
 if runs > 1.5
   set edge_list = ( 2 3 )

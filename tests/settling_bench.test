@@ -169,9 +169,9 @@ test common-worst-first-run {a 40 mV bump, halved in the second run, reads 40 mV
 } -result 1
 
 # CLOCK
-# A divide-by-two that runs from power-up meets phase 2 in one state after
-# an odd number of edges and in the other after an even number, as the 27
-# edges of 24 MHz and one more give.
+# A phase state that alternated with the clock from power-up would meet
+# phase 2 in one state after an odd number of edges and in the other after
+# an even number, as the 27 edges of 24 MHz and one more give.
 test clock-parity {the two runs rise an odd and an even number of times up to the phase-2 edge} -body {
     set result {}
     foreach plot {tran1 tran2} {
