@@ -264,9 +264,10 @@ run that covers it.
        0.682 V, so a 0.4 V swing of each output needs 1.082 V against 1.08 V.
        Raising vbpc at ff gave the PMOS cascode the sources' room and cost
        the gain within 0.2 V (doc/failures/ota-range-fast-hot-low.md).
-       ``make crossings`` also found the gain within 0.2 V 0.48 dB short
-       there at one mismatch sample, for the same cause; it is listed in
-       signoff/pending.
+       With the 112u input pair the output reaches +/-0.4 V there and the
+       full-swing gain reads 56.75 dB, a miss listed in signoff/pending;
+       the gain within 0.2 V, which ``make crossings`` found 0.48 dB short
+       at one mismatch sample, holds with five samples (66.44 dB).
      - Rows inl_fast_hot_low, dnl_fast_hot_low and
        missing_codes_fast_hot_low (model bench); dc_gain_full_fast_hot_low,
        listed in signoff/pending.

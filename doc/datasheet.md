@@ -1,6 +1,6 @@
 # goose-residue: 10-bit, 2 MS/s algorithmic ADC
 
-goose-residue is a fully differential algorithmic (cyclic) analog-to-digital converter for sensor inputs, built in IHP SG13G2 on the 1.2 V sg13_lv devices. One residue stage is used twelve times per conversion with the three-capacitor swapping scheme: C1 samples the input with C2 and then stays in feedback, while C2 and C3 take turns as the DAC capacitor and as the load that holds the residue. Two StrongARM comparators at +/-Vref/4 give one redundant signed digit per clock, and a synthesised sequencer adds the eleven digits into a 10-bit offset-binary code. The trip points need no trim, because the redundancy absorbs comparator offsets of up to 100 mV.
+goose-residue is a fully differential algorithmic (cyclic) analog-to-digital converter for sensor inputs, built in IHP SG13G2 on the 1.2 V sg13_lv devices. One residue stage is used twelve times per conversion with the three-capacitor swapping scheme: C1 samples the input with C2 and then stays in feedback, while C2 and C3 take turns as the DAC capacitor and as the load that holds the residue. Two StrongARM comparators at +/-Vref/4 give one redundant signed digit per clock, and a synthesised sequencer adds the eleven digits into a 10-bit offset-binary code. The trip points need no trim, because the redundancy absorbs comparator offsets of up to 100 mV, less the input's change over the half clock between the first decision and the hold.
 
 | | |
 |---|---|
@@ -49,6 +49,8 @@ A conversion takes twelve clock periods. Phases 0 and 1 sample the input onto C1
 | code and valid updated | rising edge that starts phase 0 of the next conversion (12 clocks after the conversion started) |
 | valid | high for that one clock |
 | conversion rate | fclk / 12 |
+
+adc_core takes sample_next, amplify_next and swap_next from the sequencer into latches that are transparent while clk is low and close at its rising edge, and the sequencer's flip-flops change those outputs after the same rising edge. The sequencer, delivered as RTL for the user to synthesise and place, must therefore be clocked from the same clock as adc_core, with the clock at its flip-flops no earlier than at adc_core's clk pin. A sequencer whose clock runs ahead of adc_core's can change the outputs before the latches close, and the converter then runs the wrong phases.
 
 After the supply comes up, rst_n must be held low for the 1 us wake-up (24 clocks at 24 MHz, 36 at 36 MHz), in which the bias starts and the CMFB's sense capacitors are charged between vcm and vbcm. The first conversion starts on the third rising edge of clk after rst_n is released, and its code is presented with valid high at the start of the next conversion. A reset asserted in the middle of a conversion abandons it: no code is presented for it, and the next full conversion is right.
 

@@ -24,7 +24,7 @@ Two more follow the next step that the section below named before they were made
 The gain within 0.2 V at the same point also misses with mismatch. `make crossings` on commit 5ecf110 (doc/crossings.md, extracted ota, cmfb and array) read 65.52 dB for the stability bench's mismatch sample 1 at ff, 85 C, 1.08 V against the row dc_gain's 66 dB, and `signoff sim signoff/adc.toml stability --corner ff_hot --at temp=85 --at vdd=1.08 --samples 5 --schematic` read 65.51 dB for sample 1, with two of the five samples under 66 dB (65.51 to 67.07 dB, nominal 66.55 dB). There the gain falls from 2,127 at zero to 1,889 at +/-0.18 V. Operating points at the nominal point put the output conductance of the NMOS side (boosted cascode over a sink 7 mV above saturation) at about 0.4 uS and the PMOS side at about 0.25 uS at the common mode, the PMOS side rising to about 0.55 uS with outp at 0.64 V. One more attempt aimed at the boosted side (attempt 20, schematic OTA, the same command):
 - The boosters' input and reference devices 32u/1u instead of 32u/0.5u, for more booster gain: 66.81 dB nominal and 65.77 dB at sample 1 (one of five under 66 dB), booster margin 59.9 deg against 64.4 deg. At 32u/0.75u: 66.74 and 65.70 dB. A quarter of a decibel, against the half that sample 1 misses by, so the settling and noise runs were stopped and the boosters keep 0.5u.
 
-The design keeps the OTA's sizes and the 90 uA branch, with the flatter bias and a lower vbnc (attempt 17 of that note). There the output reaches +/-0.383 V, while dc_gain_fast_hot_low reads 66.5 dB.
+The design kept the OTA's sizes and the 90 uA branch, with the flatter bias and a lower vbnc (attempt 17 of that note), and there the output reached +/-0.383 V. The input pair has since gone from 80u to 112u (doc/failures/stage-settling-cmfb-state.md). With it the output reaches +/-0.4 V at this point, and the whole CI run on 166cf19 read 56.75 dB at full swing, against the row's 60 dB, and 67.36 dB within 0.2 V. Five mismatch samples of the stability bench there (`signoff sim sweeps/crossings.toml stability --corner ff_hot_low`, extracted ota, cmfb and array) read 66.44 dB within 0.2 V at worst, at sample 1.
 
 ## Why it stays open
 
@@ -37,6 +37,6 @@ An operating point of the bias and OTA schematics at ff, 85 C, 1.08 V (circuits 
 | NMOS cascode on outm | 0.165 V | 0.154 V |
 | NMOS sink (folding node) | 0.194 V | 0.187 V |
 
-The four saturation voltages add to 0.682 V. A full-scale residue of +/-0.4 V differential swings each output 0.4 V from end to end (0.35 to 0.75 V about the common mode of 0.55 V), so the stacks need 0.682 + 0.4 = 1.082 V at the full-scale ends against a supply of 1.08 V, before any margin. The PMOS cascode, 39 mV short at the point where the output stops, is the device that leaves saturation. No division of the room between the stacks (vbpc, vbnc or the output common mode) gives gain at full swing at this branch current: attempts 18 and 19 gave the cascode the sources' room and lost the sources' gain instead. The saturation voltages themselves must fall, by some 60 mV together to leave each device 15 mV, about 10 %, which needs about a fifth less current density in all four devices if the saturation voltage goes with its square root as in strong inversion. Wider devices need about a fifth more OTA area, against 727 um2 left under the stage_area bound of 32,000 um2. Less current (the 70 uA branch, 59.8 dB) broke the settling rows at ss_cold and at ss, 85 C, 1.08 V. A bias core whose current rose less from ss_cold to ff, 85 C would serve both, but the constant-gm core's current follows its resistor and the thermal voltage: 13.3 uA a branch at ss_cold against 22.3 uA at ff, 85 C with bcs resistors and 19.3 uA there with typical ones (operating points of the bias alone, 1.08 V). The row stays open with the analysis above: the output reaches +/-0.383 V, and the gain within 0.2 V is 66.56 dB in the whole CI run on 48ae464.
+The four saturation voltages add to 0.682 V. A full-scale residue of +/-0.4 V differential swings each output 0.4 V from end to end (0.35 to 0.75 V about the common mode of 0.55 V), so the stacks need 0.682 + 0.4 = 1.082 V at the full-scale ends against a supply of 1.08 V, before any margin. The PMOS cascode, 39 mV short at the point where the output stops, is the device that leaves saturation. No division of the room between the stacks (vbpc, vbnc or the output common mode) gives gain at full swing at this branch current: attempts 18 and 19 gave the cascode the sources' room and lost the sources' gain instead. The saturation voltages themselves must fall, by some 60 mV together to leave each device 15 mV, about 10 %, which needs about a fifth less current density in all four devices if the saturation voltage goes with its square root as in strong inversion. Wider devices need about a fifth more OTA area, against 727 um2 left under the stage_area bound of 32,000 um2. Less current (the 70 uA branch, 59.8 dB) broke the settling rows at ss_cold and at ss, 85 C, 1.08 V. A bias core whose current rose less from ss_cold to ff, 85 C would serve both, but the constant-gm core's current follows its resistor and the thermal voltage: 13.3 uA a branch at ss_cold against 22.3 uA at ff, 85 C with bcs resistors and 19.3 uA there with typical ones (operating points of the bias alone, 1.08 V). The row stays open with the analysis above. With the 112u input pair the output reaches +/-0.4 V there, and the gain at full swing is 56.75 dB in the whole CI run on 166cf19.
 
 The stability bench used to withhold every figure when the output missed the range; it now withholds only the full-swing gain, so the margins and the gain within 0.2 V are read there.
