@@ -38,7 +38,7 @@ A real-number SystemVerilog model of the converter (model/adc_model.sv) runs the
 
 ## Results
 
-The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit 166cf19 on 2026-12-26, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml side by side at tt, ss_cold and ff_hot on 8 cores, with no other simulation on the machine. signoff/adc.toml ended SIGNOFF OPEN with only its pending row open, signoff/residue_stage.toml ended SIGNOFF PASS, 375 unit tests passed and all five planted faults were caught. The whole run took 1,787 s of wall time (29.8 minutes) and 12,045 s of CPU time (200 CPU minutes), both printed by .ci/run. The same machine's speed changed from run to run by more than the decks did: on 2026-12-25 the run on 986d68a took 1,184 s and 132 CPU minutes, and the run on 6ee3977, with the same decks, 1,988 s and 224 CPU minutes, while a run on 166cf19 later that day took 1,681 s and 188 CPU minutes. Against 6ee3977 the settling deck of signoff/adc.toml runs phase 2 twice at each corner, after two and after three clock edges before the paused wake-up, and the drawn stage's deck runs twice more at ss, 85 C, 1.08 V for stage_settling_slow_hot. The bench families took, from the times of their run folders under the load of the whole run: model 58.7 minutes (41 runs), codes 52.8 (four eight-code runs, three with the model beside them), overrange 26.0, the stage's settling deck 15.9 and 4.1 more for its layout fault, settling 13.3, stability 10.8, thresholds 9.8, current 9.6, and phases 7.1 and 3.2 more for its fault. The ota, cmfb and array are simulated from their extracted layouts (capacitance only) with parallel fingers merged and dummies left out (`make extracted`), and bias, comparators and phase generator from their schematics. The model's figures come from the real-number model with its parameters from block decks at the same corner and sample. The worst value over the corners is shown; doc/datasheet.md has every row at every corner.
+The figures come from the last whole run: `bash .ci/run` on a fresh clone of commit bacbcf4 on 2026-12-26, with an empty HOME, which ran `signoff run` on signoff/adc.toml and signoff/residue_stage.toml side by side at tt, ss_cold and ff_hot on 8 cores, with no other simulation on the machine. signoff/adc.toml ended SIGNOFF OPEN with only its pending row open, signoff/residue_stage.toml ended SIGNOFF PASS, 375 unit tests passed and all five planted faults were caught. The whole run took 1,611 s of wall time (26.9 minutes) and 10,847 s of CPU time (180 CPU minutes), both printed by .ci/run. The runs on 166cf19 and 6e87165 the same day gave the same figures in 1,787 s and 1,727 s, with 200 and 193 CPU minutes. That is above the 170 CPU minutes that the project aims at, so that a two-core machine ends well within CI's 120 minutes. The same machine's speed changed from run to run by as much as the decks' cost: on 2026-12-25 the run on 986d68a took 1,184 s and 132 CPU minutes, and the run on 6ee3977, with the same decks, 1,988 s and 224 CPU minutes, while a run on 166cf19 later that day took 1,681 s and 188 CPU minutes. Against 6ee3977 the settling deck of signoff/adc.toml runs phase 2 twice at each corner, after two and after three clock edges before the paused wake-up, and the drawn stage's deck runs twice more at ss, 85 C, 1.08 V for stage_settling_slow_hot. The bench families took, from the times of their run folders under the load of the whole run: model 51.7 minutes (41 runs), codes 48.7 (four eight-code runs, three with the model beside them), overrange 20.6, the stage's settling deck 15.5 and 3.2 more for its layout fault, settling 12.1, stability 10.4, thresholds 9.9, current 9.1, and phases 5.8 and 2.8 more for its fault. The ota, cmfb and array are simulated from their extracted layouts (capacitance only) with parallel fingers merged and dummies left out (`make extracted`), and bias, comparators and phase generator from their schematics. The model's figures come from the real-number model with its parameters from block decks at the same corner and sample. The worst value over the corners is shown; doc/datasheet.md has every row at every corner.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
@@ -109,7 +109,7 @@ Two commands cover normal use:
 
 The datasheet, doc/datasheet.md, is kept with three more targets, all outside CI: `make records` runs the model's long records (INL and DNL at 64 hits per code, a 16,384-point spectrum) with the parameters of the worst model run of the last `make signoff` into doc/model-records.md, `make plots` draws the datasheet's plots from them with gnuplot, and `make datasheet RUN="..."` writes the results of the last `make signoff` into the datasheet's table.
 
-Two longer sweeps run outside CI and write generated pages to doc/, failures too. `make crossings` runs every bench that has corners (the blocks', the whole converter's and the model's) at five points of the supply, temperature and passive ranges that the corners miss, each at the crossing's own temperature and supply, into doc/crossings.md. `make mismatch` runs the eight codes with three seeds at tt and the phase timing with five seeds at every corner into doc/mismatch.md. Both pages were made on commit 5ecf110. Since then the agreement bench has been folded into the codes bench, the two settling decks pause their wake-up clock and run phase 2 after an odd and after an even number of edges, the CMFB shares its refresh capacitors only while sampling, and the OTA's input pair is 112u; the sweeps were not run again as a whole with the design now. Every row held at every crossing there but these. At ff, 85 C, 1.08 V the output reached only +/-0.383 V, and the gain within 0.2 V read 65.52 dB at the stability bench's mismatch sample 1 against 66 dB; with the design now the output there reaches +/-0.4 V, the gain at full swing reads 56.75 dB (dc_gain_full_fast_hot_low, above), and the gain within 0.2 V 66.44 dB at worst over five samples (`signoff sim sweeps/crossings.toml stability --corner ff_hot_low`, run by itself). The eight codes read 1.57 LSB there and the model's INL 0.70 LSB on 5ecf110. At ff, -40 C, 1.32 V the output common mode departs in the settling step by 110.5 mV on 5ecf110 and 113.7 mV with the design now (`signoff sim sweeps/crossings.toml settling --corner ff_cold`), against the own row's 100 mV, a budget set by the PMOS room at 1.08 V; the residue there settles to 0.079 mV. At ff, 85 C, 1.32 V with wcs passives the eight-code deck, and with it the agreement bench, stopped with a timestep too small at 4.71 us under the decks' trtol 4; run by hand with trtol 1 it gave all nine codes, 0.571 LSB. With mismatch, sample 1 of the eight codes at tt stopped the same way at 3.79 us (by hand with trtol 1: 0.571 LSB), while samples 2 and 3 read 0.600 LSB (doc/failures/codes-timestep-too-small.md), and the least non-overlap is 1.180 ns at ff_hot (row: 1 ns). The three that stay open are listed in signoff/pending.
+Two longer sweeps run outside CI and write generated pages to doc/, failures too. `make crossings` runs every bench that has corners (the blocks', the whole converter's and the model's) at five points of the supply, temperature and passive ranges that the corners miss, each at the crossing's own temperature and supply, into doc/crossings.md. `make mismatch` runs the eight codes with three seeds at tt and the phase timing with five seeds at every corner into doc/mismatch.md. Both pages were made on commit bacbcf4, whose circuits and layout are the design now. Every row held at every crossing and seed but these, each listed in signoff/pending. At ff, 85 C, 1.08 V the gain at full swing reads 56.75 dB against 60 dB, the miss of dc_gain_full_fast_hot_low, and the three full-swing rows judged at that crossing read that one figure; the gain within 0.2 V reads 66.44 dB at worst over its samples (row: 66 dB), the eight codes 1.57 LSB and the model's INL 0.70 LSB there. At ff, -40 C, 1.32 V the output common mode departs 113.7 mV in the settling step against the own row's 100 mV, a budget set by the PMOS room at 1.08 V, while the residue there settles to 0.079 mV. At ff, 85 C, 1.32 V with wcs passives the eight-code deck stopped with a timestep too small at 2.50 us under the decks' trtol 4, so the four rows of the codes bench got no figure there; run by hand with ngspice alone and ngspice's own trtol of 1, the same deck gave all nine codes, 0.571 LSB (doc/failures/codes-timestep-too-small.md). With mismatch, the eight codes at tt read 0.571 to 0.600 LSB over three seeds, and the least non-overlap is 1.187 ns at ff_hot (row: 1 ns).
 
 After the supply comes up, rst_n must be held low for the 1 us wake-up (24 clocks at 24 MHz, 36 at 36 MHz), in which the bias starts and the CMFB's sense capacitors are held between vcm and vbcm. The first conversion starts on the third rising clock edge after rst_n is released, and its code is valid (with `valid` high for one clock) at the start of the next conversion.
 

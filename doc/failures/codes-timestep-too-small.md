@@ -20,3 +20,7 @@ All three ran again by hand from their run folders, with the single 340 um rsil 
 The deck of that run (run.sp in its run folder), run by hand with ngspice alone and only its `set xtrtol=4` line (benches/cosim_tolerance.inc) taken out, so that ngspice keeps the truncation tolerance of 1 that it sets for decks with XSPICE devices, went through to the end and gave all nine codes: 512, 26, 164, 303, 443, 581, 720, 860 and 998, a worst code error of 0.571 LSB by benches/codes_post.tcl (row: 4 LSB), as at the locked corners. So the stop comes with the raised truncation tolerance at this corner, and with ngspice's own tolerance the converter converts there. The decks keep trtol 4, which took a quarter to a third off each eight-code and overrange run (ci-wall-time.md), since every CI run completes with it; the crossing's eight codes stay listed as not measured in signoff/pending, with the hand run's figure. Which step of the eighth conversion ngspice could not take was not traced.
 
 `make mismatch` on the same commit lost mismatch sample 1 of the eight codes at tt the same way, at 3.79 us, as on 992335a. Its deck, run by hand with the `set xtrtol=4` line taken out in the same way, gave all nine codes (513, 27, 166, 305, 444, 583, 722, 861 and 999), a worst code error of 0.571 LSB (row codes_seeds: 2 LSB), beside 0.600 LSB for samples 2 and 3 in the sweep. Both hand runs ran on the decks that signoff wrote in the sweep's run folders, so they are the sweep's circuits (extracted ota, cmfb and array, the rest from schematics).
+
+## Again with the latched CMFB phases and the 112u input pair
+
+`make crossings` and `make mismatch` on commit bacbcf4 (CMFB state loaded from the sample state, OTA input pair 112u) ran the eight codes at every crossing and seed. All three mismatch samples at tt now ran through (0.571 to 0.600 LSB, doc/mismatch.md). At ff_hot_wcs the codes bench stopped again with "Timestep too small", now at 2.50 us, in the third conversion, so its four rows (the eight codes, 36 MHz and agreement) got no figure there. The deck that signoff wrote in that run folder (codes.sp), run by hand with ngspice alone, the kit's OSDI models loaded by a .spiceinit in the folder and only its `set xtrtol=4` line taken out, went through to the end and gave the same nine codes as on 5ecf110 (512, 26, 164, 303, 443, 581, 720, 860 and 998), a worst code error of 0.571 LSB by benches/codes_post.tcl. The cause and the decks' trtol 4 stand as above; the row stays listed in signoff/pending.

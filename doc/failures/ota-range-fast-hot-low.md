@@ -21,10 +21,10 @@ Two more follow the next step that the section below named before they were made
 - Operating points of the bias and OTA schematics (outputs held at 0.55 V, vcmc at vbcm) at ss, -40 C, 1.08 V and ff, 85 C, 1.08 V, for vbpc generators in scratch copies of circuits/bias.spice. With the triode device's gate on vbpc, as now, every size tried (2u/0.5u, 4u/1u, 4u/2u, 8u/2u, 16u/2u, 16u/4u) left the sources' drop at ff 1.60 to 1.66 times that at ss, against 1.47 for an equal margin over saturation, since the sources' saturation voltage rises 1.54 times. With the triode device's gate on vbp, a replica of the sources driven into triode, the ratio was worse (0.107 against 0.254 V at 40u/2u). No size of this replica tracks the sources' margin, so the attempts set the margin at ff instead.
 - The triode device 10u instead of 8u puts the sources 18 mV above saturation at ff, 85 C, 1.08 V (attempt 18): the output reached +/-0.382 V, no further than before, and the gain within 0.2 V fell to 65.7 dB, below its row, while the step at ss_cold read 0.259 mV. At 12u (attempt 19), the sources at their saturation voltage, the output reached +/-0.369 V and the gain within 0.2 V 64.5 dB.
 
-The gain within 0.2 V at the same point also misses with mismatch. `make crossings` on commit 5ecf110 (doc/crossings.md, extracted ota, cmfb and array) read 65.52 dB for the stability bench's mismatch sample 1 at ff, 85 C, 1.08 V against the row dc_gain's 66 dB, and `signoff sim signoff/adc.toml stability --corner ff_hot --at temp=85 --at vdd=1.08 --samples 5 --schematic` read 65.51 dB for sample 1, with two of the five samples under 66 dB (65.51 to 67.07 dB, nominal 66.55 dB). There the gain falls from 2,127 at zero to 1,889 at +/-0.18 V. Operating points at the nominal point put the output conductance of the NMOS side (boosted cascode over a sink 7 mV above saturation) at about 0.4 uS and the PMOS side at about 0.25 uS at the common mode, the PMOS side rising to about 0.55 uS with outp at 0.64 V. One more attempt aimed at the boosted side (attempt 20, schematic OTA, the same command):
+The gain within 0.2 V at the same point also misses with mismatch. `make crossings` on commit 5ecf110 (extracted ota, cmfb and array) read 65.52 dB for the stability bench's mismatch sample 1 at ff, 85 C, 1.08 V against the row dc_gain's 66 dB, and `signoff sim signoff/adc.toml stability --corner ff_hot --at temp=85 --at vdd=1.08 --samples 5 --schematic` read 65.51 dB for sample 1, with two of the five samples under 66 dB (65.51 to 67.07 dB, nominal 66.55 dB). There the gain falls from 2,127 at zero to 1,889 at +/-0.18 V. Operating points at the nominal point put the output conductance of the NMOS side (boosted cascode over a sink 7 mV above saturation) at about 0.4 uS and the PMOS side at about 0.25 uS at the common mode, the PMOS side rising to about 0.55 uS with outp at 0.64 V. One more attempt aimed at the boosted side (attempt 20, schematic OTA, the same command):
 - The boosters' input and reference devices 32u/1u instead of 32u/0.5u, for more booster gain: 66.81 dB nominal and 65.77 dB at sample 1 (one of five under 66 dB), booster margin 59.9 deg against 64.4 deg. At 32u/0.75u: 66.74 and 65.70 dB. A quarter of a decibel, against the half that sample 1 misses by, so the settling and noise runs were stopped and the boosters keep 0.5u.
 
-The design kept the OTA's sizes and the 90 uA branch, with the flatter bias and a lower vbnc (attempt 17 of that note), and there the output reached +/-0.383 V. The input pair has since gone from 80u to 112u (doc/failures/stage-settling-cmfb-state.md). With it the output reaches +/-0.4 V at this point, and the whole CI run on 166cf19 read 56.75 dB at full swing, against the row's 60 dB, and 67.36 dB within 0.2 V. Five mismatch samples of the stability bench there (`signoff sim sweeps/crossings.toml stability --corner ff_hot_low`, extracted ota, cmfb and array) read 66.44 dB within 0.2 V at worst, at sample 1.
+The design kept the OTA's sizes and the 90 uA branch, with the flatter bias and a lower vbnc (attempt 17 of that note), and there the output reached +/-0.383 V. The input pair has since gone from 80u to 112u (doc/failures/stage-settling-cmfb-state.md). With it the output reaches +/-0.4 V at this point, and the whole CI run on 166cf19 read 56.75 dB at full swing, against the row's 60 dB, and 67.36 dB within 0.2 V. Five mismatch samples of the stability bench there (`signoff sim sweeps/crossings.toml stability --corner ff_hot_low`, extracted ota, cmfb and array) read 66.44 dB within 0.2 V at worst, at sample 1, and `make crossings` on commit bacbcf4 read the same at its sample 1 (doc/crossings.md).
 
 ## Why it stays open
 
